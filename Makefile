@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
+VENV = build/venv
+PARAMS = layout/envdet_params.tcl
+
+.PHONY: all netlist layout signoff test setup clean
+
+all: netlist layout
+
+netlist: build/netlist/envdet.spice
+
+layout: build/gds/envdet.gds
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+build/netlist/envdet.spice: xschem/envdet.sch xschem/envdet_stage_up.sch xschem/envdet_stage_dn.sch \
+		xschem/envdet.sym xschem/envdet_stage_up.sym xschem/envdet_stage_dn.sym xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N envdet.spice xschem/envdet.sch
+	@grep -q '^\.subckt envdet ' $@ || { echo "netlist: no .subckt envdet in $@"; rm -f $@; exit 1; }
+
+build/gds/envdet.gds: layout/envdet.tcl layout/batch.tcl $(wildcard $(PARAMS))
+	@test -f $(PARAMS) || { echo "layout: parameter file $(PARAMS) not found"; exit 2; }
+	@mkdir -p build/gds
+	ENVDET_PARAMS=$(abspath $(PARAMS)) ENVDET_OUT=$(abspath build/gds) \
+		$(MAGIC) layout/batch.tcl < /dev/null > build/gds/magic.log 2>&1 \
+		|| { grep 'envdet.tcl' build/gds/magic.log; exit 2; }
+	@tail -n 1 build/gds/magic.log
+
+signoff: netlist layout
+	signoff run signoff/envdet.toml
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	@touch $@
+
+setup: $(VENV)/ready
+
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+clean:
+	rm -rf build

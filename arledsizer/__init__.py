@@ -1,0 +1,1 @@
+"""Sizing of passive pseudo-balun Dickson envelope detectors on SKY130."""

@@ -1,0 +1,16 @@
+# envdet sizes, the lvt start point of the design review
+# cc and ch are cap_mim_m3_1 sides in um; 11 x 11 um is about 250 fF,
+# twice the 124 fF of a middle node at tt with vbulk at 164 mV
+
+set flavour nfet_01v8_lvt
+set stages 3
+set w 50
+set l 0.35
+set fingers 10
+set cc_w 11
+set cc_l 11
+set ch_w 11
+set ch_l 11
+
+# one stage of its own: set stage(up2) {w 200}
+array set stage {}

@@ -1,0 +1,57 @@
+import pytest
+
+from conftest import CASES, draw
+
+
+def refused(result, *words):
+    text = result.stderr + result.stdout
+    return result.returncode == 2 and all(word in text for word in words)
+
+
+def test_start_point_is_drawn(params, tmp_path):
+    result = draw(params(), tmp_path / "out")
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert (tmp_path / "out" / "envdet.gds").stat().st_size > 10000
+
+
+@pytest.mark.parametrize("lines, words", [
+    (["set w 4.1"], ["W/fingers = 0.41 um", "outside every nfet_01v8_lvt model bin", "W per finger 0.42 to 1010 um"]),
+    (["set l 0.149"], ["L = 0.149 um", "outside every nfet_01v8_lvt model bin"]),
+    (["set l 20.3"], ["L = 20.3 um", "outside every nfet_01v8_lvt model bin"]),
+    (["set stage(dn2) {w 2}"], ["dn2: W/fingers = 0.2 um", "outside every"]),
+])
+def test_width_or_length_outside_the_lvt_bins_is_refused(params, tmp_path, lines, words):
+    result = draw(params(*lines), tmp_path / "out")
+    assert refused(result, *words), result.stderr[-2000:]
+    assert not (tmp_path / "out" / "envdet.gds").exists()
+
+
+def test_length_just_inside_the_lowest_bin_is_drawn(params, tmp_path):
+    result = draw(params("set l 0.15"), tmp_path / "out")
+    assert result.returncode == 0, result.stderr[-2000:]
+
+
+def test_fingers_too_narrow_for_the_straps_are_refused(params, tmp_path):
+    result = draw(params("set fingers 60"), tmp_path / "out")
+    assert refused(result, "W/fingers = 0.833333 um", "strap pattern")
+
+
+def test_unknown_flavour_is_refused(params, tmp_path):
+    result = draw(params("set flavour nokit"), tmp_path / "out")
+    assert refused(result, "flavour 'nokit'")
+
+
+def test_missing_parameter_file_is_refused(tmp_path):
+    result = draw(tmp_path / "absent.tcl", tmp_path / "out")
+    assert refused(result, "parameter file", "absent.tcl not found")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("params_garbled.tcl", ["parameter file", "params_garbled.tcl"]),
+    ("params_no_width.tcl", ["does not set w"]),
+    ("params_bad_stage.tcl", ["stage(up7) names no stage"]),
+    ("params_text_width.tcl", ["w of up3 = 'wide' must be a positive number"]),
+])
+def test_garbled_parameter_file_is_refused(tmp_path, case, words):
+    result = draw(CASES / case, tmp_path / "out")
+    assert refused(result, *words), result.stderr[-2000:]

@@ -55,3 +55,24 @@ def test_missing_parameter_file_is_refused(tmp_path):
 def test_garbled_parameter_file_is_refused(tmp_path, case, words):
     result = draw(CASES / case, tmp_path / "out")
     assert refused(result, *words), result.stderr[-2000:]
+
+
+def test_one_micron_fingers_are_drawn(params, tmp_path):
+    result = draw(params("set fingers 50"), tmp_path / "out")
+    assert result.returncode == 0, result.stderr[-2000:]
+
+
+def test_fingers_too_wide_for_the_straps_are_refused(params, tmp_path):
+    result = draw(params("set w 410"), tmp_path / "out")
+    assert refused(result, "W/fingers = 41 um", "strap pattern")
+
+
+@pytest.mark.parametrize("line, words", [
+    ("set cc_w 1.99", ["cc_w of up3 = 1.99 um", "2 to 30 um"]),
+    ("set ch_l 30.01", ["ch_l of up3 = 30.01 um", "2 to 30 um"]),
+    ("set stages 9", ["stages = '9' must be a whole number from 1 to 8"]),
+    ("set fingers 2.5", ["fingers of up3 = '2.5' must be a whole number"]),
+])
+def test_sizes_past_their_range_are_refused(params, tmp_path, line, words):
+    result = draw(params(line), tmp_path / "out")
+    assert refused(result, *words), result.stderr[-2000:]

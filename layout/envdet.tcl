@@ -354,6 +354,20 @@ foreach name $names {
     set device_half [expr {max($device_half, [dict get $drawn $name height] / 2.0)}]
 }
 
+# vbulk rail under the lowest guard ring, a drop from every higher one
+set rail [expr {-$device_half}]
+rect metal1 0 [expr {$rail - 0.115}] $total [expr {$rail + 0.115}]
+foreach name $names {
+    lassign [dict get $ports $name] x1 x2
+    set bottom [expr {-[dict get $drawn $name height] / 2.0}]
+    if {$bottom - $rail <= 1.0} {
+        rect metal1 $x1 [expr {$rail - 0.115}] $x2 [expr {$bottom + 0.115}]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        rect metal1 [expr {$middle - 0.15}] [expr {$rail - 0.115}] [expr {$middle + 0.15}] [expr {$bottom + 0.115}]
+    }
+}
+
 # deep n-well with its n-well ring on vdd, p-well inside on vbulk
 set inner [list -0.8 [expr {-$device_half - 0.8}] [expr {$total + 0.8}] [expr {$device_half + 0.8}]]
 lassign $inner ix1 iy1 ix2 iy2

@@ -15,10 +15,10 @@ def test_start_point_is_drawn(params, tmp_path):
 
 
 @pytest.mark.parametrize("lines, words", [
-    (["set w 4.1"], ["W/fingers = 0.41 um", "outside every nfet_01v8_lvt model bin", "W per finger 0.42 to 1010 um"]),
+    (["set w 4.1", "set fingers 10"], ["W/fingers = 0.41 um", "outside every nfet_01v8_lvt model bin", "W per finger 0.42 to 1010 um"]),
     (["set l 0.149"], ["L = 0.149 um", "outside every nfet_01v8_lvt model bin"]),
     (["set l 20.3"], ["L = 20.3 um", "outside every nfet_01v8_lvt model bin"]),
-    (["set stage(dn2) {w 2}"], ["dn2: W/fingers = 0.2 um", "outside every"]),
+    (["set stage(dn2) {w 2 fingers 10}"], ["dn2: W/fingers = 0.2 um", "outside every"]),
 ])
 def test_width_or_length_outside_the_lvt_bins_is_refused(params, tmp_path, lines, words):
     result = draw(params(*lines), tmp_path / "out")
@@ -32,7 +32,7 @@ def test_length_just_inside_the_lowest_bin_is_drawn(params, tmp_path):
 
 
 def test_fingers_too_narrow_for_the_straps_are_refused(params, tmp_path):
-    result = draw(params("set fingers 60"), tmp_path / "out")
+    result = draw(params("set w 50", "set fingers 60"), tmp_path / "out")
     assert refused(result, "W/fingers = 0.833333 um", "strap pattern")
 
 
@@ -58,12 +58,12 @@ def test_garbled_parameter_file_is_refused(tmp_path, case, words):
 
 
 def test_one_micron_fingers_are_drawn(params, tmp_path):
-    result = draw(params("set fingers 50"), tmp_path / "out")
+    result = draw(params("set w 50", "set fingers 50"), tmp_path / "out")
     assert result.returncode == 0, result.stderr[-2000:]
 
 
 def test_fingers_too_wide_for_the_straps_are_refused(params, tmp_path):
-    result = draw(params("set w 410"), tmp_path / "out")
+    result = draw(params("set w 410", "set fingers 10"), tmp_path / "out")
     assert refused(result, "W/fingers = 41 um", "strap pattern")
 
 

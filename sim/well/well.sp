@@ -1,0 +1,25 @@
+envdet input admittance against a body resistance on every finger
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include split.spice
+.param rwell=0.001
+xdut rf outp outn vcm vbulk vdd vss envdet
+vrf rf 0 dc 0 ac 1
+vbulk vbulk 0 0.164
+vdd vdd 0 0.4
+vcm vcm 0 0
+vss vss 0 0
+cp outp 0 0.4p
+cn outn 0 0.4p
+.control
+set num_threads=1
+foreach value 0.001 100 300 1k 3k 10k
+  alterparam rwell = $value
+  reset
+  ac lin 1 109meg 109meg
+  let y = -i(vrf) / v(rf)
+  let rin_kohm = 1e-3 / real(y)
+  let cin_pf = 1e12 * imag(y) / (2 * pi * 109e6)
+  echo "rwell $value: rin_kohm $&rin_kohm cin_pf $&cin_pf"
+end
+.endc
+.end

@@ -26,8 +26,8 @@ Findings of the first review
      - Drawn junctions change every figure: p-well current, output offsets and C_in.
      - serious
      - Source and drain diffusions are shared between the fingers of every device, and each device has its own guard ring. The tables are built with the drawn areas (later part).
-     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; C_in and R_in on the extracted netlist come with the trim bench
-     - open
+     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn)
+     - open until the ladder is in place
    * - 3
      - A ladder on the substrate does not divide vdd evenly.
      - serious
@@ -68,8 +68,8 @@ Findings of the first review
      - The widened-stage fault adds 20 % to C_in, not 30 %, so it is caught only from about 1.17 pF.
      - moderate
      - The fault stays as written and the design is not enlarged; a miss is listed with its figure. Every stage is its own cell, so one stage can be widened alone.
-     - signoff faults check (with the trim bench)
-     - open
+     - signoff faults check: not caught, worst C_in 0.704 pF at ss with the fault against 0.625 pF without; listed in signoff/pending
+     - listed
    * - 10
      - ngspice .noise reads 0.83 to 0.85 of 4kT·Re(Z_out) at zero drain bias.
      - moderate
@@ -92,5 +92,37 @@ Findings of the first review
      - The CI budget holds only if runs spread over the cores.
      - moderate
      - The code search bisects, and a whole signoff run is timed on two cores.
-     - README: 7 s for the drawn core with DRC, LVS and extraction; the benches add to it in later parts
+     - README: a whole signoff run takes 117 s on two cores with the trim bench (62 s) and the widened-stage fault (54 s)
+     - open until every bench is in
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - The two references tied to vbulk triple the ladder's load, so the detector is measured about 15 mV low at ss and gain_ratio reads high.
+     - serious
+     - Each reference's vbulk follows the detector's through a unity-gain voltage-controlled source in the conversion bench, so the ladder carries the detector alone. The rule stands in the conversion bench's description.
+     - conversion bench (later part); signoff/pending row gain_ratio
+     - not built
+   * - 2
+     - outp and outn have different bandwidths, and a differential or outn reading can pass while outp misses.
+     - serious
+     - The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, in the trim bench and in the conversion bench's trim search. On the drawn block at ss, code 15 reads 38.0 Hz at outp and 61.2 Hz at outn (sample 1).
+     - benches/trim.sp; tests/test_trim_bench.py picks the lower output in either order
+     - fixed
+   * - 3
+     - R_in is judged without the p-well and deep n-well resistances, which the extraction leaves out.
+     - serious
+     - Not fixed. A resistance from every finger's body to vbulk takes R_in from 37.0 MOhm to 612 kOhm at 3 kOhm a finger, and the geometry gives roughly 2.4 to 3 kOhm a finger. The cure is more well taps (a tap row between finger groups) and an estimate of the well loss added to rin_kohm. signoff/pending cannot hold the case, because the rin row passes on the extracted netlist.
+     - make -C sim/well typical
      - open

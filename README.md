@@ -2,7 +2,7 @@
 
 arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one deep n-well, and their shared p-well (vbulk) is forward biased to set the output bandwidth. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply.
 
-The drawn block is the lvt start point of the design review: N = 3, nfet_01v8_lvt at W = 50 um (10 fingers of 5 um) and L = 0.35 um, and Cc = Ch = 11 um x 11 um cap_mim_m3_1 (about 250 fF, twice the node capacitance). Until the bulk ladder is drawn, vbulk is an input pin.
+The drawn block starts from the lvt point of the design review: N = 3, nfet_01v8_lvt at L = 0.35 um, and Cc = Ch = 11 um x 11 um cap_mim_m3_1 (about 250 fF, twice the node capacitance). At W = 50 um the slower output reached only 32.0 Hz at ss in the worst of 30 samples with vbulk at 180 mV, so W was raised to 60 um (12 fingers of 5 um) with the capacitors kept. Until the bulk ladder is drawn, vbulk is an input pin.
 
 ## Commands
 
@@ -36,15 +36,27 @@ The schematic is `xschem/envdet.sch` with the stage cells `envdet_stage_up` and 
 
 ## Results
 
+| figure | tt | ss | ff |
+|---|---|---|---|
+| R_in at 109 MHz, trimmed code, least of 30 samples | 53.9 MOhm | 46.2 MOhm | 48.2 MOhm |
+| C_in at 109 MHz, trimmed code, greatest of 30 samples | 0.599 pF | 0.625 pF | 0.596 pF |
+| bandwidth at code 15, slower output, least of 30 samples | 88.6 Hz | 37.3 Hz | 192.7 Hz |
+| trimmed code | 4 (one sample 3) | 14 | 0 |
+| differential output noise, 0.1 Hz to 10 kHz, greatest of 30 samples | 33.8 uV | 33.2 uV | 43.0 uV |
+
 | figure | value |
 |---|---|
-| area | 4463 um² (105.5 um x 42.3 um) |
-| extracted wiring capacitance, all nets | 629 fF |
-| extracted wiring capacitance at rf, outp, outn | 98.7 fF, 25.2 fF, 26.0 fF |
+| area | 5113 um² (120.9 um x 42.3 um) |
+| extracted wiring capacitance, all nets | 704 fF |
+| extracted wiring capacitance at rf, outp, outn | 101.0 fF, 27.1 fF, 28.3 fF |
 | DRC, LVS, extraction | pass |
-| whole `signoff run` on two cores (`taskset -c 0,1`) | 7 s |
+| whole `signoff run` on two cores (`taskset -c 0,1`) | 117 s, of which the trim bench takes 62 s and the widened-stage fault 54 s |
 
-The figures come from `make signoff` and `taskset -c 0,1 signoff run signoff/envdet.toml` at commit f70e04c. The capacitance at each net is the sum of the extracted wiring capacitors that touch it. The benches, the ladder and the references are not built yet, so the specification rows stand in signoff/pending.
+The figures come from `make netlist layout` and `taskset -c 0,1 signoff run signoff/envdet.toml` at commit 09e1ad5 (build/signoff/envdet/spec/values.csv). The capacitance at each net is the sum of the extracted wiring capacitors that touch it. Until the ladder is drawn, the codes are an ideal vbulk source stepped in 12 mV from 0 to 180 mV. The first drawn core, before the benches (commit f70e04c, W = 50 um), took 7 s for DRC, LVS and extraction on two cores.
+
+The widened-stage fault (stage up2 at W = 240 um in schematic and layout) is not caught: it raises the worst C_in to 0.704 pF at ss, under the 1.4 pF limit, as the design review predicted. The miss stands in signoff/pending.
+
+R_in does not yet include the p-well and deep n-well resistances, which the extraction leaves out. `make -C sim/well typical` (commit 904da80) puts a resistance from every finger's body to vbulk in the extracted netlist at tt and 164 mV. R_in falls from 37.0 MOhm with none to 12.4 MOhm at 100 Ohm, 1.78 MOhm at 1 kOhm, 612 kOhm at 3 kOhm and 186 kOhm at 10 kOhm. A p-well of 4.4 kOhm per square (the figure of the kit's Magic extraction rules) under a 12-finger device inside its ring gives roughly 200 to 250 Ohm for the device, or 2.4 to 3 kOhm for each finger, which would put R_in near the 750 kOhm limit. This estimate is not yet part of any figure that signoff judges.
 
 ## Repository
 
@@ -54,6 +66,8 @@ The figures come from `make signoff` and `taskset -c 0,1 signoff run signoff/env
 | xschem/ | schematics |
 | layout/ | the Magic script and its parameter file |
 | signoff/ | envdet.toml, the locked limits, pending |
-| tests/ | pytest, cases/, fixtures/, faults/ |
-| doc/ | design review table |
+| tests/ | pytest, cases/, faults/ |
+| doc/ | design review table, bench reference |
+| benches/ | ngspice decks that signoff runs |
+| sim/ | probes outside sign-off, one Makefile each |
 | .ci/run | CI |

@@ -1,6 +1,6 @@
-# envdet sizes, the lvt start point of the design review
-# cc and ch are cap_mim_m3_1 sides in um; 11 x 11 um is about 250 fF,
-# twice the 124 fF of a middle node at tt with vbulk at 164 mV
+# envdet sizes, from the lvt start point of the design review with W raised to 60 um
+# cc and ch are cap_mim_m3_1 sides in um; 11 x 11 um is about 250 fF, 1.7 times
+# the 148 fF of a middle node at tt and 164 mV (make -C sim/node typical)
 
 set flavour nfet_01v8_lvt
 set stages 3

@@ -2,7 +2,7 @@
 
 arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one deep n-well, and their shared p-well (vbulk) is forward biased to set the output bandwidth. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply.
 
-The drawn block starts from the lvt point of the design review: N = 3, nfet_01v8_lvt at L = 0.35 um, and Cc = Ch = 11 um x 11 um cap_mim_m3_1 (about 250 fF, the review's twice the node capacitance at W = 50 um). At W = 50 um the slower output reached only 32.0 Hz at ss in the worst of 30 samples with vbulk at 180 mV, so W was raised to 60 um (12 fingers of 5 um) with the capacitors kept, which are then 1.7 times the 148 fF of a middle node (`make -C sim/node typical`). Until the bulk ladder is drawn, vbulk is an input pin.
+The drawn block starts from the lvt point of the design review: N = 3, nfet_01v8_lvt at L = 0.35 um, and Cc = Ch = 11 um x 11 um cap_mim_m3_1 (about 250 fF, the review's twice the node capacitance at W = 50 um). At W = 50 um the slower output reached only 32.0 Hz at ss in the worst of 30 samples with vbulk at 180 mV (`signoff run signoff/envdet.toml` with the trim bench of commit c1407a4 on the sizes of commit 7caf29d), so W was raised to 60 um (12 fingers of 5 um) with the capacitors kept, which are then 1.7 times the 148 fF of a middle node (`make -C sim/node typical`). Until the bulk ladder is drawn, vbulk is an input pin.
 
 ## Commands
 

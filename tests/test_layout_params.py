@@ -76,3 +76,10 @@ def test_fingers_too_wide_for_the_straps_are_refused(params, tmp_path):
 def test_sizes_past_their_range_are_refused(params, tmp_path, line, words):
     result = draw(params(line), tmp_path / "out")
     assert refused(result, *words), result.stderr[-2000:]
+
+
+def test_one_stage_of_its_own_size_is_drawn(params, tmp_path):
+    result = draw(params("set stage(up2) {w 240}"), tmp_path / "out")
+    assert result.returncode == 0, result.stderr[-2000:]
+    views = {path.name for path in (tmp_path / "out" / "mag").glob("envdet_*.mag")}
+    assert {"envdet_up1.mag", "envdet_up2.mag", "envdet_dn3.mag"} <= views

@@ -123,6 +123,6 @@ Cases of the second review
    * - 3
      - R_in is judged without the p-well and deep n-well resistances, which the extraction leaves out.
      - serious
-     - Not fixed. A resistance from every finger's body to vbulk takes R_in from 37.0 MOhm to 612 kOhm at 3 kOhm a finger, and the geometry gives roughly 2.4 to 3 kOhm a finger. The cure is more well taps (a tap row between finger groups) and an estimate of the well loss added to rin_kohm. signoff/pending cannot hold the case, because the rin row passes on the extracted netlist.
-     - make -C sim/well typical
+     - Not fixed. A resistance from every finger's body to vbulk takes R_in from 37.0 MOhm to 612 kOhm at 3 kOhm a finger, and the p-well inside a device's ring gives 2.73 kOhm a finger at 4.4 kOhm per square, so R_in would be near 670 kOhm, under the limit. The cure is more well taps (a tap row between finger groups, or shorter fingers) and the well loss added to rin_kohm. signoff/pending cannot hold the case, because the rin row passes on the extracted netlist.
+     - make -C sim/well typical and make -C sim/well spread; tests/test_spread.py holds the spreading formula to the strip and square cases
      - open

@@ -56,7 +56,7 @@ The figures come from `make netlist layout` and `taskset -c 0,1 signoff run sign
 
 The widened-stage fault (stage up2 at W = 240 um in schematic and layout) is not caught: it raises the worst C_in to 0.704 pF at ss, under the 1.4 pF limit, as the design review predicted. The miss stands in signoff/pending.
 
-R_in does not yet include the p-well and deep n-well resistances, which the extraction leaves out. `make -C sim/well typical` puts a resistance from every finger's body to vbulk in the extracted netlist at tt and 164 mV. R_in falls from 37.0 MOhm with none to 12.4 MOhm at 100 Ohm, 1.78 MOhm at 1 kOhm, 612 kOhm at 3 kOhm and 186 kOhm at 10 kOhm. `make -C sim/well spread` gives the lateral resistance of the p-well inside one device's guard ring, for a sheet of 4.4 kOhm per square (the figure of the kit's Magic extraction rules) with the body current entering over the diffusion: 228 Ohm for the device, or 2.73 kOhm for each of its 12 fingers. Between the sweep's points that puts R_in near 670 kOhm, under the 750 kOhm limit. The estimate is not yet part of any figure that signoff judges, and it leaves out the deep n-well path. Both probes ran at commit 904da80 and the one after it on the same layout.
+R_in does not yet include the p-well and deep n-well resistances, which the extraction leaves out. `make -C sim/well typical` puts a resistance from every finger's body to vbulk in the extracted netlist at tt and 164 mV. R_in falls from 37.0 MOhm with none to 12.4 MOhm at 100 Ohm, 1.78 MOhm at 1 kOhm, 612 kOhm at 3 kOhm and 186 kOhm at 10 kOhm. `make -C sim/well spread` gives the lateral resistance of the p-well inside one device's guard ring, for a sheet of 4.4 kOhm per square (the figure of the kit's Magic extraction rules) with the body current entering over the diffusion: 228 Ohm for the device, or 2.73 kOhm for each of its 12 fingers. Between the sweep's points that puts R_in near 670 kOhm, under the 750 kOhm limit. The estimate is not yet part of any figure that signoff judges, and it leaves out the deep n-well path. The sweep ran at commit 904da80 and the spreading figure at commit cf0a05a, on the same layout.
 
 ## Repository
 

@@ -324,13 +324,9 @@ file mkdir $out
 file delete -force $out/mag
 file mkdir $out/mag
 cd $out/mag
-set xs {}
-set x 0
 set drawn {}
 foreach name $names {
-    set polarity [string range $name 0 1]
-    set shape [draw_stage $name $polarity $flavour [dict get $sizes $name] $rows]
-    dict set drawn $name $shape
+    dict set drawn $name [draw_stage $name [string range $name 0 1] $flavour [dict get $sizes $name] $rows]
 }
 
 load envdet -force
@@ -406,7 +402,6 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-set first [lindex $names 0]
 set middle [lindex [dict get $ports dn1] 0]
 pin outp metal2 -0.15 -0.3 0.15 0.3
 pin outn metal2 [expr {$total - 0.15}] -0.3 [expr {$total + 0.15}] 0.3

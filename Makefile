@@ -6,9 +6,9 @@ XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemr
 VENV = build/venv
 PARAMS = layout/envdet_params.tcl
 
-.PHONY: all netlist layout signoff test setup clean
+.PHONY: all netlist layout well signoff test setup clean
 
-all: netlist layout
+all: netlist layout well
 
 netlist: build/netlist/envdet.spice
 
@@ -29,7 +29,17 @@ build/gds/envdet.gds: layout/envdet.tcl layout/batch.tcl $(wildcard $(PARAMS))
 		|| { grep 'envdet.tcl' build/gds/magic.log; exit 2; }
 	@tail -n 1 build/gds/magic.log
 
-signoff: netlist layout
+# judged netlist: magic's extraction with the well network that it leaves out
+well: build/well/envdet.spice
+
+build/extracted/envdet.spice: build/gds/envdet.gds build/netlist/envdet.spice
+	signoff extract signoff/envdet.toml -D judged= --out build/signoff/extract envdet
+
+build/well/envdet.spice: build/extracted/envdet.spice build/gds/envdet.gds arledsizer/well.py | $(VENV)/ready
+	$(VENV)/bin/python -m arledsizer.well insert $< --gds build/gds/envdet.gds --out $@
+	$(VENV)/bin/python -m arledsizer.well check $@ --gds build/gds/envdet.gds || { rm -f $@; exit 2; }
+
+signoff: netlist layout well
 	signoff run signoff/envdet.toml
 
 $(VENV)/ready: pyproject.toml

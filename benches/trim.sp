@@ -1,7 +1,9 @@
 envdet trim bench
-* vbulk is an ideal source stepped in 16 codes of 12 mV until the ladder is drawn
+* the code source stands for the ladder until it is drawn: 16 codes of 12 mV, fed through an
+* inductor that passes dc and is open at the carrier, beside the ladder's 10 fF output node,
+* so the p-well floats at the carrier as in the block; held=1 holds it
 
-.param trim_hz=33.3 code_mv=12
+.param trim_hz=33.3 code_mv=12 held=0 lfeed=1
 .csparam carrier={carrier}
 .csparam trim_hz={trim_hz}
 .csparam code_mv={code_mv}
@@ -10,7 +12,9 @@ xdut rf outp outn vcm vbulk vdd vss envdet
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 0
-vbulk vbulk 0 {15 * code_mv / 1000}
+vcode code 0 {15 * code_mv / 1000}
+lfeed code vbulk {held ? 1p : lfeed}
+cladder vbulk 0 10f
 vrf rf 0 dc 0 ac 0
 iop 0 outp dc 0 ac 0
 ion 0 outn dc 0 ac 0
@@ -29,7 +33,7 @@ set bw_trim = 0
 set done = 0
 while $done = 0
   let vb = $now * code_mv / 1000
-  alter vbulk dc = $&vb
+  alter vcode dc = $&vb
   alter @iop[acmag] = 1
   alter @ion[acmag] = 0
   ac dec 40 1m 10k
@@ -69,7 +73,7 @@ end
 
 * input admittance and output noise at the trimmed code
 let vb = $hi * code_mv / 1000
-alter vbulk dc = $&vb
+alter vcode dc = $&vb
 alter @ion[acmag] = 0
 alter @vrf[acmag] = 1
 ac lin 1 $&carrier $&carrier

@@ -1,0 +1,481 @@
+"""The p-well and deep n-well network under the detector's devices.
+
+Magic's extraction puts every finger's body straight on vbulk and leaves out the
+p-well to deep n-well junction. This module gives, for each drawn device, the
+lateral p-well resistance from its body to its guard ring, its share of the
+junction capacitance at the operating bias, and the lateral deep n-well
+resistance to the n-well ring, and inserts that network into an extracted netlist.
+"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+# sheet resistances of the kit's magic extraction rules, ohm per square
+PWELL_SHEET = 4400.0
+DNWELL_SHEET = 2200.0
+
+# sky130_fd_pr__model__parasitic__diode_pw2dn; cj and cjsw scale with sw_pw_dnw_cj
+CORNER_CJ = {"tt": 3.824e-4, "ss": 3.824e-4 + 8.07e-5, "ff": 3.824e-4 - 8.09e-5}  # F/m^2
+MJ = 0.33982
+PB = 0.58758
+CJSW = 3.743e-10 * 1e-6  # F/um at tt
+MJSW = 0.23357
+PHP = 0.5348
+
+# signoff reads only plain numbers in an extracted netlist, so one value serves every
+# corner: the largest, at ss and the least reverse bias (0.36 V supply, top code 180 mV),
+# which holds the p-well hardest and so gives the most loss
+WORST_CORNER = "ss"
+REVERSE_BIAS = 0.18
+
+# kit generator and layout script, um
+GATE_SPACE = 0.29
+RING_EXTRA_X = 0.97
+RING_EXTRA_Y = 1.09
+DIFF_SHIFT_Y = -0.155
+DEVICE_EXTRA_X = 1.14
+DEVICE_EXTRA_Y = 1.26
+SLOT_GAP = 0.6
+CAP_EXTRA = 3.6
+PWELL_MARGIN = 0.8
+
+GDS_LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)}
+
+
+class WellError(Exception):
+    """Refused input: the message names it."""
+
+
+@dataclass
+class Device:
+    name: str
+    nets: tuple
+    fingers: int
+    finger: float
+    length: float
+    ring: tuple
+    diffusion: tuple
+
+
+@dataclass
+class Drawn:
+    devices: list
+    pwell: tuple
+    source: str
+    stages: int = 0
+
+
+@dataclass
+class Element:
+    name: str
+    kind: str
+    nodes: tuple
+    value: float
+    device: str
+
+
+@dataclass
+class Network:
+    elements: list = field(default_factory=list)
+
+    def by_name(self):
+        return {element.name: element for element in self.elements}
+
+
+# sheet resistance
+
+def spreading(width, height, source, rsq, terms=399):
+    """Ohms from current entering a source rectangle (x1, y1, x2, y2) uniformly to the
+    held edge of a width x height sheet with its corner at the origin: the power-weighted
+    resistance, from the double sine series of Poisson's equation."""
+    x1, y1, x2, y2 = source
+    if width <= 0 or height <= 0 or rsq <= 0:
+        raise ValueError("the sheet and its resistance must be positive")
+    if not (0 <= x1 < x2 <= width + 1e-9 and 0 <= y1 < y2 <= height + 1e-9):
+        raise ValueError("the source must lie inside the sheet")
+    order = np.arange(1, terms + 1)
+
+    def overlap(size, low, high):
+        return size / (order * math.pi) * (np.cos(order * math.pi * low / size) - np.cos(order * math.pi * high / size))
+
+    across, up = overlap(width, x1, x2), overlap(height, y1, y2)
+    wave = (order[:, None] * math.pi / width) ** 2 + (order[None, :] * math.pi / height) ** 2
+    total = np.sum((across[:, None] * up[None, :]) ** 2 / wave)
+    area = (x2 - x1) * (y2 - y1)
+    return rsq * 4 / (width * height) * total / area ** 2
+
+
+def junction(area, perimeter, reverse_bias=REVERSE_BIAS, corner=WORST_CORNER):
+    """p-well to deep n-well capacitance (F) of a drawn area (um^2) and edge (um)."""
+    if area < 0 or perimeter < 0:
+        raise ValueError("area and perimeter must not be negative")
+    if reverse_bias <= -PB / 2:
+        raise ValueError(f"reverse bias {reverse_bias} V is too far forward for the depletion formula")
+    if corner not in CORNER_CJ:
+        raise ValueError(f"corner '{corner}' is none of {', '.join(CORNER_CJ)}")
+    scale = CORNER_CJ[corner] / CORNER_CJ["tt"]
+    return scale * (CORNER_CJ["tt"] * 1e-12 * area * (1 + reverse_bias / PB) ** -MJ
+                    + CJSW * perimeter * (1 + reverse_bias / PHP) ** -MJSW)
+
+
+# geometry
+
+def chain_nets(polarity, stage, stages):
+    """Nets of a stage's left (in, mid) and right (mid, out) devices, as the schematic names them."""
+    mid, link, end = ("a", "b", "outp") if polarity == "up" else ("c", "d", "outn")
+    before = "vcm" if stage == 1 else f"{link}{stage - 1}"
+    after = end if stage == stages else f"{link}{stage}"
+    return (before, f"{mid}{stage}"), (f"{mid}{stage}", after)
+
+
+def _box(x1, y1, x2, y2):
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def from_gds(path, cell="envdet"):
+    """The drawn devices and the p-well of a GDS written by layout/envdet.tcl."""
+    try:
+        import klayout.db as db
+    except ImportError as problem:
+        raise WellError(f"{path}: KLayout's Python module is needed to read a GDS ({problem})")
+    path = Path(path)
+    if not path.is_file():
+        raise WellError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise WellError(f"{path}: not a readable GDS ({str(problem).splitlines()[0]})")
+    if not layout.has_cell(cell):
+        raise WellError(f"{path}: no cell {cell}")
+    top = layout.cell(cell)
+    layers = {}
+    for key, (number, datatype) in GDS_LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None or db.Region(top.begin_shapes_rec(index)).is_empty():
+            raise WellError(f"{path}: layer {key} ({number}/{datatype}) is missing")
+        layers[key] = index
+    unit = layout.dbu
+
+    def region(source, key, trans=None):
+        shapes = db.Region(source.begin_shapes_rec(layers[key])).merged()
+        return shapes.transformed(trans) if trans is not None else shapes
+
+    def um(box):
+        return (box.left * unit, box.bottom * unit, box.right * unit, box.top * unit)
+
+    pwell = region(top, "dnwell") - region(top, "nwell")
+    if pwell.count() != 1:
+        raise WellError(f"{path}: expected one p-well inside the deep n-well, found {pwell.count()}")
+    stages = {}
+    for instance in top.each_inst():
+        name = layout.cell(instance.cell_index).name
+        found = re.fullmatch(r"envdet_(up|dn)(\d+)", name)
+        if found:
+            stages[name] = (found.group(1), int(found.group(2)), instance)
+    if not stages:
+        raise WellError(f"{path}: no stage cells envdet_upK or envdet_dnK in {cell}")
+    count = max(number for _, number, _ in stages.values())
+    devices = []
+    for name in sorted(stages):
+        polarity, number, instance = stages[name]
+        stage = layout.cell(instance.cell_index)
+        placed = []
+        for inner in stage.each_inst():
+            child = layout.cell(inner.cell_index)
+            if child.name.startswith("sky130_fd_pr__nfet"):
+                placed.append((inner.trans.disp.x, child, inner.trans))
+        if len(placed) != 2:
+            raise WellError(f"{path}: {name} holds {len(placed)} devices, not 2")
+        placed.sort(key=lambda item: item[0])
+        for side, nets, (_, child, trans) in zip(("left", "right"), chain_nets(polarity, number, count), placed):
+            whole = instance.trans * trans
+            tap = region(child, "tap", whole)
+            holes = db.Region(tap.bbox()) - tap
+            if tap.count() != 1 or holes.count() != 1:
+                raise WellError(f"{path}: {name} {side} device has no closed guard ring")
+            diff = region(child, "diff", whole)
+            poly = region(child, "poly", whole) & db.Region(diff.bbox())
+            if diff.count() != 1 or poly.is_empty():
+                raise WellError(f"{path}: {name} {side} device has no single diffusion with gates")
+            gates = list(poly.each())
+            length = min(um(gate.bbox())[2] - um(gate.bbox())[0] for gate in gates)
+            fingers = len(gates)
+            box = um(diff.bbox())
+            devices.append(Device(f"{name}_{side}", nets, fingers, box[3] - box[1], round(length, 4),
+                                  um(holes.bbox()), box))
+    devices.sort(key=lambda device: device.ring[0])
+    return Drawn(devices, um(pwell.bbox()), str(path), count)
+
+
+def read_params(path):
+    """The sizes of a layout parameter file, as the layout script reads them."""
+    path = Path(path)
+    if not path.is_file():
+        raise WellError(f"{path}: parameter file not found")
+    script = ("array set stage {}\n"
+              "if {[catch {source $env(ENVDET_PARAMS)} problem]} {puts stderr $problem; exit 3}\n"
+              "foreach name {flavour stages w l fingers cc_w cc_l ch_w ch_l} {\n"
+              "  if {![info exists $name]} {puts stderr \"does not set $name\"; exit 3}\n"
+              "  puts \"$name [set $name]\"\n"
+              "}\n"
+              "foreach name [array names stage] {puts \"stage($name) $stage($name)\"}\n")
+    try:
+        result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30,
+                                env={**os.environ, "ENVDET_PARAMS": str(path.resolve())})
+    except FileNotFoundError:
+        raise WellError(f"{path}: tclsh is needed to read the parameter file")
+    if result.returncode:
+        raise WellError(f"{path}: {result.stderr.strip().splitlines()[-1] if result.stderr.strip() else 'unreadable'}")
+    sizes, stage = {}, {}
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition(" ")
+        if key.startswith("stage("):
+            words = value.split()
+            if len(words) % 2:
+                raise WellError(f"{path}: {key} must be a list of names and values")
+            stage[key[6:-1]] = dict(zip(words[::2], words[1::2]))
+        else:
+            sizes[key] = value
+    numbers = {}
+    for key in ("stages", "w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l"):
+        try:
+            numbers[key] = float(sizes[key])
+        except ValueError:
+            raise WellError(f"{path}: {key} = '{sizes[key]}' is not a number")
+    numbers["flavour"] = sizes["flavour"]
+    numbers["stage"] = stage
+    return numbers
+
+
+def from_params(path):
+    """The devices and the p-well that layout/envdet.tcl draws for a parameter file."""
+    sizes = read_params(path)
+    count = int(sizes["stages"])
+    names = [f"up{k}" for k in range(count, 0, -1)] + [f"dn{k}" for k in range(1, count + 1)]
+    own = {}
+    for name in names:
+        size = {key: sizes[key] for key in ("w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l")}
+        for key, value in sizes["stage"].get(name, {}).items():
+            if key not in size:
+                raise WellError(f"{path}: stage({name}) sets {key}, which is not a size")
+            try:
+                size[key] = float(value)
+            except ValueError:
+                raise WellError(f"{path}: stage({name}) {key} = '{value}' is not a number")
+        own[name] = size
+    for name in sizes["stage"]:
+        if name not in own:
+            raise WellError(f"{path}: stage({name}) names no stage")
+    devices, x, half = [], 0.0, 0.0
+    for name in names:
+        size = own[name]
+        fingers = int(size["fingers"])
+        finger = size["w"] / fingers
+        pitch = size["l"] + GATE_SPACE
+        span = fingers * pitch
+        slot = span + DEVICE_EXTRA_X + SLOT_GAP
+        width = max(2 * slot, max(size["cc_w"], size["ch_w"]) + CAP_EXTRA)
+        half = max(half, (finger + DEVICE_EXTRA_Y) / 2)
+        polarity, number = name[:2], int(name[2:])
+        centres = (x + width - slot / 2, x + width - 1.5 * slot) if polarity == "up" else (x + slot / 2, x + 1.5 * slot)
+        for side, nets, centre in zip(("left", "right"), chain_nets(polarity, number, count), centres):
+            ring = _box(centre - (span + RING_EXTRA_X) / 2, -(finger + RING_EXTRA_Y) / 2,
+                        centre + (span + RING_EXTRA_X) / 2, (finger + RING_EXTRA_Y) / 2)
+            diffusion = _box(centre - (span + GATE_SPACE) / 2, DIFF_SHIFT_Y - finger / 2,
+                             centre + (span + GATE_SPACE) / 2, DIFF_SHIFT_Y + finger / 2)
+            devices.append(Device(f"envdet_{name}_{side}", nets, fingers, finger, size["l"], ring, diffusion))
+        x += width
+    pwell = (-PWELL_MARGIN, -half - PWELL_MARGIN, x + PWELL_MARGIN, half + PWELL_MARGIN)
+    devices.sort(key=lambda device: device.ring[0])
+    return Drawn(devices, pwell, str(path), count)
+
+
+# network
+
+def _columns(drawn):
+    """x-span of the p-well that each device's junction current shares, split halfway between rings."""
+    x1, _, x2, _ = drawn.pwell
+    centres = [(device.ring[0] + device.ring[2]) / 2 for device in drawn.devices]
+    edges = [x1] + [(a + b) / 2 for a, b in zip(centres, centres[1:])] + [x2]
+    return list(zip(edges, edges[1:]))
+
+
+def network(drawn, reverse_bias=REVERSE_BIAS, corner=WORST_CORNER, per_finger=False):
+    """Elements of the well network, one body node a device (or a finger)."""
+    x1, y1, x2, y2 = drawn.pwell
+    height = y2 - y1
+    whole = (x2 - x1) * height
+    dnwell = spreading(x2 - x1, height, (0, 0, x2 - x1, height), DNWELL_SHEET)
+    elements = []
+    for device, (left, right) in zip(drawn.devices, _columns(drawn)):
+        rx1, ry1, rx2, ry2 = device.ring
+        inside = (rx2 - rx1) * (ry2 - ry1)
+        dx1, dy1, dx2, dy2 = device.diffusion
+        lateral = spreading(rx2 - rx1, ry2 - ry1, (dx1 - rx1, dy1 - ry1, dx2 - rx1, dy2 - ry1), PWELL_SHEET)
+        column = (right - left) * height
+        edge = 2 * (right - left) + (height if left <= x1 + 1e-9 else 0) + (height if right >= x2 - 1e-9 else 0)
+        well = f"dnw_{device.name}"
+        bodies = [f"pw_{device.name}_{k}" for k in range(device.fingers)] if per_finger else [f"pw_{device.name}"]
+        share = len(bodies)
+        for k, body in enumerate(bodies):
+            suffix = f"_{k}" if per_finger else ""
+            elements.append(Element(f"Rpw_{device.name}{suffix}", "R", (body, "vbulk"), lateral * share, device.name))
+            elements.append(Element(f"Cpw_{device.name}{suffix}", "C", (body, well),
+                                    junction(inside, 0, reverse_bias, corner) / share, device.name))
+        elements.append(Element(f"Cpt_{device.name}", "C", ("vbulk", well),
+                                junction(column - inside, edge, reverse_bias, corner), device.name))
+        elements.append(Element(f"Rdnw_{device.name}", "R", (well, "vdd"), dnwell * whole / column, device.name))
+    return Network(elements)
+
+
+# netlist
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def _base(net):
+    return re.sub(r"__\d+$", "", net)
+
+
+def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
+    """The extracted netlist with every nfet's body on its device's node and the well network added."""
+    lines = _logical_lines(text)
+    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I)), None)
+    if start is None:
+        raise WellError(f"{name}: no .subckt {cell}")
+    end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise WellError(f"{name}: .subckt {cell} has no .ends")
+    by_nets = {frozenset(device.nets): device for device in drawn.devices}
+    fingers = {device.name: [] for device in drawn.devices}
+    for k in range(start + 1, end):
+        words = lines[k].split()
+        if not words or words[0][0] not in "Xx" or not any("nfet" in word for word in words):
+            continue
+        model = next((i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__nfet")), None)
+        if model != 5 or any("=" not in word for word in words[6:]):
+            raise WellError(f"{name}: garbled device line '{lines[k].strip()[:80]}'")
+        drain, source = _base(words[1]), _base(words[3])
+        device = by_nets.get(frozenset((drain, source)))
+        if device is None:
+            raise WellError(f"{name}: {words[0]} on nets {drain}, {source} matches no drawn device of {drawn.source}")
+        sizes = dict(word.split("=", 1) for word in words[6:])
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            raise WellError(f"{name}: {words[0]} has no readable w and l")
+        if abs(width - device.finger) > 0.01 * device.finger or abs(length - device.length) > 0.01 * device.length:
+            raise WellError(f"{name}: {words[0]} is w={width} l={length}, drawn {device.name} is "
+                            f"w={device.finger:g} l={device.length:g} a finger")
+        fingers[device.name].append(k)
+    if not any(fingers.values()):
+        raise WellError(f"{name}: no nfet in .subckt {cell}")
+    for device in drawn.devices:
+        if len(fingers[device.name]) != device.fingers:
+            raise WellError(f"{name}: {device.name} has {len(fingers[device.name])} fingers in the netlist, "
+                            f"{device.fingers} drawn")
+    elements = network(drawn, per_finger=per_finger).elements
+    moved, added = 0, []
+    for device in drawn.devices:
+        bodies = [lines[k].split()[4] for k in fingers[device.name]]
+        tap = max(set(bodies), key=bodies.count)
+        for number, k in enumerate(fingers[device.name]):
+            words = lines[k].split()
+            words[4] = f"pw_{device.name}_{number}" if per_finger else f"pw_{device.name}"
+            lines[k] = " ".join(words)
+            moved += 1
+        for element in elements:
+            if element.device == device.name:
+                nodes = [tap if node == "vbulk" else node for node in element.nodes]
+                added.append(f"{element.name} {nodes[0]} {nodes[1]} {element.value:.6g}")
+    header = [f"* well network of arledsizer.well from {drawn.source}: {moved} nfet bodies moved, "
+              f"{len(added)} elements"]
+    lines = lines[:end] + header + added + lines[end:]
+    return "\n".join(lines) + "\n", moved, len(added)
+
+
+def check(text, drawn, name="netlist", cell="envdet"):
+    """Refuses a judged netlist whose devices lack their body resistors."""
+    lines = _logical_lines(text)
+    resistors = {line.split()[0] for line in lines if line.startswith("Rpw_")}
+    missing = [device.name for device in drawn.devices if not any(r.startswith(f"Rpw_{device.name}") for r in resistors)]
+    bare = [line.split()[0] for line in lines
+            if line[:1] in "Xx" and "sky130_fd_pr__nfet" in line and not line.split()[4].startswith("pw_")]
+    if missing or bare:
+        raise WellError(f"{name}: {len(resistors)} body resistors for {len(drawn.devices)} drawn devices"
+                        + (f"; none for {', '.join(missing)}" if missing else "")
+                        + (f"; {len(bare)} nfets with their body off the well network" if bare else ""))
+    return len(resistors)
+
+
+def table(net):
+    rows = ["element nodes value"]
+    for element in net.elements:
+        unit = "ohm" if element.kind == "R" else "fF"
+        value = element.value if element.kind == "R" else element.value * 1e15
+        rows.append(f"{element.name} {element.nodes[0]},{element.nodes[1]} {value:.4g} {unit}")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python -m arledsizer.well", description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    show = commands.add_parser("network", help="print the network of a GDS or a layout parameter file")
+    show.add_argument("--gds")
+    show.add_argument("--params")
+    show.add_argument("--per-finger", action="store_true")
+    put = commands.add_parser("insert", help="add the network to an extracted netlist")
+    put.add_argument("extracted")
+    put.add_argument("--gds", required=True)
+    put.add_argument("--out", required=True)
+    put.add_argument("--per-finger", action="store_true")
+    look = commands.add_parser("check", help="refuse a judged netlist that lacks body resistors")
+    look.add_argument("judged")
+    look.add_argument("--gds", required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "network":
+            if bool(args.gds) == bool(args.params):
+                raise WellError("network: give exactly one of --gds and --params")
+            drawn = from_gds(args.gds) if args.gds else from_params(args.params)
+            print(table(network(drawn, per_finger=args.per_finger)))
+        elif args.command == "insert":
+            path = Path(args.extracted)
+            if not path.is_file():
+                raise WellError(f"{path}: no such netlist")
+            text, moved, added = insert(path.read_text(), from_gds(args.gds), str(path), per_finger=args.per_finger)
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(text)
+            print(f"well: {moved} nfet bodies moved onto {added // 4 if not args.per_finger else moved} body nodes, "
+                  f"{added} elements added, written to {args.out}")
+        else:
+            path = Path(args.judged)
+            if not path.is_file():
+                raise WellError(f"{path}: no such netlist")
+            count = check(path.read_text(), from_gds(args.gds), str(path))
+            print(f"well: {path} holds {count} body resistors")
+    except WellError as problem:
+        print(f"well: {problem}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -32,10 +32,10 @@ build/gds/envdet.gds: layout/envdet.tcl layout/batch.tcl $(wildcard $(PARAMS))
 # judged netlist: magic's extraction with the well network that it leaves out
 well: build/well/envdet.spice
 
-build/extracted/envdet.spice: build/gds/envdet.gds build/netlist/envdet.spice
+build/extracted/envdet.spice: build/gds/envdet.gds build/netlist/envdet.spice signoff/envdet.toml
 	signoff extract signoff/envdet.toml -D judged= --out build/signoff/extract envdet
 
-build/well/envdet.spice: build/extracted/envdet.spice build/gds/envdet.gds arledsizer/well.py | $(VENV)/ready
+build/well/envdet.spice: build/extracted/envdet.spice build/gds/envdet.gds arledsizer/well.py | $(VENV)/bin/python
 	$(VENV)/bin/python -m arledsizer.well insert $< --gds build/gds/envdet.gds --out $@
 	$(VENV)/bin/python -m arledsizer.well check $@ --gds build/gds/envdet.gds || { rm -f $@; exit 2; }
 
@@ -49,6 +49,10 @@ $(VENV)/ready: pyproject.toml
 	@touch $@
 
 setup: $(VENV)/ready
+
+# a copied tree keeps its venv even where pyproject.toml looks newer
+$(VENV)/bin/python:
+	$(MAKE) setup
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests

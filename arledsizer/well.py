@@ -348,7 +348,8 @@ def _logical_lines(text):
 
 
 def _base(net):
-    return re.sub(r"__\d+$", "", net)
+    # with "rc" a net's other pieces are NET__*
+    return net.split("__")[0]
 
 
 def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
@@ -431,6 +432,19 @@ def table(net):
     return "\n".join(rows)
 
 
+def _drawn(args):
+    if bool(args.gds) == bool(args.params):
+        raise WellError(f"{args.command}: give exactly one of --gds and --params")
+    return from_gds(args.gds) if args.gds else from_params(args.params)
+
+
+def _netlist(name):
+    path = Path(name)
+    if not path.is_file():
+        raise WellError(f"{path}: no such netlist")
+    return path.read_text()
+
+
 def main(argv=None):
     import argparse
     import sys
@@ -438,39 +452,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m arledsizer.well", description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     show = commands.add_parser("network", help="print the network of a GDS or a layout parameter file")
-    show.add_argument("--gds")
-    show.add_argument("--params")
-    show.add_argument("--per-finger", action="store_true")
     put = commands.add_parser("insert", help="add the network to an extracted netlist")
     put.add_argument("extracted")
-    put.add_argument("--gds", required=True)
     put.add_argument("--out", required=True)
-    put.add_argument("--per-finger", action="store_true")
     look = commands.add_parser("check", help="refuse a judged netlist that lacks body resistors")
     look.add_argument("judged")
-    look.add_argument("--gds", required=True)
+    for command in (show, put, look):
+        command.add_argument("--gds", help="the drawn block")
+        command.add_argument("--params", help="the layout parameter file, in place of a GDS")
+    for command in (show, put):
+        command.add_argument("--per-finger", action="store_true", help="one body node a finger")
     args = parser.parse_args(argv)
     try:
+        drawn = _drawn(args)
         if args.command == "network":
-            if bool(args.gds) == bool(args.params):
-                raise WellError("network: give exactly one of --gds and --params")
-            drawn = from_gds(args.gds) if args.gds else from_params(args.params)
             print(table(network(drawn, per_finger=args.per_finger)))
         elif args.command == "insert":
-            path = Path(args.extracted)
-            if not path.is_file():
-                raise WellError(f"{path}: no such netlist")
-            text, moved, added = insert(path.read_text(), from_gds(args.gds), str(path), per_finger=args.per_finger)
+            text, moved, added = insert(_netlist(args.extracted), drawn, args.extracted, per_finger=args.per_finger)
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(text)
-            print(f"well: {moved} nfet bodies moved onto {added // 4 if not args.per_finger else moved} body nodes, "
-                  f"{added} elements added, written to {args.out}")
+            nodes = moved if args.per_finger else len(drawn.devices)
+            print(f"well: {moved} nfet bodies moved onto {nodes} body nodes, {added} elements added, "
+                  f"written to {args.out}")
         else:
-            path = Path(args.judged)
-            if not path.is_file():
-                raise WellError(f"{path}: no such netlist")
-            count = check(path.read_text(), from_gds(args.gds), str(path))
-            print(f"well: {path} holds {count} body resistors")
+            count = check(_netlist(args.judged), drawn, args.judged)
+            print(f"well: {args.judged} holds {count} body resistors for {len(drawn.devices)} devices")
     except WellError as problem:
         print(f"well: {problem}", file=sys.stderr)
         return 2

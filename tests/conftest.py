@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -28,11 +29,29 @@ def params(tmp_path):
     return write
 
 
+def copy_tree(folder):
+    """A copy of the sources that the build reads, with a build folder of its own sharing the venv."""
+    copy = folder / "tree"
+    for name in ("xschem", "layout", "signoff", "arledsizer"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", copy / "Makefile")
+    (copy / "build").mkdir()
+    if not (Path(sys.prefix) / "ready").exists():
+        pytest.fail("the tests run from the project's build/venv (make test)")
+    (copy / "build" / "venv").symlink_to(Path(sys.prefix))
+    return copy
+
+
 @pytest.fixture
 def tree(tmp_path):
-    """A copy of the sources that the build reads, with a build folder of its own."""
-    copy = tmp_path / "tree"
-    for name in ("xschem", "layout", "signoff"):
-        shutil.copytree(ROOT / name, copy / name)
-    shutil.copy(ROOT / "Makefile", copy / "Makefile")
+    return copy_tree(tmp_path)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """A tree with the schematic netlist, the layout and the judged netlist built from source."""
+    copy = copy_tree(tmp_path_factory.mktemp("built"))
+    result = subprocess.run(["make", "-C", str(copy), "netlist", "layout", "well"], capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return copy

@@ -1,5 +1,5 @@
 envdet middle-node capacitance at 109 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include kit.spice
 .include sizes.spice
 xd1 in in a bulk sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
 + ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29} pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}

@@ -1,5 +1,5 @@
 envdet input admittance against a body resistance on every finger
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include kit.spice
 .include split.spice
 .param rwell=0.001
 xdut rf outp outn vcm vbulk vdd vss envdet

@@ -1,0 +1,63 @@
+import math
+import re
+import subprocess
+
+import pytest
+
+from arledsizer import well
+from conftest import PDK_ROOT
+
+CARRIER = 109e6
+
+
+def solve(folder, netlist, lines):
+    """R_in at the carrier with vbulk held, and whatever else the lines print."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "cell.spice").write_text(netlist)
+    deck = [
+        "well loss at the carrier",
+        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".include cell.spice",
+        "xdut rf outp outn vcm vbulk vdd vss envdet",
+        "vrf rf 0 dc 0 ac 1", "vbulk vbulk 0 0.164", "vdd vdd 0 0.4", "vcm vcm 0 0", "vss vss 0 0",
+        "cp outp 0 0.4p", "cn outn 0 0.4p",
+        ".control", f"ac lin 1 {CARRIER:g} {CARRIER:g}",
+        "let g = real(-i(vrf) / v(rf))", "print g", *lines, ".endc", ".end",
+    ]
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    if result.returncode or re.search(r"(?mi)^\s*error|singular matrix", log):
+        raise RuntimeError(log[-3000:])
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log)}
+
+
+def sensed(text, devices):
+    """Magic's netlist with each device's fingers on a sense source to vbulk."""
+    nodes = {frozenset(device.nets): f"sense{k}" for k, device in enumerate(devices)}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and "nfet" in line:
+            words[4] = nodes[frozenset((words[1], words[3]))]
+            line = " ".join(words)
+        if line.startswith(".ends"):
+            lines += [f"v{node} {node} vbulk 0" for node in nodes.values()]
+        lines.append(line)
+    return "\n".join(lines) + "\n", list(nodes.values())
+
+
+def test_held_loss_matches_the_lumped_body_figure(built, tmp_path):
+    drawn = well.from_gds(built / "build" / "gds" / "envdet.gds")
+    resistors = {element.device: element.value for element in well.network(drawn).elements
+                 if element.name.startswith("Rpw_")}
+    text, nodes = sensed((built / "build" / "extracted" / "envdet.spice").read_text(), drawn.devices)
+    printed = solve(tmp_path / "sense", text,
+                    [f"let {node} = abs(v.xdut.v{node}#branch)" for node in nodes] + [f"print {node}" for node in nodes])
+    # body current of a finger is 1/12 of its device's and its resistor 12 times, so a device sums as one
+    loss = sum(printed[node] ** 2 * resistors[device.name] for node, device in zip(nodes, drawn.devices))
+    hand = 1 / (printed["g"] + loss)
+    judged = solve(tmp_path / "judged", (built / "build" / "well" / "envdet.spice").read_text(), [])
+    assert 1 / judged["g"] == pytest.approx(hand, rel=0.20)
+    assert loss > 5 * printed["g"]

@@ -352,6 +352,23 @@ def _base(net):
     return net.split("__")[0]
 
 
+def _one_vbulk(lines, start, end):
+    """Magic's "rc" extraction gives every finger's body a node in a resistive p-well of its
+    own; the network replaces that, so vbulk's pieces are joined and the resistors and
+    capacitors between them dropped."""
+    kept, dropped = [], 0
+    for k, line in enumerate(lines):
+        words = line.split()
+        if start < k < end and words and words[0][0] in "RrCc" and len(words) >= 3 \
+                and _base(words[1]) == "vbulk" and _base(words[2]) == "vbulk":
+            dropped += 1
+            continue
+        if start < k < end and words and not words[0].startswith("*"):
+            line = " ".join(["vbulk" if _base(word) == "vbulk" else word for word in words])
+        kept.append(line)
+    return kept, dropped
+
+
 def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
     """The extracted netlist with every nfet's body on its device's node and the well network added."""
     lines = _logical_lines(text)
@@ -392,19 +409,17 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
     elements = network(drawn, per_finger=per_finger).elements
     moved, added = 0, []
     for device in drawn.devices:
-        bodies = [lines[k].split()[4] for k in fingers[device.name]]
-        tap = max(set(bodies), key=bodies.count)
         for number, k in enumerate(fingers[device.name]):
             words = lines[k].split()
             words[4] = f"pw_{device.name}_{number}" if per_finger else f"pw_{device.name}"
             lines[k] = " ".join(words)
             moved += 1
-        for element in elements:
-            if element.device == device.name:
-                nodes = [tap if node == "vbulk" else node for node in element.nodes]
-                added.append(f"{element.name} {nodes[0]} {nodes[1]} {element.value:.6g}")
+        added += [f"{element.name} {element.nodes[0]} {element.nodes[1]} {element.value:.6g}"
+                  for element in elements if element.device == device.name]
+    lines, dropped = _one_vbulk(lines, start, end)
+    end -= dropped
     header = [f"* well network of arledsizer.well from {drawn.source}: {moved} nfet bodies moved, "
-              f"{len(added)} elements"]
+              f"{len(added)} elements" + (f", {dropped} resistors of vbulk dropped" if dropped else "")]
     lines = lines[:end] + header + added + lines[end:]
     return "\n".join(lines) + "\n", moved, len(added)
 

@@ -1,12 +1,12 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck under benches/ that signoff runs on the extracted netlist of envdet at tt, ss and ff with 30 mismatch samples each. A deck instantiates the cell by name and takes {vdd}, {carrier} and {cload} from signoff. Each run is one sample and uses one thread.
+Every bench is a plain ngspice deck under benches/ that signoff runs on the judged netlist of envdet (Magic's "rc" extraction with the well network, see the well network reference) at tt, ss and ff with 30 mismatch samples each. A deck instantiates the cell by name and takes {vdd}, {carrier} and {cload} from signoff. Each run is one sample and uses one thread.
 
 Trim bench
 ----------
 
-``benches/trim.sp`` drives rf from an ideal source, which is ac ground at baseband as the transformer coil is, holds vcm and vss at 0 V and loads each output with {cload}. Until the ladder is drawn, vbulk comes from an ideal source stepped in 16 codes of 12 mV from 0 to 180 mV.
+``benches/trim.sp`` drives rf from an ideal source, which is ac ground at baseband as the transformer coil is, holds vcm and vss at 0 V and loads each output with {cload}. Until the ladder is drawn, an ideal code source stepped in 16 codes of 12 mV from 0 to 180 mV stands for it. The source reaches vbulk through 1 H, which passes dc and is open at the carrier, and vbulk has 10 fF to ground for the ladder's output node, so the p-well floats at the carrier as it does in the block. The inductor resonates with the p-well junction at about 230 kHz, above the baseband sweep. ``--at held=1`` puts the source straight on vbulk, for comparison.
 
 At each code that it visits, the bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance from 1 mHz to 10 kHz. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at 1 mHz. The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block). A differential reading would have passed 33.3 Hz there while outp missed it.
 
@@ -31,11 +31,6 @@ The bench first reads code 15. It then bisects for the lowest code whose bandwid
      - ngspice .noise of v(outp, outn), integrated from 0.1 Hz to 10 kHz
 
 The deck's measurement lines are held against a hand calculation on ideal stand-in cells in tests/cases/ (tests/test_trim_bench.py): R_in, C_in, the bandwidth and the kT/C noise within 1 %, the lower output picked in either order, a bandwidth just under 33.3 Hz, and the bisection when every code meets, when none does and when the first code that meets is 7.
-
-Two effects are not in the extracted netlist, so rin_kohm and cin_pf do not include them yet:
-
-- The lateral resistance of the p-well between the channels and the guard rings, and of the deep n-well to its ring. A resistance from every finger's body to vbulk lowers R_in steeply: on the extracted netlist at tt and 164 mV, R_in falls from 38.8 MOhm with none to 13.2 MOhm with 100 Ohm for every finger, 1.91 MOhm with 1 kOhm and 0.200 MOhm with 10 kOhm.
-- The junction capacitance between the p-well and the deep n-well. It matters once vbulk is fed from the ladder's high impedance, where the p-well follows about 40 % of the rf swing.
 
 Conversion bench
 ----------------

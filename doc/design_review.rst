@@ -123,6 +123,56 @@ Cases of the second review
    * - 3
      - R_in is judged without the p-well and deep n-well resistances, which the extraction leaves out.
      - serious
-     - Not fixed. A resistance from every finger's body to vbulk takes R_in from 37.0 MOhm to 612 kOhm at 3 kOhm a finger, and the p-well inside a device's ring gives 2.73 kOhm a finger at 4.4 kOhm per square, so R_in would be near 670 kOhm, under the limit. The cure is more well taps (a tap row between finger groups, or shorter fingers) and the well loss added to rin_kohm. signoff/pending cannot hold the case, because the rin row passes on the extracted netlist.
-     - make -C sim/well typical and make -C sim/well spread; tests/test_spread.py holds the spreading formula to the strip and square cases
-     - open
+     - The judged netlist carries the well network: a lateral p-well resistance, a junction share and a deep n-well resistance for every device, from the drawn geometry, inserted into Magic's extraction by ``make well``. The p-well floats at the carrier, as the ladder leaves it. With it held, R_in would read 615 kOhm at ss.
+     - signoff's rin row on the judged netlist, 90 runs: least 1321 kOhm at ss (``signoff run signoff/envdet.toml``); tests/test_well.py, tests/test_well_mesh.py, tests/test_well_rin.py
+     - fixed
+
+Review of the well change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 14
+     - One body node a finger makes transients about 15 times slower.
+     - serious
+     - The fingers of a device share one body node. The merged netlist was held once at tt against the per-finger one: C_in agrees exactly and R_in differs by 1.02 %, just past the 1 % set, because Magic gives two fingers of each device a double share of diffusion. The conversion gain is not compared yet, because the conversion bench does not exist.
+     - the well network reference, merged and per-finger bodies (commit 6674332); the two-core time of a whole run in the README
+     - listed miss (R_in 1.02 % against 1 %)
+   * - 15
+     - The prediction check would compare a model with the well against a netlist without it.
+     - serious
+     - One piece of code (``arledsizer.well``) builds the network from the GDS and from the layout parameter file, and the judged netlist carries it. The build fails when a drawn device has no body resistor. The prediction check itself belongs to the model.
+     - tests/test_well.py: GDS against parameter file within 5 % at five parameter sets, the check on a judged netlist short of a resistor, the insertion on hand-written netlists
+     - open until the prediction check exists
+   * - 16
+     - References tied to the detector's vbulk triple the ladder's load.
+     - moderate
+     - Each reference's vbulk follows the detector's through a unity-gain source and the element that stands for the ladder at the carrier.
+     - conversion bench (later part); signoff/pending row gain_ratio
+     - not built
+   * - 17
+     - A held p-well turns every body resistance into input loss.
+     - serious
+     - The block has no decoupling capacitor on vbulk, and the trim bench feeds vbulk through an inductor that is open at the carrier, beside 10 fF. Held, the least R_in is 764, 615 and 848 kOhm at tt, ss and ff (5 um fingers, "c"); floating, 3242, 2837 and 2925 kOhm.
+     - the well network reference, the p-well floats at the carrier
+     - fixed
+   * - 18
+     - The kit's pw2dn diode breaks current balance: its anode carries no current.
+     - moderate
+     - The capacitance and the diode current agree with the model's own parameters, but the model's rs, divided by the area, leaves about 1e-12 ohm, and the anode current is lost to rounding (without rs the currents balance). The network uses the depletion capacitance from the same parameters, at its largest corner and bias, and no diode.
+     - ``make -C sim/pw2dn typical`` and ``make -C sim/pw2dn cause``; tests/test_well.py holds the capacitance to the hand figure
+     - fixed
+   * - 19
+     - Wire resistance lowers R_in.
+     - moderate
+     - The judged netlist uses Magic's "rc" extraction, with vbulk's pieces joined because the well network replaces Magic's resistive p-well. The worst R_in falls from 2837 to 1321 kOhm at ss.
+     - signoff's rin row; ``make -C sim/fingers sweep``
+     - fixed

@@ -12,10 +12,10 @@ VARIANTS = $(addprefix nf,$(FINGERS))
 .PHONY: sweep table $(VARIANTS)
 
 sweep: $(VARIANTS)
-	python3 table.py $(addprefix $(OUT)/,$(VARIANTS))
+	cd $(ROOT) && build/venv/bin/python sim/fingers/table.py $(addprefix build/fingers/,$(VARIANTS))
 
 table:
-	python3 table.py $(addprefix $(OUT)/,$(VARIANTS))
+	cd $(ROOT) && build/venv/bin/python sim/fingers/table.py $(addprefix build/fingers/,$(VARIANTS))
 
 $(VARIANTS): nf%:
 	rm -rf $(OUT)/$@

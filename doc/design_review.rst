@@ -92,7 +92,7 @@ Findings of the first review
      - The CI budget holds only if runs spread over the cores.
      - moderate
      - The code search bisects, and a whole signoff run is timed on two cores.
-     - the trim bench bisects (code 15, then four codes) in place of a full scan; README: a whole signoff run takes 117 s on two cores with the trim bench (62 s) and the widened-stage fault (54 s)
+     - the trim bench bisects (code 15, then four codes) in place of a full scan; README: a whole signoff run on the judged "rc" netlist takes 288 s on two cores with the trim bench (149 s) and the widened-stage fault (139 s)
      - open until every bench is in
 
 Cases of the second review

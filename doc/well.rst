@@ -90,12 +90,16 @@ The ladder's output node has about 10 fF, or 150 kOhm at 109 MHz, far above the 
      - 12 x 5 um, "c"
      - 3242 / 2837 / 2925
      - 0.500 / 0.511 / 0.505
+   * - held
+     - 12 x 5 um, "rc"
+     - 565 / 471 / 617
+     - 0.599 / 0.625 / 0.597
    * - floating
      - 12 x 5 um, "rc"
      - 1433 / 1321 / 1425
      - 0.500 / 0.511 / 0.505
 
-The held and floating rows at "c" ran at commit 6674332 (``signoff sim signoff/envdet.toml trim --samples 30 --at held=1`` and ``signoff run signoff/envdet.toml --only pex,spec``), and the "rc" row at commit 0cbf64a (``make -C sim/fingers sweep``). The held figures reproduce the 616 kOhm at ss that put the well on the plan. The bandwidth is the same in both cases, because the inductor holds vbulk at baseband.
+The held rows ran with ``signoff sim signoff/envdet.toml trim --samples 30 --at held=1``, at commit 6674332 for "c" and 6b7c5e8 for "rc". The floating row at "c" ran with ``signoff run signoff/envdet.toml --only pex,spec`` at commit 6674332, and the one at "rc" with ``signoff run signoff/envdet.toml`` at commit 4ebec2b. The held figures reproduce the 616 kOhm at ss that put the well on the plan. The bandwidth is the same in both cases, because the inductor holds vbulk at baseband.
 
 Wire resistance
 ---------------

@@ -31,7 +31,7 @@ Rpw is the power-weighted resistance of the ring's interior, held at its edge, w
 
 The junction is the depletion capacitance of the kit's p-well to deep n-well diode, cj·A·(1 + V/pb)^-mj + cjsw·P·(1 + V/php)^-mjsw, with the model's mj, pb, mjsw and php and its cj and cjsw. signoff reads only plain numbers in an extracted netlist, so one value serves every corner. The network takes the largest: the ss corner's cj (21 % above tt) and 0.18 V of reverse bias, the least that any corner and code gives (0.36 V supply against the top code's 180 mV). A larger junction holds the p-well harder, which raises both the loss and C_in, so the value errs towards failing. For the drawn p-well (114.6 um x 7.86 um, 901 um² and 245 um of edge) it is 485 fF, against 391 fF at tt and 0.24 V.
 
-A lumped element per device is fine here, because every device has its own guard ring and each column (10.9 um) is shorter than the deep n-well's height between ring edges. A device drawn without its own ring, or a square well, would need the p-well split between taps.
+A lumped element per device is fine here. Every device has its own guard ring, so its body current has one short path to a tap, and the whole deep n-well under the p-well strip is 12 ohm, small beside the 227 ohm of p-well per device. A device drawn without its own ring would need its p-well split between taps, and a square well, whose deep n-well loss the design review puts ten times higher, would need its deep n-well split too.
 
 The geometry comes from the GDS (the stage cells, each device's guard ring, diffusion and gates, and the p-well as the deep n-well less the n-well ring) or from the layout parameter file, by the same arithmetic that the layout script uses. The second serves the sizing tool. Both give the same network within 5 % element by element (tests/test_well.py, five parameter sets).
 
@@ -99,7 +99,7 @@ The ladder's output node has about 10 fF, or 150 kOhm at 109 MHz, far above the 
      - 1433 / 1321 / 1425
      - 0.500 / 0.511 / 0.505
 
-The held rows ran with ``signoff sim signoff/envdet.toml trim --samples 30 --at held=1``, at commit 6674332 for "c" and 6b7c5e8 for "rc". The floating row at "c" ran with ``signoff run signoff/envdet.toml --only pex,spec`` at commit 6674332, and the one at "rc" with ``signoff run signoff/envdet.toml`` at commit 4ebec2b. The held figures reproduce the 616 kOhm at ss that put the well on the plan. The bandwidth is the same in both cases, because the inductor holds vbulk at baseband.
+The held rows ran with ``signoff sim signoff/envdet.toml trim --samples 30 --at held=1``, at commit 6674332 for "c" and 6b7c5e8 for "rc". The floating row at "c" ran with ``signoff run signoff/envdet.toml --only pex,spec`` at commit 6674332, and the one at "rc" with ``signoff run signoff/envdet.toml`` at commit 4ebec2b. The held row at "c" reproduces the 616 kOhm at ss that put the well on the plan. The bandwidth is the same in both cases, because the inductor holds vbulk at baseband.
 
 Wire resistance
 ---------------

@@ -429,8 +429,11 @@ def check(text, drawn, name="netlist", cell="envdet"):
     lines = _logical_lines(text)
     resistors = {line.split()[0] for line in lines if line.startswith("Rpw_")}
     missing = [device.name for device in drawn.devices if not any(r.startswith(f"Rpw_{device.name}") for r in resistors)]
-    bare = [line.split()[0] for line in lines
-            if line[:1] in "Xx" and "sky130_fd_pr__nfet" in line and not line.split()[4].startswith("pw_")]
+    devices = [line.split() for line in lines if line[:1] in "Xx" and "sky130_fd_pr__nfet" in line]
+    garbled = next((words for words in devices if len(words) < 6), None)
+    if garbled:
+        raise WellError(f"{name}: garbled device line '{' '.join(garbled)[:80]}'")
+    bare = [words[0] for words in devices if not words[4].startswith("pw_")]
     if missing or bare:
         raise WellError(f"{name}: {len(resistors)} body resistors for {len(drawn.devices)} drawn devices"
                         + (f"; none for {', '.join(missing)}" if missing else "")

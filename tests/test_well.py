@@ -219,3 +219,13 @@ def test_judged_netlist_with_a_body_off_the_network_fails(built, tmp_path):
     cut.write_text("\n".join(lines) + "\n")
     result = run("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
     assert refused(result, "1 nfets with their body off the well network")
+
+
+def test_judged_netlist_with_a_garbled_device_line_fails(built, tmp_path):
+    lines = (built / "build" / "well" / "envdet.spice").read_text().splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith("X") and "nfet" in line)
+    lines[first] = " ".join(lines[first].split()[:2] + ["sky130_fd_pr__nfet_01v8_lvt"])
+    cut = tmp_path / "cut.spice"
+    cut.write_text("\n".join(lines) + "\n")
+    result = run("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
+    assert refused(result, "cut.spice", "garbled device line")

@@ -5,8 +5,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 VENV = build/venv
 PARAMS = layout/envdet_params.tcl
+JOBS ?= $(shell nproc)
+FINGERS ?= 12
 
-.PHONY: all netlist layout well signoff test setup clean
+.PHONY: all netlist layout well signoff tables check test setup clean
 
 all: netlist layout well
 
@@ -41,6 +43,14 @@ build/well/envdet.spice: build/extracted/envdet.spice build/gds/envdet.gds arled
 
 signoff: netlist layout well
 	signoff run signoff/envdet.toml
+
+# device tables: one ngspice run a flavour, corner and temperature
+tables: | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer.tables --jobs $(JOBS) --fingers $(FINGERS)
+
+# the model against ngspice on the drawn core, schematic and judged netlists
+check: netlist layout well | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer check --jobs $(JOBS) --ked --rst doc/model_check.rst
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

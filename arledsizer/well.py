@@ -256,7 +256,12 @@ def read_params(path):
 
 def from_params(path):
     """The devices and the p-well that layout/envdet.tcl draws for a parameter file."""
-    sizes = read_params(path)
+    return from_sizes(read_params(path), path)
+
+
+def from_sizes(sizes, path="sizes"):
+    """The same from the sizes of a parameter file (flavour, stages, w, l, fingers, cc_w, cc_l,
+    ch_w, ch_l and stage)."""
     count = int(sizes["stages"])
     names = [f"up{k}" for k in range(count, 0, -1)] + [f"dn{k}" for k in range(1, count + 1)]
     own = {}

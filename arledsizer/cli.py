@@ -1,0 +1,173 @@
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from . import check, kit, model, spice, tables, well
+
+ROOT = Path(__file__).resolve().parents[1]
+REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError)
+SUPPLY = {"tt": 0.4, "ss": 0.36, "ff": 0.44}
+
+
+def _commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=30)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, timeout=30).stdout.strip()
+    except (FileNotFoundError, subprocess.TimeoutExpired):
+        return "unknown"
+    return (result.stdout.strip() or "unknown") + (" with local changes" if dirty else "")
+
+
+def drawn_point(params):
+    sizes = well.read_params(params)
+    if sizes["stage"]:
+        raise model.ModelError(f"{params}: stages of their own sizes are not modelled")
+    return model.Point(flavour=sizes["flavour"], stages=int(sizes["stages"]), width=sizes["w"], length=sizes["l"],
+                       fingers=int(sizes["fingers"]), cc=kit.mim(sizes["cc_w"], sizes["cc_l"]),
+                       ch=kit.mim(sizes["ch_w"], sizes["ch_l"]))
+
+
+def _cases(args, table):
+    base = drawn_point(args.params)
+    corners, biases, feeds = args.corner, args.vbulk, args.feed
+    cases = []
+    if "schematic" in args.netlist:
+        found, unit = check.points(base, table, corners, biases, args.multiple, feeds)
+        print(f"check: node capacitance {unit * 1e15:.1f} fF at tt and 164 mV; multiples {', '.join(f'{m:g}' for m in args.multiple)}")
+        for label, point in found:
+            drawn = well.from_sizes(point.sizes())
+            network = well.network(drawn, reverse_bias=point.vdd - point.vbulk, corner=point.corner)
+            cases.append((label, point, drawn, network, None, point.corner == "tt" and point.tap is None))
+    if "extracted" in args.netlist:
+        drawn = well.from_params(args.params)
+        network = well.network(drawn)
+        wires = check.wiring(Path(args.extracted).read_text(), network)
+        network = well.Network(network.elements + wires)
+        print(f"check: {len(wires)} wiring capacitors of the judged netlist go into the model, "
+              f"{1e15 * sum(element.value for element in wires):.0f} fF in all")
+        for corner in corners:
+            for bias in biases:
+                for feed in feeds:
+                    point = replace(base, corner=corner, vbulk=bias, vdd=SUPPLY[corner],
+                                    tap=None if feed == "held" else check.TAP, instances=base.fingers)
+                    # one transient on the judged netlist: it runs about 30 times slower
+                    middle = bias == sorted(biases)[len(biases) // 2]
+                    cases.append((f"extracted {corner} {1e3 * bias:.0f}mV {feed}", point, drawn, network,
+                                  Path(args.extracted), corner == "tt" and feed == "held" and middle))
+    return cases
+
+
+def _one(case, table, work, ked):
+    label, point, drawn, network, dut, transient = case
+    folder = Path(work) / label.replace(" ", "_")
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.perf_counter()
+    prediction = model.Detector(point, table, network, drawn).predict()
+    modelled = time.perf_counter() - started
+    if dut is None:
+        dut = folder / "envdet.spice"
+        dut.write_text(check.netlist(point, network, drawn))
+    started = time.perf_counter()
+    figures = check.simulate(point, folder, dut)
+    simulated = time.perf_counter() - started
+    if ked and transient:
+        slowest = min(figures["bw_outp"], figures["bw_outn"])
+        seconds = 5 / (2 * math.pi * slowest)
+        figures.update(check.simulate_ked(point, folder, dut, seconds))
+    return label, prediction, figures, modelled, simulated
+
+
+def check_command(args):
+    if not Path(args.params).is_file():
+        raise well.WellError(f"{args.params}: parameter file not found")
+    if "extracted" in args.netlist and not Path(args.extracted).is_file():
+        raise well.WellError(f"{args.extracted}: judged netlist not found (make well builds it)")
+    base = drawn_point(args.params)
+    table = tables.Table(base.flavour, args.tables)
+    cases = _cases(args, table)
+    print(f"check: {len(cases)} points on {args.jobs} jobs")
+    results, done = [], 0
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        for result in pool.map(lambda case: _one(case, table, args.work, args.ked), cases):
+            done += 1
+            label, prediction, figures, _, _ = result
+            held = sum(row[4] for row in check.rows(prediction, figures))
+            print(f"check: {done}/{len(cases)} {label}: {held} of {len(check.rows(prediction, figures))} within "
+                  f"tolerance ({time.monotonic() - started:.0f} s)", flush=True)
+            results.append(result)
+    misses = 0
+    lines = []
+    for label, prediction, figures, _, _ in results:
+        for name, value, reference, tolerance, ok in check.rows(prediction, figures):
+            misses += not ok
+            lines.append((label, name, value, reference, value / reference if reference else math.inf, tolerance, ok))
+    width = max(len(line[0]) for line in lines)
+    for line in lines:
+        print(f"{line[0]:<{width}}  {line[1]:<26} {line[2]:>12.4g} {line[3]:>12.4g} {line[4]:>7.3f} "
+              f"{'held' if line[6] else 'MISS'} ({100 * line[5]:g} %)")
+    print(f"check: {len(lines) - misses} of {len(lines)} comparisons within tolerance, {misses} missed")
+    transients = [(label, figures["ked"], figures["ked_step"], figures["ked_settle"])
+                  for label, _, figures, _, _ in results if "ked" in figures]
+    for label, ked, step, settle in transients:
+        print(f"{label:<{width}}  transient k_ED {ked:.4g} /V, {100 * step:+.2f} % when the step halves, "
+              f"{100 * settle:+.2f} % over the last fifth")
+    if args.rst:
+        write_rst(args, lines, transients)
+    return 0
+
+
+def _rst_table(header, rows):
+    widths = [max(len(header[k]), *(len(row[k]) for row in rows)) for k in range(len(header))]
+    rule = "  ".join("=" * w for w in widths)
+    return ([rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
+            + ["  ".join(cell.ljust(w) for cell, w in zip(row, widths)).rstrip() for row in rows] + [rule, ""])
+
+
+def write_rst(args, lines, transients):
+    command = "python -m arledsizer check " + " ".join(sys.argv[2:])
+    out = [f".. generated by arledsizer.check: {command} at commit {_commit()}", ""]
+    out += _rst_table(("point", "figure", "model", "ngspice", "ratio", "tolerance", "result"),
+                      [(label, name, f"{value:.4g}", f"{reference:.4g}", f"{ratio:.3f}", f"{100 * tolerance:g} %",
+                        "held" if ok else "miss") for label, name, value, reference, ratio, tolerance, ok in lines])
+    if transients:
+        out += ["The k_ED transients, at the finer of two steps:", ""]
+        out += _rst_table(("point", "k_ED (1/V)", "change when the step halves", "change over the last fifth"),
+                          [(label, f"{ked:.4g}", f"{100 * step:+.2f} %", f"{100 * settle:+.2f} %")
+                           for label, ked, step, settle in transients])
+    Path(args.rst).write_text("\n".join(out))
+    print(f"check: wrote {args.rst}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arledsizer", description="Size passive pseudo-balun envelope detectors.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("check", help="hold the model against ngspice on the drawn core")
+    run.add_argument("--params", default="layout/envdet_params.tcl")
+    run.add_argument("--tables", default=str(ROOT / "data" / "tables"))
+    run.add_argument("--extracted", default="build/well/envdet.spice")
+    run.add_argument("--netlist", nargs="+", choices=("schematic", "extracted"), default=["schematic", "extracted"])
+    run.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
+    run.add_argument("--vbulk", nargs="+", type=float, default=[0.10, 0.14, 0.18])
+    run.add_argument("--multiple", nargs="+", type=float, default=[1.0, 2.0, 8.0])
+    run.add_argument("--feed", nargs="+", choices=("held", "tap"), default=["held", "tap"])
+    run.add_argument("--ked", action="store_true",
+                     help="also run the k_ED transients at tt with vbulk held (the judged netlist at the middle bias)")
+    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    run.add_argument("--work", default="build/check")
+    run.add_argument("--rst", help="write the comparison as a reStructuredText table")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "check":
+            return check_command(args)
+    except REFUSED as problem:
+        print(f"arledsizer: {problem}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,123 @@
+import os
+import re
+from pathlib import Path
+
+FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "nfet_03v3_nvt")
+CORNERS = ("tt", "ss", "ff")
+TEMPERATURES = (0.0, 27.0, 70.0)
+
+# drawn source and drain strips: the kit's generator and the xschem symbols
+GATE_SPACE = 0.29
+
+# cap_mim_m3_1 of the continuous models: C = ca * (w + dw) * (l + dw)
+MIM_CA = 2e-15
+MIM_DW = 0.15
+
+
+class KitError(Exception):
+    """Refused input: the message names it."""
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def library():
+    return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def models():
+    return pdk_root() / "sky130A/libs.tech/combined/continuous/models_fet.spice"
+
+
+def check_flavour(flavour):
+    if flavour not in FLAVOURS:
+        raise KitError(f"flavour '{flavour}' is none of {', '.join(FLAVOURS)}")
+    return flavour
+
+
+_bins = {}
+
+
+def bins(flavour):
+    """(lmin, lmax, wmin, wmax) in um of every model bin, W per finger."""
+    check_flavour(flavour)
+    if flavour in _bins:
+        return _bins[flavour]
+    path = models()
+    if not path.is_file():
+        raise KitError(f"model file {path} not found")
+    text = path.read_text()
+    start = re.search(rf"\.subckt\s+sky130_fd_pr__{flavour}\s", text)
+    end = text.find(f".ends sky130_fd_pr__{flavour}\n", start.start()) if start else -1
+    if end < 0:
+        raise KitError(f"flavour '{flavour}' has no model in {path}")
+    found = []
+    for chunk in text[start.start():end].split(".model")[1:]:
+        bin = []
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", chunk, re.IGNORECASE)
+            if not match:
+                raise KitError(f"a model bin of {flavour} has no {key} in {path}")
+            bin.append(float(match.group(1)) * 1e6)
+        found.append(tuple(bin))
+    if not found:
+        raise KitError(f"flavour '{flavour}' has no model bins in {path}")
+    _bins[flavour] = found
+    return found
+
+
+def body_network(flavour):
+    """rbpb, rbpd, rbps, rbdb and rbsb (ohms) and gbmin (S) of the flavour's first model bin."""
+    check_flavour(flavour)
+    path = models()
+    if not path.is_file():
+        raise KitError(f"model file {path} not found")
+    text = path.read_text()
+    start = re.search(rf"\.subckt\s+sky130_fd_pr__{flavour}\s", text)
+    end = text.find(f".ends sky130_fd_pr__{flavour}\n", start.start()) if start else -1
+    if end < 0:
+        raise KitError(f"flavour '{flavour}' has no model in {path}")
+    found = {}
+    for key in ("rbpb", "rbpd", "rbps", "rbdb", "rbsb", "gbmin"):
+        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text[start.start():end], re.IGNORECASE)
+        if not match:
+            raise KitError(f"{flavour} has no {key} in {path}")
+        found[key] = float(match.group(1))
+    return found
+
+
+def in_bins(flavour, length, finger):
+    return any(lmin - 1e-6 <= length <= lmax + 1e-6 and wmin - 1e-6 <= finger <= wmax + 1e-6
+               for lmin, lmax, wmin, wmax in bins(flavour))
+
+
+def check_size(flavour, length, finger):
+    if not in_bins(flavour, length, finger):
+        spans = bins(flavour)
+        raise KitError(f"{flavour}: W per finger {finger:g} um at L = {length:g} um is outside every model bin "
+                       f"(W per finger {min(b[2] for b in spans):g} to {max(b[3] for b in spans):g} um, "
+                       f"L {min(b[0] for b in spans):g} to {max(b[1] for b in spans):g} um)")
+
+
+def strips(fingers):
+    """Diffusion strips on the drain and on the source side of a device of n fingers."""
+    return (fingers + 1) // 2, (fingers + 2) // 2
+
+
+def junctions(width, fingers):
+    """ad, as (um^2) and pd, ps (um) as the schematic gives them."""
+    finger = width / fingers
+    drain, source = strips(fingers)
+    return (drain * finger * GATE_SPACE, source * finger * GATE_SPACE,
+            2 * drain * (finger + GATE_SPACE), 2 * source * (finger + GATE_SPACE))
+
+
+def mim(width, length):
+    return MIM_CA * (width + MIM_DW) * (length + MIM_DW)
+
+
+def mim_side(capacitance):
+    """Side in um of a square cap_mim_m3_1 of a capacitance in F, snapped to 5 nm."""
+    side = (capacitance / MIM_CA) ** 0.5 - MIM_DW
+    return max(round(side / 0.005) * 0.005, 2.0)

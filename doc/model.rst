@@ -1,0 +1,133 @@
+Detector model
+==============
+
+The sizing tool predicts the detector's figures from device tables instead of simulating every candidate. ``arledsizer.model`` builds the network of the 2N-stage chain with its p-well and deep n-well network and the element that feeds vbulk, and solves it with numpy. ``arledsizer check`` writes the netlist of a point, runs ngspice on it and prints the model and ngspice side by side.
+
+Network
+-------
+
+Every diode-connected device is a three-terminal element (drain and gate, source, body). Its currents and small-signal admittances come from the device table, scaled by its finger count, and its body reaches the well network through BSIM4's own body resistance (rbpb in parallel with rbpd + rbdb and rbps + rbsb, 25 Ohm with the kit's 50 Ohm values), divided by the number of kit instances. The schematic draws one instance a device and Magic's extraction one a finger.
+
+The well network is the one that ``make well`` inserts into the judged netlist (doc/well.rst): for each device a lateral p-well resistance to vbulk, the junction inside its guard ring, the junction of the rest of its p-well column and its share of the deep n-well resistance to vdd. Cc runs from each middle node to rf, Ch from each stage output to vss, and each output carries the 0.4 pF load. vbulk is either held by an ideal source or fed through a resistive stand-in for the ladder tap (300 MOhm) with 10 fF to ground, so that the p-well floats at the carrier and at baseband.
+
+The model gives these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - method
+   * - operating point
+     - Newton iteration on the chain nodes and, with a tap, on vbulk, with the junction injection of every diffusion; the bodies sit at vbulk at dc
+   * - R_in, C_in
+     - input admittance at the carrier with the p-well and deep n-well nodes in the network
+   * - bandwidth
+     - frequency where |Z_out| of each output, with rf grounded, falls to 1/sqrt(2) of its value at 1 mHz, found on a 40 points a decade sweep and refined by bisection; the lower output is the block's
+   * - noise
+     - square root of the integral of 4kT·Re(Z) between outp and outn from 0.1 Hz to 10 kHz
+   * - kT/C
+     - kT times the differential elastance of the outputs, with the well and body resistances shorted and every other resistance open, the hand figure the noise integral is held to
+   * - k_ED
+     - each device's second derivatives at its operating point against the phasors of its diode and body voltages for 1 V peak on rf, ¼·Re(xᴴHx), carried through the dc network to the outputs; the differential shift over the square of the peak input
+
+Device tables
+-------------
+
+``make tables`` runs ngspice once for every flavour, corner (tt, ss, ff) and temperature (0, 27 and 70 °C), 27 runs in all, and writes ``data/tables/<flavour>.npz``. Each run instances one finger for every length and finger width of the grid and every body voltage, hung from one diode drive and one body drive through ammeters, and steps the diode voltage in a loop of ``op`` and two one-point ``.ac`` runs at 1 MHz. Instancing costs far more than solving, so the loop keeps the instances and changes two sources a step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - axis
+     - values
+   * - diode voltage
+     - -100 to 100 mV in 10 mV steps, with 1 uV beside 0 V
+   * - body above source
+     - -50 to 250 mV in 25 mV steps
+   * - L (um)
+     - 0.15, 0.25, 0.35, 0.5, 1, 2, 4, 8 (nfet_01v8 and nfet_01v8_lvt); 0.5, 0.6, 0.9 (nfet_03v3_nvt)
+   * - W a finger (um)
+     - 0.42, 1, 3, 5, 7, 15 (lvt); 0.42, 0.55, 1, 3, 5, 7, 15 (nfet_01v8); 0.42, 0.7, 1, 4, 7, 15 (nvt)
+   * - junction forward bias
+     - -300 to 300 mV in 25 mV steps, per um² and per um of edge, drain side
+   * - p-well to deep n-well reverse bias
+     - -100 to 500 mV in 50 mV steps, per um² and per um (the kit's pw2dn diode)
+
+Each table holds the drain and body currents, the 2 x 2 conductance and capacitance matrices over drain and body with the source as reference, and the gate capacitances cgg, cgd, cgs and cgb at 0 V. The metadata names the generator, the command, the kit, the ngspice version and the finger count whose strips the units draw. All 27 runs took 3 min 22 s on 8 cores (``time make tables``, 22 min of CPU), and the three tables take 11 MB.
+
+Three properties of the kit's BSIM4 models set how the tables are built.
+
+* A junction whose perimeter is shorter than the gate width is dropped (the perimeter less W goes negative and the saturation current is set to zero), so a finger drawn without its diffusion does not add up to the device. Every unit therefore draws its share of the strips of a device of 12 fingers (ad = int((nf+1)/2)·W·0.29/nf and so on), and the model adds the difference for another finger count from the junction probes, whose base perimeter is kept above W.
+* Every instance carries gbmin (1 pS) across each junction. Twelve units carry twelve, the schematic's one device one, and the extracted netlist twelve, so the model adds or removes (instances - fingers)·gbmin. At 164 mV this term is 1.8 pA of a device's 2.6 pA drain junction current, so it changes the operating point by more than a third.
+* Source and drain swap at 0 V, where the body capacitances step (c_bd of a 5 um finger from -4.5 to -6.4 fF at 164 mV). The grid has 0 V and 1 uV, no slope is taken across the step, and the operating points of the chain lie on one side of it.
+
+Between grid points, currents and conductances are cubic Hermite with the tabulated conductances and their slopes, capacitances bilinear, L and W a finger log-linear on the quantities per um of width, and temperature linear. Twelve units of 5 um, corrected for gbmin, agree with the kit's device of 12 fingers within 2 % in drain current and admittance at -20, 0 and 20 mV (tests/test_tables.py).
+
+Prediction check
+----------------
+
+``make check`` runs ``python -m arledsizer check --ked`` on the drawn core (N = 3, 12 fingers of 5 um, L = 0.35 um).
+
+* Schematic netlist: at tt, ss and ff with their supplies, at vbulk 100, 140 and 180 mV, at Cc = Ch = 1, 2 and 8 times the node capacitance (147.9 fF at tt and 164 mV; ``make -C sim/node typical`` gives 148 fF), vbulk held and through the tap stand-in. The check writes the netlist with the kit's devices and cap_mim_m3_1, and attaches the same well network as the model, at the point's corner and reverse bias.
+* Judged netlist (build/well/envdet.spice): at every corner and bias, held and through the tap, at the drawn 11 um capacitors. The model carries that netlist's own well network and its wiring capacitance between nets (66 capacitors, 703 fF, each net's pieces joined).
+* k_ED: at tt with vbulk held, a transient with the carrier at a thousandth of its frequency and 5 mV peak, for five time constants of the slower output, with tight tolerances (reltol 1e-6, chgtol 1e-20). At default tolerances the rectified shift is lost to charge error: 50 points a cycle read 7.2 /V where the converged figure is 15.6 /V. The check runs 100 and 200 points a cycle and prints the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - figure
+     - tolerance
+     - against
+   * - C_in
+     - 10 %
+     - ngspice .ac at the carrier
+   * - R_in
+     - 25 %
+     - ngspice .ac at the carrier
+   * - bandwidth, each output
+     - 15 %
+     - ngspice .ac of Z_out, -3 dB from 1 mHz
+   * - noise
+     - 2 %
+     - kT/C of the outputs, the model's own hand figure
+   * - noise
+     - 25 %
+     - ngspice .noise, ratio printed
+   * - k_ED
+     - 25 %
+     - the transient at tt
+
+Results
+~~~~~~~
+
+RESULTS
+
+The full table, with the command and the commit that made it:
+
+.. include:: model_check.rst
+
+Speed
+-----
+
+SPEED
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - command
+     - what it does
+   * - ``make tables``
+     - builds data/tables/ from the kit (``JOBS``, ``FINGERS``)
+   * - ``make check``
+     - builds the netlists and runs the prediction check, writing doc/model_check.rst
+   * - ``python -m arledsizer check --netlist schematic --corner tt --vbulk 0.164``
+     - one part of the check; every option narrows the matrix
+   * - ``make -C sim/model speed``
+     - the model's time against ngspice's

@@ -338,8 +338,11 @@ class Detector:
         y = g[None] + 1j * omega[:, None, None] * c[None]
         return np.linalg.solve(y, np.broadcast_to(ports, (len(omega), size, 2)))
 
-    def bandwidths(self, g, c):
-        frequencies = np.logspace(math.log10(LOW_HZ), math.log10(HIGH_HZ), 7 * 40 + 1)
+    def bandwidths(self, g, c, per_decade=10, fine=64):
+        """The -3 dB frequency of each output: a coarse sweep, then a fine one between the two
+        sweep points around each crossing."""
+        frequencies = np.logspace(math.log10(LOW_HZ), math.log10(HIGH_HZ),
+                                  int(per_decade * math.log10(HIGH_HZ / LOW_HZ)) + 1)
         z = self.impedance(frequencies, g, c)
         found, low = {}, {}
         for port, net in enumerate(("outp", "outn")):
@@ -348,18 +351,13 @@ class Detector:
             target = magnitude[0] / math.sqrt(2)
             f = crossing(frequencies, magnitude, target)
             if math.isfinite(f):
-                # refine between the sweep points
                 k = int(np.searchsorted(frequencies, f))
-                a, b = math.log10(frequencies[max(k - 1, 0)]), math.log10(frequencies[min(k, len(frequencies) - 1)])
-                for _ in range(40):
-                    middle = (a + b) / 2
-                    value = abs(self.impedance([10 ** middle], g, c)[0, self.index[net], port])
-                    a, b = (middle, b) if value > target else (a, middle)
-                f = 10 ** ((a + b) / 2)
+                local = np.logspace(math.log10(frequencies[k - 1]), math.log10(frequencies[k]), fine)
+                f = crossing(local, np.abs(self.impedance(local, g, c)[:, self.index[net], port]), target)
             found[net] = f
         return found, low
 
-    def noise(self, g, c, per_decade=100):
+    def noise(self, g, c, per_decade=40):
         """rms differential output noise from 4kT Re(Z) over the band, and kT/C at the outputs."""
         low, high = NOISE_BAND
         frequencies = np.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)

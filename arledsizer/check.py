@@ -47,11 +47,11 @@ def netlist(point, network, drawn):
     return "\n".join(lines) + "\n"
 
 
-def bench(point, dut):
-    """op, the input admittance at the carrier, Z_out of each output and .noise."""
+def _circuit(title, point, dut, source):
+    """The block between its supplies, vbulk held or fed through the tap, the loads and the rf source."""
     feed = (f"vbias vbulk 0 dc {point.vbulk:g}" if point.tap is None else
             f"vbias tap 0 dc {point.vbulk:g}\nrtap tap vbulk {point.tap:g}\nctap vbulk 0 {point.tap_cap:g}")
-    return f"""prediction check bench
+    return f"""{title}
 .lib {kit.library()} {point.corner}
 .temp {point.temperature:g}
 .include {dut}
@@ -60,11 +60,16 @@ vdd vdd 0 {point.vdd:g}
 vss vss 0 0
 vcm vcm 0 0
 {feed}
-vrf rf 0 dc 0 ac 0
-iop 0 outp dc 0 ac 0
-ion 0 outn dc 0 ac 0
+vrf rf 0 {source}
 cp outp 0 {point.cload:g}
 cn outn 0 {point.cload:g}
+"""
+
+
+def bench(point, dut):
+    """op, the input admittance at the carrier, Z_out of each output and .noise."""
+    return _circuit("prediction check bench", point, dut, "dc 0 ac 0") + f"""iop 0 outp dc 0 ac 0
+ion 0 outn dc 0 ac 0
 .control
 set num_threads=1
 set numdgt=8
@@ -103,22 +108,9 @@ def transient(point, dut, seconds, points):
     """A carrier at a thousandth of its frequency and a fixed peak, for the rectified outputs."""
     frequency = point.carrier / SUBSTITUTE
     step = 1 / frequency / points
-    feed = (f"vbias vbulk 0 dc {point.vbulk:g}" if point.tap is None else
-            f"vbias tap 0 dc {point.vbulk:g}\nrtap tap vbulk {point.tap:g}\nctap vbulk 0 {point.tap_cap:g}")
     window = 10 / frequency
-    return f"""prediction check transient
-.lib {kit.library()} {point.corner}
-.temp {point.temperature:g}
-.include {dut}
-xdut rf outp outn vcm vbulk vdd vss envdet
-vdd vdd 0 {point.vdd:g}
-vss vss 0 0
-vcm vcm 0 0
-{feed}
-vrf rf 0 dc 0 sin(0 {TRANSIENT_PEAK:g} {frequency:g})
-cp outp 0 {point.cload:g}
-cn outn 0 {point.cload:g}
-{TRANSIENT_OPTIONS}
+    return _circuit("prediction check transient", point, dut,
+                    f"dc 0 sin(0 {TRANSIENT_PEAK:g} {frequency:g})") + f"""{TRANSIENT_OPTIONS}
 .control
 set num_threads=1
 set numdgt=8

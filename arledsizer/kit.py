@@ -36,55 +36,44 @@ def check_flavour(flavour):
     return flavour
 
 
-_bins = {}
+_blocks = {}
+
+
+def _block(flavour):
+    """The flavour's subcircuit in the continuous models, read once."""
+    check_flavour(flavour)
+    if flavour not in _blocks:
+        path = models()
+        if not path.is_file():
+            raise KitError(f"model file {path} not found")
+        text = path.read_text()
+        start = re.search(rf"\.subckt\s+sky130_fd_pr__{flavour}\s", text)
+        end = text.find(f".ends sky130_fd_pr__{flavour}\n", start.start()) if start else -1
+        if end < 0:
+            raise KitError(f"flavour '{flavour}' has no model in {path}")
+        _blocks[flavour] = text[start.start():end]
+    return _blocks[flavour]
+
+
+def _value(text, key, what):
+    match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text, re.IGNORECASE)
+    if not match:
+        raise KitError(f"{what} has no {key} in {models()}")
+    return float(match.group(1))
 
 
 def bins(flavour):
     """(lmin, lmax, wmin, wmax) in um of every model bin, W per finger."""
-    check_flavour(flavour)
-    if flavour in _bins:
-        return _bins[flavour]
-    path = models()
-    if not path.is_file():
-        raise KitError(f"model file {path} not found")
-    text = path.read_text()
-    start = re.search(rf"\.subckt\s+sky130_fd_pr__{flavour}\s", text)
-    end = text.find(f".ends sky130_fd_pr__{flavour}\n", start.start()) if start else -1
-    if end < 0:
-        raise KitError(f"flavour '{flavour}' has no model in {path}")
-    found = []
-    for chunk in text[start.start():end].split(".model")[1:]:
-        bin = []
-        for key in ("lmin", "lmax", "wmin", "wmax"):
-            match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", chunk, re.IGNORECASE)
-            if not match:
-                raise KitError(f"a model bin of {flavour} has no {key} in {path}")
-            bin.append(float(match.group(1)) * 1e6)
-        found.append(tuple(bin))
+    found = [tuple(_value(chunk, key, f"a model bin of {flavour}") * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
+             for chunk in _block(flavour).split(".model")[1:]]
     if not found:
-        raise KitError(f"flavour '{flavour}' has no model bins in {path}")
-    _bins[flavour] = found
+        raise KitError(f"flavour '{flavour}' has no model bins in {models()}")
     return found
 
 
 def body_network(flavour):
     """rbpb, rbpd, rbps, rbdb and rbsb (ohms) and gbmin (S) of the flavour's first model bin."""
-    check_flavour(flavour)
-    path = models()
-    if not path.is_file():
-        raise KitError(f"model file {path} not found")
-    text = path.read_text()
-    start = re.search(rf"\.subckt\s+sky130_fd_pr__{flavour}\s", text)
-    end = text.find(f".ends sky130_fd_pr__{flavour}\n", start.start()) if start else -1
-    if end < 0:
-        raise KitError(f"flavour '{flavour}' has no model in {path}")
-    found = {}
-    for key in ("rbpb", "rbpd", "rbps", "rbdb", "rbsb", "gbmin"):
-        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text[start.start():end], re.IGNORECASE)
-        if not match:
-            raise KitError(f"{flavour} has no {key} in {path}")
-        found[key] = float(match.group(1))
-    return found
+    return {key: _value(_block(flavour), key, flavour) for key in ("rbpb", "rbpd", "rbps", "rbdb", "rbsb", "gbmin")}
 
 
 def in_bins(flavour, length, finger):

@@ -10,7 +10,6 @@ from pathlib import Path
 
 from . import check, kit, model, spice, tables, well
 
-ROOT = Path(__file__).resolve().parents[1]
 REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError)
 SUPPLY = {"tt": 0.4, "ss": 0.36, "ff": 0.44}
 
@@ -153,7 +152,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("check", help="hold the model against ngspice on the drawn core")
     run.add_argument("--params", default="layout/envdet_params.tcl")
-    run.add_argument("--tables", default=str(ROOT / "data" / "tables"))
+    run.add_argument("--tables", default=str(tables.FOLDER))
     run.add_argument("--extracted", default="build/well/envdet.spice")
     run.add_argument("--netlist", nargs="+", choices=("schematic", "extracted"), default=["schematic", "extracted"])
     run.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))

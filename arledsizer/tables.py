@@ -13,6 +13,7 @@ import numpy as np
 from . import kit, spice
 
 FORMAT = 1
+FOLDER = Path(__file__).resolve().parents[1] / "data" / "tables"
 TABLE_FREQUENCY = 1e6
 
 # diode voltage, body above source, junction forward voltage, well reverse bias (V)
@@ -263,7 +264,7 @@ def _blend(array, axis_index, k, weight):
 class Table:
     """The device table of one flavour."""
 
-    def __init__(self, flavour, folder="data/tables"):
+    def __init__(self, flavour, folder=FOLDER):
         kit.check_flavour(flavour)
         path = Path(folder) / f"{flavour}.npz"
         if not path.is_file():

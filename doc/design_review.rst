@@ -20,13 +20,13 @@ Findings of the first review
      - Cc and Ch scaled with W make the bandwidth independent of W, so N = 5 reaches 33.3 Hz at ss only with a capacitor multiple near 1.
      - serious
      - The sweep covers N, W and the multiples of Cc and Ch apart, with the bandwidth from the full line model. The drawn start is N = 3, multiple 2, W = 50 um.
-     - The prediction check holds the model's bandwidth against ngspice at multiples 1, 2 and 8 at every corner (doc/model.rst, within 1 %). tests/test_model.py holds it at N = 5, multiple 8, ss and 164 mV at 50 and 200 um. There the bandwidth rises from 7.0 to 7.9 Hz, not flat as the review found, because the fixed 0.4 pF load weighs less against Ch at 200 um, and ngspice agrees within 1 %. The test that it does not rise stays in as a listed miss. The sweep itself belongs to the sizing sweep.
-     - listed miss (7.0 to 7.9 Hz from 50 to 200 um); sweep open
+     - The prediction check holds the model's bandwidth against ngspice at multiples 1, 2 and 8 at every corner (doc/model.rst, within 3.2 %). tests/test_model.py holds it at N = 5, multiple 8, ss and 164 mV at 50 and 200 um. There the model's bandwidth rises from 7.0 to 7.8 Hz (ngspice 7.1 to 8.1 Hz), not flat as the review found, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise stays in as a listed miss. The sweep itself belongs to the sizing sweep.
+     - listed miss (7.0 to 7.8 Hz from 50 to 200 um); sweep open
    * - 2
      - Drawn junctions change every figure: p-well current, output offsets and C_in.
      - serious
      - Source and drain diffusions are shared between the fingers of every device, and each device has its own guard ring. The tables are built with the drawn areas (later part).
-     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn). The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection (outp within 0.1 % of ngspice). The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap (doc/model.rst). On the judged netlist R_in misses, because the model leaves out the extraction's wire resistance.
+     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn). The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection (outp 29.21 mV against ngspice's 29.22 mV on the judged netlist). The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap (doc/model.rst). On the judged netlist R_in misses, because the model leaves out the extraction's wire resistance.
      - open until the ladder is in place; R_in on the judged netlist listed
    * - 3
      - A ladder on the substrate does not divide vdd evenly.
@@ -73,9 +73,9 @@ Findings of the first review
    * - 10
      - ngspice .noise reads 0.83 to 0.85 of 4kT·Re(Z_out) at zero drain bias.
      - moderate
-     - The model is held to kT/C within 2 % and to .noise within 25 % with the ratio printed. On the drawn core .noise reads 0.43 to 0.49 of the model's 4kT·Re(Z_out), not 0.83 to 0.85, so every .noise comparison misses. The model's integral itself agrees with ngspice's Z_out to the bandwidth within 1 % and with an RC stand-in's .noise within 1 %, so the low reading is BSIM4's channel noise at zero drain bias (tnoimod 1).
+     - The model is held to kT/C within 2 % and to .noise within 25 % with the ratio printed. On the drawn core .noise reads 0.24 to 0.77 of the model's 4kT·Re(Z_out), lowest at ss, not 0.83 to 0.85, so every .noise comparison misses. The model's Z_out agrees with ngspice's to the bandwidth within 3 %, and .noise on an RC stand-in reads within 1 % of kT/C, so the low reading is BSIM4's channel noise at zero drain bias in weak inversion (tnoimod 1). The noise integral misses kT/C by up to 5.2 % at ff, because the band stops at 10 kHz.
      - prediction check (doc/model.rst); tests/test_model.py holds the integral to kT/C
-     - listed miss (.noise ratio; kT/C by up to 5 % at ff)
+     - listed miss (.noise ratio 0.24 to 0.77; kT/C by up to 5.2 %)
    * - 11
      - The coil Q depends on the gain convention.
      - moderate

@@ -103,7 +103,57 @@ Prediction check
 Results
 ~~~~~~~
 
-RESULTS
+``make check`` at commit ad23a1f ran 72 points and 10 transients in 29 min 47 s on 8 cores, of which the transient on the judged netlist took 26 min. Every ratio below is the model's figure over ngspice's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 20 20 20
+
+   * - figure
+     - tolerance
+     - schematic netlist, 54 points
+     - judged netlist, 18 points
+     - held
+   * - C_in
+     - 10 %
+     - 1.000 to 1.003
+     - 1.000 to 1.001
+     - all
+   * - R_in
+     - 25 %
+     - 0.984 to 1.064
+     - 1.306 to 2.294
+     - schematic only
+   * - bandwidth, each output
+     - 15 %
+     - 0.970 to 1.032
+     - 0.998 to 1.007
+     - all
+   * - k_ED
+     - 25 %
+     - 1.054 to 1.102 (9 transients)
+     - 1.051 (one transient)
+     - all
+   * - noise against kT/C
+     - 2 %
+     - 0.948 to 0.996
+     - 0.957 to 0.995
+     - 49 of 72
+   * - noise against .noise
+     - 25 %
+     - 1.310 to 3.764
+     - 1.307 to 4.148
+     - none
+
+The operating point agrees too: on the judged netlist at tt and 140 mV the model puts outp at 29.21 mV and ngspice at 29.22 mV.
+
+The misses have these causes.
+
+* **R_in on the judged netlist.** The model leaves out the extraction's wire resistance (1,673 resistors, mostly between the fingers of each chain net). The carrier current through Cc reaches the devices' capacitances through these wires, and a few ohms in series with 0.5 pF halve R_in. With every wire resistor of the judged netlist divided by 100, ngspice reads 692 kOhm held and 2975 kOhm through the tap at tt and 140 mV, against the model's 695 and 3042 kOhm, and the bandwidths stay within 0.4 %. Shorting them to 1 mOhm instead upsets ngspice's operating point (the bandwidth moves by 13 %), so the hundredth is the figure kept. The sizing tool must therefore allow for wire resistance in R_in, or estimate it from the floor plan.
+* **Noise against .noise.** ngspice's .noise reads 0.24 to 0.77 of the model's 4kT·Re(Z), lowest at ss and highest at ff, not the 0.83 to 0.85 the design review measured. The model's integral follows ngspice's own Z_out, whose bandwidth agrees within 3 %, and .noise on an RC stand-in of the outputs reads 112.2 uV against 112.9 uV of kT/C. The low readings therefore come from BSIM4's channel noise at zero drain bias (tnoimod 1), which falls short of 4kT·g in weak inversion, the more so at ss. The trim bench's noise row reads low for the same reason.
+* **Noise against kT/C.** The band stops at 10 kHz, and the chain's faster sections put up to 5.2 % of the rms noise above it, most at ff. The integral to 100 kHz agrees with kT/C within 0.2 % at tt and 164 mV.
+
+The bandwidth ceiling of the design review (N = 5, multiple 8, ss, 164 mV held) is held by tests/test_model.py at 50 and 200 um: the model gives 7.0 and 7.8 Hz and ngspice 7.1 and 8.1 Hz. The bandwidth rises with W instead of staying flat, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise stays in as a listed miss.
 
 The full table, with the command and the commit that made it:
 
@@ -112,7 +162,24 @@ The full table, with the command and the commit that made it:
 Speed
 -----
 
-SPEED
+``make -C sim/model speed`` times the model on one core (``taskset``) at commit 2723283.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - run
+     - time
+   * - model, one point (operating point, carrier, both Z_out, noise, k_ED)
+     - 63 ms (median of 20)
+   * - model, 1,000 points (ten biases, widths and capacitor sides)
+     - 46 s
+   * - ngspice, one point (op, .ac at the carrier, two Z_out sweeps, .noise)
+     - 4.7 s (median of 3), about 4 s of it loading the kit
+   * - ratio, one point
+     - 74
+
+A point spends about half its time in batched complex solves of the network (48 nodes, 49 with the tap) over 71 + 2 x 64 frequencies for the bandwidths and 201 for the noise, and about a third in setting up: interpolating the table and building the well network.
 
 Commands
 --------

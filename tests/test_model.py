@@ -123,7 +123,7 @@ def test_bandwidth_at_the_ceiling_against_ngspice(table, tmp_path, width):
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: the fixed 0.4 pF load weighs less against Ch at 200 um, "
-                                         "so the bandwidth rises from 7.0 to 7.9 Hz (ngspice agrees within 1 %)")
+                                         "so the bandwidth rises from 7.0 to 7.8 Hz (ngspice 7.1 to 8.1 Hz)")
 def test_bandwidth_ceiling_does_not_rise_with_width(table):
     assert _ceiling(table, 200.0)[0] <= _ceiling(table, 50.0)[0] * 1.02
 

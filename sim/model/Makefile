@@ -4,4 +4,4 @@ PYTHON = ../../build/venv/bin/python
 .PHONY: speed
 
 speed:
-	cd ../.. && taskset -c 0 $(PYTHON) sim/model/speed.py
+	cd ../.. && taskset -c 3 $(PYTHON) sim/model/speed.py

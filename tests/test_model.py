@@ -150,6 +150,12 @@ def test_point_of_another_flavour_than_the_table_is_refused():
         model.Detector(model.Point(), other)
 
 
+def test_check_command_refuses_a_missing_judged_netlist(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "arledsizer", "check", "--extracted", str(tmp_path / "envdet.spice")],
+                            capture_output=True, text=True, cwd=ROOT, timeout=60)
+    assert refused(result, "judged netlist not found")
+
+
 def test_check_command_refuses_a_missing_parameter_file():
     result = subprocess.run([sys.executable, "-m", "arledsizer", "check", "--params", "tests/cases/nothing.tcl"],
                             capture_output=True, text=True, cwd=ROOT, timeout=60)
@@ -205,7 +211,8 @@ def test_a_garbled_wiring_capacitor_fails():
 
 
 def test_check_command_refuses_an_unknown_flavour(params):
-    result = subprocess.run([sys.executable, "-m", "arledsizer", "check", "--params", str(params("set flavour nokit"))],
+    result = subprocess.run([sys.executable, "-m", "arledsizer", "check", "--netlist", "schematic",
+                             "--params", str(params("set flavour nokit"))],
                             capture_output=True, text=True, cwd=ROOT, timeout=60)
     assert refused(result, "nokit")
 

@@ -1,5 +1,7 @@
 import math
 import re
+
+import numpy as np
 from dataclasses import replace
 from pathlib import Path
 
@@ -233,6 +235,71 @@ def wiring(text, network):
         key = tuple(sorted((a, b)))
         summed[key] = summed.get(key, 0.0) + value
     return [well.Element(f"Cwire_{a}_{b}", "C", (a, b), value, "wiring") for (a, b), value in sorted(summed.items())]
+
+
+def wire_resistance(text):
+    """Ohms a chain net, rf and vcm: the power-weighted resistance of the extraction's wires from
+    the net's capacitor plates and port to its device terminals, each terminal drawing an equal
+    share, or for rf from its port to the plates."""
+    resistors, terminals, plates = {}, {}, {}
+    for line in well._logical_lines(text):
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        if words[0][0] in "Rr" and len(words) >= 4:
+            a, b = well._base(words[1]), well._base(words[2])
+            if a == b:
+                try:
+                    resistors.setdefault(a, []).append((words[1], words[2], spice_number(words[3])))
+                except ValueError:
+                    raise spice.SpiceError(f"resistor {words[0]}: value '{words[3]}' is not a number")
+        elif words[0][0] in "Xx":
+            model = next((word for word in words[1:] if "=" not in word and word.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                continue
+            nodes = words[1:words.index(model)]
+            if model.startswith("sky130_fd_pr__nfet"):
+                for piece in nodes[:3]:
+                    terminals.setdefault(well._base(piece), []).append(piece)
+            elif model.startswith("sky130_fd_pr__cap_mim"):
+                for piece in nodes:
+                    plates.setdefault(well._base(piece), []).append(piece)
+    found = {}
+    for net, pieces in resistors.items():
+        if net == "rf":
+            sources, sinks = ["rf"], plates.get("rf", [])
+        elif net in terminals and net not in ("vbulk", "vdd", "vss"):
+            sources, sinks = plates.get(net, []) + [net], terminals[net]
+        else:
+            continue
+        if sinks:
+            found[net] = _spread(net, pieces, sources, sinks)
+    return found
+
+
+def _spread(net, resistors, sources, sinks):
+    names = sorted({piece for a, b, _ in resistors for piece in (a, b)} | set(sources) | set(sinks))
+    index = {name: k for k, name in enumerate(names)}
+    laplacian = np.zeros((len(names), len(names)))
+    for a, b, ohms in resistors:
+        i, j = index[a], index[b]
+        conductance = 1 / max(ohms, 1e-6)
+        laplacian[[i, j], [i, j]] += conductance
+        laplacian[i, j] -= conductance
+        laplacian[j, i] -= conductance
+    # sources joined into one, held at 0 V
+    held = sorted({index[name] for name in sources})
+    free = [k for k in range(len(names)) if k not in held]
+    drawn = np.zeros(len(names))
+    for name in sinks:
+        drawn[index[name]] += 1 / len(sinks)
+    reduced = laplacian[np.ix_(free, free)]
+    if free and np.linalg.matrix_rank(reduced) < len(free):
+        raise spice.SpiceError(f"net {net}: a piece has no wire to the plates or port")
+    volts = np.zeros(len(names))
+    if free:
+        volts[free] = np.linalg.solve(reduced, -drawn[free])
+    return float(-drawn @ volts)
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,

@@ -43,14 +43,17 @@ def _cases(args, table):
         for label, point in found:
             drawn = well.from_sizes(point.sizes())
             network = well.network(drawn, reverse_bias=point.vdd - point.vbulk, corner=point.corner)
-            cases.append((label, point, drawn, network, None, point.corner == "tt" and point.tap is None))
+            cases.append((label, point, drawn, network, None, point.corner == "tt" and point.tap is None, None))
     if "extracted" in args.netlist:
         drawn = well.from_params(args.params)
         network = well.network(drawn)
-        wires = check.wiring(Path(args.extracted).read_text(), network)
+        text = Path(args.extracted).read_text()
+        wires = check.wiring(text, network)
         network = well.Network(network.elements + wires)
+        resistance = check.wire_resistance(text)
         print(f"check: {len(wires)} wiring capacitors of the judged netlist go into the model, "
-              f"{1e15 * sum(element.value for element in wires):.0f} fF in all")
+              f"{1e15 * sum(element.value for element in wires):.0f} fF in all, and its wire resistance on "
+              f"{len(resistance)} nets, {min(resistance.values()):.2f} to {max(resistance.values()):.2f} Ohm")
         for corner in corners:
             for bias in biases:
                 for feed in feeds:
@@ -59,16 +62,16 @@ def _cases(args, table):
                     # one transient on the judged netlist: it runs about 30 times slower
                     middle = bias == sorted(biases)[len(biases) // 2]
                     cases.append((f"extracted {corner} {1e3 * bias:.0f}mV {feed}", point, drawn, network,
-                                  Path(args.extracted), corner == "tt" and feed == "held" and middle))
+                                  Path(args.extracted), corner == "tt" and feed == "held" and middle, resistance))
     return cases
 
 
 def _one(case, table, work, ked):
-    label, point, drawn, network, dut, transient = case
+    label, point, drawn, network, dut, transient, resistance = case
     folder = Path(work) / label.replace(" ", "_")
     folder.mkdir(parents=True, exist_ok=True)
     started = time.perf_counter()
-    prediction = model.Detector(point, table, network, drawn).predict()
+    prediction = model.Detector(point, table, network, drawn, resistance).predict()
     modelled = time.perf_counter() - started
     if dut is None:
         dut = folder / "envdet.spice"

@@ -117,7 +117,7 @@ def body_resistance(flavour):
 class Detector:
     """The 2N-stage chain, its p-well and deep n-well network and the tap that feeds vbulk."""
 
-    def __init__(self, point, table, network=None, drawn=None):
+    def __init__(self, point, table, network=None, drawn=None, wires=None):
         point.check()
         if table.flavour != point.flavour:
             raise ModelError(f"the table holds {table.flavour}, the point is {point.flavour}")
@@ -141,13 +141,31 @@ class Detector:
             polarity = device.name.split("_")[1][:2]
             drain, source = device.nets if polarity == "up" else device.nets[::-1]
             self.devices.append((device.name, drain, source))
+        # wire resistance a net (ohms) between its capacitor plates or port and its device terminals;
+        # it carries the carrier, so it splits each net at the carrier and at baseband, not at dc
+        self.wires = dict(wires or {})
+        self.plate = {net: f"{net}_plate" if net in self.wires else net for net in
+                      [net for _, d, s in self.devices for net in (d, s)] + ["rf", "outp", "outn"]}
+        self.terminal = {net: net for net in self.plate}
+        unknown = set(self.wires) - set(self.plate)
+        if unknown:
+            raise ModelError(f"wire resistance on {sorted(unknown)[0]}, which is no net of the chain")
+        if "vcm" in self.wires:
+            self.terminal["vcm"] = "vcm_wire"
+            self.plate["vcm"] = "vcm"
+        extra = []
+        for net, ohms in sorted(self.wires.items()):
+            ends = ("vcm", "vcm_wire") if net == "vcm" else (self.plate[net], net)
+            extra.append(well.Element(f"Rwire_{net}", "R", ends, ohms, "wiring"))
+        self.network = well.Network(self.network.elements + extra)
         self.caps = []
         for polarity in ("up", "dn"):
             for stage in range(1, count + 1):
                 left, right = well.chain_nets(polarity, stage, count)
-                self.caps.append((f"cc_{polarity}{stage}", left[1], "rf", point.cc))
-                self.caps.append((f"ch_{polarity}{stage}", right[1], "vss", point.ch))
-        self.caps += [("cload_p", "outp", "0", point.cload), ("cload_n", "outn", "0", point.cload)]
+                self.caps.append((f"cc_{polarity}{stage}", self.plate[left[1]], self.plate["rf"], point.cc))
+                self.caps.append((f"ch_{polarity}{stage}", self.plate[right[1]], "vss", point.ch))
+        self.caps += [("cload_p", self.plate["outp"], "0", point.cload),
+                      ("cload_n", self.plate["outn"], "0", point.cload)]
 
         chain = []
         for _, drain, source in self.devices:
@@ -164,6 +182,7 @@ class Detector:
             for net in element.nodes:
                 if net not in nodes and net not in GROUNDS and net not in ("vbulk", "rf"):
                     nodes.append(net)
+
         if not self.held:
             nodes.append("vbulk")
         self.nodes = nodes
@@ -286,6 +305,7 @@ class Detector:
         js = self._junction(vbulk - source, "s")
         for k, (name, d, s) in enumerate(self.devices):
             body = f"bi_{name}"
+            d, s = self.terminal[d], self.terminal[s]
             for matrix, kind in ((g, "g"), (c, "c")):
                 block = n * np.array([[unit[f"{kind}_dd"][k], unit[f"{kind}_db"][k]],
                                       [unit[f"{kind}_bd"][k], unit[f"{kind}_bb"][k]]])
@@ -332,8 +352,8 @@ class Detector:
         size = len(self.nodes)
         g, c = g[:size, :size], c[:size, :size]
         ports = np.zeros((size, 2))
-        ports[self.index["outp"], 0] = 1
-        ports[self.index["outn"], 1] = 1
+        ports[self.index[self.plate["outp"]], 0] = 1
+        ports[self.index[self.plate["outn"]], 1] = 1
         omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
         y = g[None] + 1j * omega[:, None, None] * c[None]
         return np.linalg.solve(y, np.broadcast_to(ports, (len(omega), size, 2)))
@@ -346,14 +366,15 @@ class Detector:
         z = self.impedance(frequencies, g, c)
         found, low = {}, {}
         for port, net in enumerate(("outp", "outn")):
-            magnitude = np.abs(z[:, self.index[net], port])
+            node = self.index[self.plate[net]]
+            magnitude = np.abs(z[:, node, port])
             low[net] = magnitude[0]
             target = magnitude[0] / math.sqrt(2)
             f = crossing(frequencies, magnitude, target)
             if math.isfinite(f):
                 k = int(np.searchsorted(frequencies, f))
                 local = np.logspace(math.log10(frequencies[k - 1]), math.log10(frequencies[k]), fine)
-                f = crossing(local, np.abs(self.impedance(local, g, c)[:, self.index[net], port]), target)
+                f = crossing(local, np.abs(self.impedance(local, g, c)[:, node, port]), target)
             found[net] = f
         return found, low
 
@@ -362,7 +383,7 @@ class Detector:
         low, high = NOISE_BAND
         frequencies = np.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)
         z = self.impedance(frequencies, g, c)
-        p, n = self.index["outp"], self.index["outn"]
+        p, n = self.index[self.plate["outp"]], self.index[self.plate["outn"]]
         zdiff = z[:, p, 0] - z[:, n, 0] - z[:, p, 1] + z[:, n, 1]
         kt = BOLTZMANN * (self.point.temperature + KELVIN)
         density = 4 * kt * zdiff.real
@@ -373,7 +394,7 @@ class Detector:
         merge[np.arange(size), held] = 1
         merge = merge[:, 1:]
         inverse = np.linalg.inv(merge.T @ c[:size, :size] @ merge)
-        p, n = held[self.index["outp"]] - 1, held[self.index["outn"]] - 1
+        p, n = held[self.index[self.plate["outp"]]] - 1, held[self.index[self.plate["outn"]]] - 1
         spread = inverse[p, p] - inverse[p, n] - inverse[n, p] + inverse[n, n]
         return math.sqrt(total), math.sqrt(kt * spread)
 
@@ -406,7 +427,10 @@ class Detector:
         carrier swing, carried through the dc network."""
         volts, vbulk, _ = self.op
         n = self.point.fingers
-        value = lambda net: 0.0 if net in GROUNDS else (1.0 if net == "rf" else phasors[self.index[net]])
+        def value(net):
+            net = self.terminal[net]
+            return 0.0 if net in GROUNDS else (1.0 if net == "rf" else phasors[self.index[net]])
+
         vd = np.array([value(d) for _, d, _ in self.devices])
         vs = np.array([value(s) for _, _, s in self.devices])
         vb = np.array([phasors[self.index[f"bi_{name}"]] for name, _, _ in self.devices])

@@ -26,8 +26,8 @@ Findings of the first review
      - Drawn junctions change every figure: p-well current, output offsets and C_in.
      - serious
      - Source and drain diffusions are shared between the fingers of every device, and each device has its own guard ring. The tables are built with the drawn areas (later part).
-     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn). The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection (outp 29.21 mV against ngspice's 29.22 mV on the judged netlist). The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap (doc/model.rst). On the judged netlist R_in misses, because the model leaves out the extraction's wire resistance.
-     - open until the ladder is in place; R_in on the judged netlist listed
+     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn). The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection (outp 29.21 mV against ngspice's 29.22 mV on the judged netlist). The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap (doc/model.rst). On the judged netlist R_in holds once the model carries the extraction's wire resistance (about 13 Ohm a chain net); without it the model read up to 2.3 times high.
+     - open until the ladder is in place
    * - 3
      - A ladder on the substrate does not divide vdd evenly.
      - serious

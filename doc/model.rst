@@ -10,6 +10,8 @@ Every diode-connected device is a three-terminal element (drain and gate, source
 
 The well network is the one that ``make well`` inserts into the judged netlist (doc/well.rst): for each device a lateral p-well resistance to vbulk, the junction inside its guard ring, the junction of the rest of its p-well column and its share of the deep n-well resistance to vdd. Cc runs from each middle node to rf, Ch from each stage output to vss, and each output carries the 0.4 pF load. vbulk is either held by an ideal source or fed through a resistive stand-in for the ladder tap (300 MOhm) with 10 fF to ground, so that the p-well floats at the carrier and at baseband.
 
+On an extracted netlist each chain net, rf and vcm can also carry a wire resistance between its capacitor plates or port and its device terminals, so that the carrier current reaches the devices through it (see the judged netlist below).
+
 The model gives these figures.
 
 .. list-table::
@@ -71,7 +73,7 @@ Prediction check
 ``make check`` runs ``python -m arledsizer check --ked`` on the drawn core (N = 3, 12 fingers of 5 um, L = 0.35 um).
 
 * Schematic netlist: at tt, ss and ff with their supplies, at vbulk 100, 140 and 180 mV, at Cc = Ch = 1, 2 and 8 times the node capacitance (147.9 fF at tt and 164 mV; ``make -C sim/node typical`` gives 148 fF), vbulk held and through the tap stand-in. The check writes the netlist with the kit's devices and cap_mim_m3_1, and attaches the same well network as the model, at the point's corner and reverse bias.
-* Judged netlist (build/well/envdet.spice): at every corner and bias, held and through the tap, at the drawn 11 um capacitors. The model carries that netlist's own well network and its wiring capacitance between nets (66 capacitors, 703 fF, each net's pieces joined).
+* Judged netlist (build/well/envdet.spice): at every corner and bias, held and through the tap, at the drawn 11 um capacitors. The model carries that netlist's own well network, its wiring capacitance between nets (66 capacitors, 703 fF, each net's pieces joined) and its wire resistance. For every chain net and vcm, the wire resistance is the power-weighted resistance of the extraction's wires from the net's capacitor plates and port to its device terminals, each drain, gate and source terminal of a finger drawing an equal share; for rf it runs from the port to the plates. The drawn block gives 13.0 to 13.3 Ohm on the middle and stage nets, 5.8 Ohm on outp, 6.5 Ohm on vcm and 0.24 Ohm on rf. Taken apart, the gates, reached through poly, see about 55 Ohm and the diffusions about 9 Ohm.
 * k_ED: at tt with vbulk held, a transient with the carrier at a thousandth of its frequency and 5 mV peak, for five time constants of the slower output, with tight tolerances (reltol 1e-6, chgtol 1e-20). At default tolerances the rectified shift is lost to charge error: 50 points a cycle read 7.2 /V where the converged figure is 15.6 /V. The check runs 100 and 200 points a cycle and prints the change.
 
 .. list-table::
@@ -149,7 +151,7 @@ The operating point agrees too: on the judged netlist at tt and 140 mV the model
 
 The misses have these causes.
 
-* **R_in on the judged netlist.** The model leaves out the extraction's wire resistance (1,673 resistors, mostly between the fingers of each chain net). The carrier current through Cc reaches the devices' capacitances through these wires, and a few ohms in series with 0.5 pF halve R_in. With every wire resistor of the judged netlist divided by 100, ngspice reads 692 kOhm held and 2975 kOhm through the tap at tt and 140 mV, against the model's 695 and 3042 kOhm, and the bandwidths stay within 0.4 %. Shorting them to 1 mOhm instead upsets ngspice's operating point (the bandwidth moves by 13 %), so the hundredth is the figure kept. The sizing tool must therefore allow for wire resistance in R_in, or estimate it from the floor plan.
+* **R_in on the judged netlist, before the wire resistance.** Without the wire resistance the model read 1.31 to 2.29 times ngspice's R_in on the judged netlist (commit ad23a1f). The carrier current through Cc reaches the devices' capacitances through the wires, and a few ohms in series with 0.5 pF halve R_in. With every wire resistor of the judged netlist divided by 100, ngspice read 692 kOhm held and 2975 kOhm through the tap at tt and 140 mV, against the model's 695 and 3042 kOhm, and the bandwidths stayed within 0.4 %. Shorting them to 1 mOhm instead upsets ngspice's operating point (the bandwidth moves by 13 %), so the hundredth is the figure kept. With one lumped wire resistance a net in the model, R_in holds at all 18 points, with the model 5.5 to 7.3 % high held and 16 to 19 % high through the tap. The sizing tool must estimate this resistance from its floor plan, since a candidate has no extraction.
 * **Noise against .noise.** ngspice's .noise reads 0.24 to 0.77 of the model's 4kT·Re(Z), lowest at ss and highest at ff, not the 0.83 to 0.85 the design review measured. The model's integral follows ngspice's own Z_out, whose bandwidth agrees within 3 %, and .noise on an RC stand-in of the outputs reads 112.2 uV against 112.9 uV of kT/C. The low readings therefore come from BSIM4's channel noise at zero drain bias (tnoimod 1), which falls short of 4kT·g in weak inversion, the more so at ss. The trim bench's noise row reads low for the same reason.
 * **Noise against kT/C.** The band stops at 10 kHz, and the chain's faster sections put up to 5.2 % of the rms noise above it, most at ff. The integral to 100 kHz agrees with kT/C within 0.2 % at tt and 164 mV.
 

@@ -228,3 +228,30 @@ def test_check_command_refuses_a_size_outside_every_bin(params):
                              "--params", str(params("set l 0.1"))], capture_output=True, text=True, cwd=ROOT,
                             timeout=60)
     assert refused(result, "outside every model bin")
+
+
+def test_wire_resistance_by_hand():
+    # a1: 1 A through 10 Ohm, then half of it through each 20 Ohm branch: 10 + 2 x 20 / 4 Ohm
+    found = check.wire_resistance((ROOT / "tests" / "cases" / "wires.spice").read_text())
+    assert found["rf"] == pytest.approx(2.0)
+    assert found["a1"] == pytest.approx(20.0)
+
+
+def test_a_terminal_without_a_wire_fails():
+    from arledsizer import spice
+    with pytest.raises(spice.SpiceError, match="net a1"):
+        check.wire_resistance((ROOT / "tests" / "cases" / "wires_open.spice").read_text())
+
+
+def test_wire_resistance_lowers_r_in_and_leaves_c_in(table):
+    point = model.Point(instances=12)
+    plain = model.Detector(point, table).predict()
+    wired = model.Detector(point, table, wires={net: 13.0 for net in ("a1", "a2", "a3", "c1", "c2", "c3")}).predict()
+    assert wired.rin < 0.9 * plain.rin
+    assert wired.cin == pytest.approx(plain.cin, rel=0.01)
+    assert wired.bw == pytest.approx(plain.bw, rel=0.01)
+
+
+def test_wire_resistance_on_no_net_of_the_chain_is_refused(table):
+    with pytest.raises(model.ModelError, match="e7"):
+        model.Detector(model.Point(), table, wires={"e7": 5.0})

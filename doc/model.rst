@@ -105,7 +105,7 @@ Prediction check
 Results
 ~~~~~~~
 
-``make check`` at commit ad23a1f ran 72 points and 10 transients in 29 min 47 s on 8 cores, of which the transient on the judged netlist took 26 min. Every ratio below is the model's figure over ngspice's.
+``make check`` at commit 91aa702 ran 72 points and 10 transients in 30 min 49 s on 8 cores, most of it in the two transients on the judged netlist. Every ratio below is the model's figure over ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +124,8 @@ Results
    * - R_in
      - 25 %
      - 0.984 to 1.064
-     - 1.306 to 2.294
-     - schematic only
+     - 1.055 to 1.190
+     - all
    * - bandwidth, each output
      - 15 %
      - 0.970 to 1.032
@@ -149,7 +149,7 @@ Results
 
 The operating point agrees too: on the judged netlist at tt and 140 mV the model puts outp at 29.21 mV and ngspice at 29.22 mV.
 
-The misses have these causes.
+The misses, and the one closed during the check, have these causes.
 
 * **R_in on the judged netlist, before the wire resistance.** Without the wire resistance the model read 1.31 to 2.29 times ngspice's R_in on the judged netlist (commit ad23a1f). The carrier current through Cc reaches the devices' capacitances through the wires, and a few ohms in series with 0.5 pF halve R_in. With every wire resistor of the judged netlist divided by 100, ngspice read 692 kOhm held and 2975 kOhm through the tap at tt and 140 mV, against the model's 695 and 3042 kOhm, and the bandwidths stayed within 0.4 %. Shorting them to 1 mOhm instead upsets ngspice's operating point (the bandwidth moves by 13 %), so the hundredth is the figure kept. With one lumped wire resistance a net in the model, R_in holds at all 18 points, with the model 5.5 to 7.3 % high held and 16 to 19 % high through the tap. The sizing tool must estimate this resistance from its floor plan, since a candidate has no extraction.
 * **Noise against .noise.** ngspice's .noise reads 0.24 to 0.77 of the model's 4kT·Re(Z), lowest at ss and highest at ff, not the 0.83 to 0.85 the design review measured. The model's integral follows ngspice's own Z_out, whose bandwidth agrees within 3 %, and .noise on an RC stand-in of the outputs reads 112.2 uV against 112.9 uV of kT/C. The low readings therefore come from BSIM4's channel noise at zero drain bias (tnoimod 1), which falls short of 4kT·g in weak inversion, the more so at ss. The trim bench's noise row reads low for the same reason.

@@ -25,7 +25,7 @@ The model gives these figures.
    * - R_in, C_in
      - input admittance at the carrier with the p-well and deep n-well nodes in the network
    * - bandwidth
-     - frequency where |Z_out| of each output, with rf grounded, falls to 1/sqrt(2) of its value at 1 mHz, found on a 40 points a decade sweep and refined by bisection; the lower output is the block's
+     - frequency where |Z_out| of each output, with rf grounded, falls to 1/sqrt(2) of its value at 1 mHz, found on a sweep of 10 points a decade and again on 64 points between the two sweep points around the crossing; the lower output is the block's
    * - noise
      - square root of the integral of 4kT·Re(Z) between outp and outn from 0.1 Hz to 10 kHz
    * - kT/C
@@ -57,13 +57,13 @@ Device tables
    * - p-well to deep n-well reverse bias
      - -100 to 500 mV in 50 mV steps, per um² and per um (the kit's pw2dn diode)
 
-Each table holds the drain and body currents, the 2 x 2 conductance and capacitance matrices over drain and body with the source as reference, and the gate capacitances cgg, cgd, cgs and cgb at 0 V. The metadata names the generator, the command, the kit, the ngspice version and the finger count whose strips the units draw. All 27 runs took 3 min 22 s on 8 cores (``time make tables``, 22 min of CPU), and the three tables take 11 MB.
+Each table holds the drain and body currents, the 2 x 2 conductance and capacitance matrices over drain and body with the source as reference, and the gate capacitances cgg, cgd, cgs and cgb at 0 V. The metadata names the generator, the command, the kit, the ngspice version and the finger count whose strips the units draw. All 27 runs took 3 min 22 s on 8 cores (22 min of CPU) with ``python -m arledsizer.tables --jobs 8``, the command behind ``make tables``, which made the tables committed in commit c54a8b5. The three tables take 11 MB.
 
 Three properties of the kit's BSIM4 models set how the tables are built.
 
 * A junction whose perimeter is shorter than the gate width is dropped (the perimeter less W goes negative and the saturation current is set to zero), so a finger drawn without its diffusion does not add up to the device. Every unit therefore draws its share of the strips of a device of 12 fingers (ad = int((nf+1)/2)·W·0.29/nf and so on), and the model adds the difference for another finger count from the junction probes, whose base perimeter is kept above W.
-* Every instance carries gbmin (1 pS) across each junction. Twelve units carry twelve, the schematic's one device one, and the extracted netlist twelve, so the model adds or removes (instances - fingers)·gbmin. At 164 mV this term is 1.8 pA of a device's 2.6 pA drain junction current, so it changes the operating point by more than a third.
-* Source and drain swap at 0 V, where the body capacitances step (c_bd of a 5 um finger from -4.5 to -6.4 fF at 164 mV). The grid has 0 V and 1 uV, no slope is taken across the step, and the operating points of the chain lie on one side of it.
+* Every instance carries gbmin (1 pS) across each junction. Twelve units carry twelve, the schematic's one device one, and the extracted netlist twelve, so the model adds or removes (instances - fingers)·gbmin. At 164 mV this term is 1.8 pA of a device's 2.6 pA drain junction current. Left out, it put outp at 34.3 mV against ngspice's 21.0 mV on the schematic netlist at tt.
+* Source and drain swap at 0 V, where the body capacitances step (c_bd of a 5 um finger from -4.5 to -6.4 fF at 164 mV). The grid has 0 V and 1 uV, and no slope is taken across the step. The chain's devices sit a few mV from it, the upper half below and the lower half above.
 
 Between grid points, currents and conductances are cubic Hermite with the tabulated conductances and their slopes, capacitances bilinear, L and W a finger log-linear on the quantities per um of width, and temperature linear. Twelve units of 5 um, corrected for gbmin, agree with the kit's device of 12 fingers within 2 % in drain current and admittance at -20, 0 and 20 mV (tests/test_tables.py).
 
@@ -73,7 +73,7 @@ Prediction check
 ``make check`` runs ``python -m arledsizer check --ked`` on the drawn core (N = 3, 12 fingers of 5 um, L = 0.35 um).
 
 * Schematic netlist: at tt, ss and ff with their supplies, at vbulk 100, 140 and 180 mV, at Cc = Ch = 1, 2 and 8 times the node capacitance (147.9 fF at tt and 164 mV; ``make -C sim/node typical`` gives 148 fF), vbulk held and through the tap stand-in. The check writes the netlist with the kit's devices and cap_mim_m3_1, and attaches the same well network as the model, at the point's corner and reverse bias.
-* Judged netlist (build/well/envdet.spice): at every corner and bias, held and through the tap, at the drawn 11 um capacitors. The model carries that netlist's own well network, its wiring capacitance between nets (66 capacitors, 703 fF, each net's pieces joined) and its wire resistance. For every chain net and vcm, the wire resistance is the power-weighted resistance of the extraction's wires from the net's capacitor plates and port to its device terminals, each drain, gate and source terminal of a finger drawing an equal share; for rf it runs from the port to the plates. The drawn block gives 13.0 to 13.3 Ohm on the middle and stage nets, 5.8 Ohm on outp, 6.5 Ohm on vcm and 0.24 Ohm on rf. Taken apart, the gates, reached through poly, see about 55 Ohm and the diffusions about 9 Ohm.
+* Judged netlist (build/well/envdet.spice): at every corner and bias, held and through the tap, at the drawn 11 um capacitors. The model carries that netlist's own well network, its wiring capacitance between nets (66 capacitors, 703 fF, each net's pieces joined) and its wire resistance. For every chain net and vcm, the wire resistance is the power-weighted resistance of the extraction's wires from the net's capacitor plates and port to its device terminals, each drain, gate and source terminal of a finger drawing an equal share; for rf it runs from the port to the plates. The drawn block gives 13.0 to 13.3 Ohm on the middle and stage nets and outn, 5.8 Ohm on outp, 6.5 Ohm on vcm and 0.24 Ohm on rf. Taken apart, the gates, reached through poly, see about 55 Ohm and the diffusions about 9 Ohm.
 * k_ED: at tt with vbulk held, a transient with the carrier at a thousandth of its frequency and 5 mV peak, for five time constants of the slower output, with tight tolerances (reltol 1e-6, chgtol 1e-20). At default tolerances the rectified shift is lost to charge error: 50 points a cycle read 7.2 /V where the converged figure is 15.6 /V. The check runs 100 and 200 points a cycle and prints the change.
 
 .. list-table::
@@ -164,7 +164,7 @@ The full table, with the command and the commit that made it:
 Speed
 -----
 
-``make -C sim/model speed`` times the model on one core (``taskset``) at commit 2723283.
+sim/model/speed.py (``make -C sim/model speed``) times the model pinned to one core with taskset. The figures below are from commit 2723283.
 
 .. list-table::
    :header-rows: 1

@@ -211,7 +211,7 @@ def points(base, table, corners, biases, multiples, feeds):
             for bias in biases:
                 for feed in feeds:
                     point = replace(base, corner=corner, vbulk=bias, cc=kit.mim(side, side), ch=kit.mim(side, side),
-                                    tap=None if feed == "held" else TAP, vdd={"tt": 0.4, "ss": 0.36, "ff": 0.44}[corner])
+                                    tap=None if feed == "held" else TAP, vdd=kit.SUPPLY[corner])
                     found.append((f"schematic m{multiple:g} {corner} {1e3 * bias:.0f}mV {feed}", point))
     return found, unit
 

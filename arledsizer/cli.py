@@ -11,7 +11,6 @@ from pathlib import Path
 from . import check, kit, model, spice, tables, well
 
 REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError)
-SUPPLY = {"tt": 0.4, "ss": 0.36, "ff": 0.44}
 
 
 def _commit():
@@ -57,7 +56,7 @@ def _cases(args, table):
         for corner in corners:
             for bias in biases:
                 for feed in feeds:
-                    point = replace(base, corner=corner, vbulk=bias, vdd=SUPPLY[corner],
+                    point = replace(base, corner=corner, vbulk=bias, vdd=kit.SUPPLY[corner],
                                     tap=None if feed == "held" else check.TAP, instances=base.fingers)
                     # one transient on the judged netlist: it runs about 30 times slower
                     middle = bias == sorted(biases)[len(biases) // 2]

@@ -4,6 +4,7 @@ from pathlib import Path
 
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "nfet_03v3_nvt")
 CORNERS = ("tt", "ss", "ff")
+SUPPLY = {"tt": 0.4, "ss": 0.36, "ff": 0.44}
 TEMPERATURES = (0.0, 27.0, 70.0)
 
 # drawn source and drain strips: the kit's generator and the xschem symbols

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -75,7 +75,6 @@ class Prediction:
     swing: float
     node_capacitance: float = 0.0
     iterations: int = 0
-    extra: dict = field(default_factory=dict)
 
     @property
     def bw(self):
@@ -218,32 +217,36 @@ class Detector:
         jac["s"] = -(jac["d"] + jac["b"])
         return {"d": i_d, "s": i_s, "b": i_b}, jac, (v, u)
 
+    def _dc_system(self, x):
+        """KCL residual and Jacobian of the dc nodes, and the dc node index."""
+        point = self.point
+        where = {net: k for k, net in enumerate(self.dc_nodes)}
+        volts = dict(zip(self.dc_nodes, x))
+        vbulk = point.vbulk if self.held else x[-1]
+        currents, jac, _ = self._device_currents(volts, vbulk)
+        residual = np.zeros(len(where))
+        matrix = np.zeros((len(where), len(where)))
+        for k, (_, drain, source) in enumerate(self.devices):
+            terminals = {"d": drain, "s": source, "b": "vbulk"}
+            for role, net in terminals.items():
+                if net not in where:
+                    continue
+                residual[where[net]] += currents[role][k]
+                for column, other in enumerate(("d", "s", "b")):
+                    if terminals[other] in where:
+                        matrix[where[net], where[terminals[other]]] += jac[role][column, k]
+        if not self.held:
+            residual[-1] += (x[-1] - point.vbulk) / point.tap
+            matrix[-1, -1] += 1 / point.tap
+        return residual, matrix, where
+
     def operating_point(self, iterations=100):
         point = self.point
-        size = len(self.dc_nodes)
-        x = np.zeros(size)
+        x = np.zeros(len(self.dc_nodes))
         if not self.held:
             x[-1] = point.vbulk
-        where = {net: k for k, net in enumerate(self.dc_nodes)}
         for count in range(1, iterations + 1):
-            volts = dict(zip(self.dc_nodes, x))
-            vbulk = point.vbulk if self.held else x[-1]
-            currents, jac, _ = self._device_currents(volts, vbulk)
-            residual = np.zeros(size)
-            matrix = np.zeros((size, size))
-            for k, (_, drain, source) in enumerate(self.devices):
-                terminals = {"d": drain, "s": source, "b": "vbulk"}
-                for role, net in terminals.items():
-                    if net not in where:
-                        continue
-                    row = where[net]
-                    residual[row] += currents[role][k]
-                    for column, other in enumerate(("d", "s", "b")):
-                        if terminals[other] in where:
-                            matrix[row, where[terminals[other]]] += jac[role][column, k]
-            if not self.held:
-                residual[-1] += (x[-1] - point.vbulk) / point.tap
-                matrix[-1, -1] += 1 / point.tap
+            residual, matrix, _ = self._dc_system(x)
             try:
                 step = np.linalg.solve(matrix, -residual)
             except np.linalg.LinAlgError:
@@ -263,24 +266,8 @@ class Detector:
             raise ModelError(f"the operating point leaves the table: diode {1e3 * v.min():.0f} to {1e3 * v.max():.0f} mV, "
                              f"body above source {1e3 * u.min():.0f} to {1e3 * u.max():.0f} mV")
         self.op = (volts, vbulk, count)
+        self.op_vector = x
         return volts, vbulk, count
-
-    def _dc_matrix(self):
-        """Jacobian of the dc network at the operating point."""
-        volts, vbulk, _ = self.op
-        _, jac, _ = self._device_currents(volts, vbulk)
-        where = {net: k for k, net in enumerate(self.dc_nodes)}
-        matrix = np.zeros((len(where), len(where)))
-        for k, (_, drain, source) in enumerate(self.devices):
-            terminals = {"d": drain, "s": source, "b": "vbulk"}
-            for role, net in terminals.items():
-                if net in where:
-                    for column, other in enumerate(("d", "s", "b")):
-                        if terminals[other] in where:
-                            matrix[where[net], where[terminals[other]]] += jac[role][column, k]
-        if not self.held:
-            matrix[-1, -1] += 1 / self.point.tap
-        return matrix, where
 
     # small signal
 
@@ -452,7 +439,7 @@ class Detector:
         shift_s = 0.25 * js["g_v"] * np.abs(vb - vs) ** 2
         into = {"d": delta_d - shift_d, "b": delta_b + shift_d + shift_s}
         into["s"] = -(delta_d + delta_b) - shift_s
-        matrix, where = self._dc_matrix()
+        _, matrix, where = self._dc_system(self.op_vector)
         forcing = np.zeros(len(where))
         for k, (_, d, s) in enumerate(self.devices):
             for role, net in (("d", d), ("s", s), ("b", "vbulk")):

@@ -18,7 +18,9 @@ layout: build/gds/envdet.gds
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/netlist/envdet.spice: xschem/envdet.sch xschem/envdet_stage_up.sch xschem/envdet_stage_dn.sch \
-		xschem/envdet.sym xschem/envdet_stage_up.sym xschem/envdet_stage_dn.sym xschem/xschemrc
+		xschem/envdet.sym xschem/envdet_stage_up.sym xschem/envdet_stage_dn.sym xschem/xschemrc \
+		xschem/envdet_ladder.sch xschem/envdet_mux.sch xschem/envdet_inv.sch \
+		xschem/envdet_ladder.sym xschem/envdet_mux.sym xschem/envdet_inv.sym
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -o build/netlist -N envdet.spice xschem/envdet.sch
 	@grep -q '^\.subckt envdet ' $@ || { echo "netlist: no .subckt envdet in $@"; rm -f $@; exit 1; }

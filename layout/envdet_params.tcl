@@ -5,13 +5,19 @@
 
 set flavour nfet_01v8_lvt
 set stages 3
-set w 60
+set w 90
 set l 0.35
-set fingers 12
-set cc_w 11
-set cc_l 11
-set ch_w 11
-set ch_l 11
+set fingers 18
+set cc_w 9
+set cc_l 9
+set ch_w 9
+set ch_l 9
 
 # one stage of its own: set stage(up2) {w 200}
 array set stage {}
+
+# bulk ladder: diode-connected devices from vss to vdd, each in its own p-well
+set ladder_devices 34
+set ladder_w 120
+set ladder_l 0.5
+set ladder_fingers 24

@@ -8,7 +8,7 @@ PARAMS = layout/envdet_params.tcl
 JOBS ?= $(shell nproc)
 FINGERS ?= 12
 
-.PHONY: all netlist layout well signoff tables check test setup clean
+.PHONY: all netlist layout well signoff tables check ladder test setup clean
 
 all: netlist layout well
 
@@ -46,13 +46,18 @@ build/well/envdet.spice: build/extracted/envdet.spice build/gds/envdet.gds arled
 signoff: netlist layout well
 	signoff run signoff/envdet.toml
 
-# device tables: one ngspice run a flavour, corner and temperature
+# device tables: one ngspice run a flavour, corner and temperature; the ladder's gates and inverters
 tables: | $(VENV)/bin/python
 	$(VENV)/bin/python -m arledsizer.tables --jobs $(JOBS) --fingers $(FINGERS)
+	$(VENV)/bin/python -m arledsizer.switch --jobs $(JOBS)
 
 # the model against ngspice on the drawn core, schematic and judged netlists
 check: netlist layout well | $(VENV)/bin/python
 	$(VENV)/bin/python -m arledsizer check --jobs $(JOBS) --ked --rst doc/model_check.rst
+
+# the ladder model against the ladder and trim benches on the judged netlist
+ladder: netlist layout well | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer ladder --check --jobs $(JOBS) --rst doc/ladder_check.rst
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

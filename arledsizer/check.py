@@ -49,15 +49,35 @@ def netlist(point, network, drawn):
     return "\n".join(lines) + "\n"
 
 
+PORTS = ("rf", "outp", "outn", "vcm", "vbulk", "vdd", "vss")
+
+
+def ports(dut):
+    """The ports of subcircuit envdet in a netlist file."""
+    for line in Path(dut).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == "envdet":
+            found = tuple(word for word in words[2:] if "=" not in word)
+            if found[:len(PORTS)] != PORTS:
+                raise spice.SpiceError(f"{dut}: envdet's ports are {' '.join(found)}, not {' '.join(PORTS)} first")
+            return found
+    raise spice.SpiceError(f"{dut}: no .subckt envdet")
+
+
 def _circuit(title, point, dut, source):
-    """The block between its supplies, vbulk held or fed through the tap, the loads and the rf source."""
+    """The block between its supplies, vbulk held or fed through the tap, the loads and the rf source.
+    A block with its ladder gets code 0, which an ideal held vbulk overrides."""
     feed = (f"vbias vbulk 0 dc {point.vbulk:g}" if point.tap is None else
             f"vbias tap 0 dc {point.vbulk:g}\nrtap tap vbulk {point.tap:g}\nctap vbulk 0 {point.tap_cap:g}")
+    found = ports(dut)
+    if len(found) > len(PORTS) and point.tap is not None:
+        raise spice.SpiceError(f"{dut}: a block with its ladder is checked with vbulk held, not through a tap")
+    codes = " vss" * (len(found) - len(PORTS))
     return f"""{title}
 .lib {kit.library()} {point.corner}
 .temp {point.temperature:g}
 .include {dut}
-xdut rf outp outn vcm vbulk vdd vss envdet
+xdut rf outp outn vcm vbulk vdd vss{codes} envdet
 vdd vdd 0 {point.vdd:g}
 vss vss 0 0
 vcm vcm 0 0

@@ -8,9 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from . import check, kit, model, spice, tables, well
+from . import check, kit, ladder, model, spice, switch, tables, well
 
-REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError)
+REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError,
+           ladder.LadderError)
 
 
 def _commit():
@@ -53,6 +54,12 @@ def _cases(args, table):
         print(f"check: {len(wires)} wiring capacitors of the judged netlist go into the model, "
               f"{1e15 * sum(element.value for element in wires):.0f} fF in all, and its wire resistance on "
               f"{len(resistance)} nets, {min(resistance.values()):.2f} to {max(resistance.values()):.2f} Ohm")
+        # the ladder drives vbulk through its gates, so a block with its ladder is checked with vbulk held
+        # here, and fed by the ladder itself in the ladder check
+        if len(check.ports(args.extracted)) > len(check.PORTS) and "tap" in feeds:
+            print("check: the judged netlist has its ladder; its points hold vbulk (arledsizer ladder --check "
+                  "compares the ladder-fed block)")
+            feeds = [feed for feed in feeds if feed != "tap"]
         for corner in corners:
             for bias in biases:
                 for feed in feeds:
@@ -149,6 +156,89 @@ def write_rst(args, lines, transients, commit):
     print(f"check: wrote {args.rst}")
 
 
+def _judged(params, extracted):
+    """The drawn core's network with the judged netlist's wiring and wire resistance."""
+    drawn = well.from_params(params)
+    network = well.network(drawn)
+    text = Path(extracted).read_text()
+    network = well.Network(network.elements + check.wiring(text, network))
+    return drawn, network, check.wire_resistance(text)
+
+
+def _ladder_corner(args, corner, lad, base, table, gates, judged):
+    point = replace(base, corner=corner, vdd=kit.SUPPLY[corner], gmin=ladder.BENCH_GMIN)
+    if judged:
+        drawn, network, wires = judged
+        point = replace(point, instances=base.fingers)
+    else:
+        drawn, network, wires = None, None, None
+    rows, code = ladder.code_table(lad, point, table, gates, network, drawn, wires)
+    measured = None
+    if args.check:
+        folder = Path(args.work) / corner
+        found = {}
+        for bench in ("ladder", "trim"):
+            deck = ladder.bench_deck(Path("benches") / f"{bench}.sp", args.extracted, corner, kit.SUPPLY[corner])
+            log = spice.run(deck, folder, bench, timeout=1800)
+            found[bench] = log
+        measured = (ladder.ladder_figures(found["ladder"], folder / "ladder.log"),
+                    ladder.trim_figures(found["trim"], folder / "trim.log"))
+    return corner, rows, code, measured
+
+
+def ladder_command(args):
+    commit = _commit()
+    lad = ladder.from_params(args.params)
+    base = drawn_point(args.params)
+    table = tables.Table(base.flavour, args.tables)
+    gates = switch.Switch(args.switch)
+    judged = None
+    if Path(args.extracted).is_file():
+        judged = _judged(args.params, args.extracted)
+        print(f"ladder: the detector's load from the judged netlist {args.extracted}")
+    elif args.check:
+        raise well.WellError(f"{args.extracted}: judged netlist not found (make well builds it)")
+    else:
+        print(f"ladder: {args.extracted} not found, so the detector's load is the schematic's")
+    print(f"ladder: {lad.devices} devices of W = {lad.width:g} um in {lad.fingers} fingers, L = {lad.length:g} um")
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(lambda corner: _ladder_corner(args, corner, lad, base, table, gates, judged),
+                                args.corner))
+    comparisons = []
+    for corner, rows, code, measured in results:
+        print(f"ladder: {corner} at {kit.SUPPLY[corner]:g} V, trimmed code {code}")
+        print("  code  vbulk (mV)  supply (pA)  bandwidth (Hz)")
+        for operating, prediction in rows:
+            print(f"  {operating.code:>4}  {1e3 * operating.vbulk:>10.1f}  {1e12 * operating.supply:>11.1f}  "
+                  f"{prediction.bw:>14.1f}")
+        volts = [operating.vbulk for operating, _ in rows]
+        for name, value, held in ladder.judge(volts, [operating.supply for operating, _ in rows]):
+            unit, scale = ("nA", 1e9) if name == "ladder_current" else ("mV", 1e3)
+            print(f"  {name}: {scale * value:.3f} {unit}, {'held' if held else 'MISS'}")
+        if measured:
+            for line in ladder.compare(rows, code, *measured):
+                comparisons.append((corner,) + line)
+    misses = sum(not line[-1] for line in comparisons)
+    for corner, name, value, reference, error, tolerance, held in comparisons:
+        print(f"{corner}  {name:<34} {value:>10.4g} {reference:>10.4g}  {'held' if held else 'MISS'}")
+    if args.check:
+        print(f"ladder: {len(comparisons) - misses} of {len(comparisons)} comparisons within tolerance, {misses} missed")
+    if args.rst:
+        if not args.check:
+            raise ladder.LadderError("--rst writes the comparison, so it needs --check")
+        command = "python -m arledsizer ladder " + " ".join(sys.argv[2:])
+        out = [f".. generated by arledsizer.ladder: {command} at commit {commit}", ""]
+        out += _rst_table(("corner", "figure", "model", "ngspice", "tolerance", "result"),
+                          [(corner, name, f"{value:.4g}", f"{reference:.4g}",
+                            f"{tolerance:g}" if name == "trimmed code" else
+                            (f"{tolerance:g} mV" if name.startswith("vbulk") else f"{100 * tolerance:g} %"),
+                            "held" if held else "miss")
+                           for corner, name, value, reference, error, tolerance, held in comparisons])
+        Path(args.rst).write_text("\n".join(out))
+        print(f"ladder: wrote {args.rst}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arledsizer", description="Size passive pseudo-balun envelope detectors.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -166,10 +256,23 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     run.add_argument("--work", default="build/check")
     run.add_argument("--rst", help="write the comparison as a reStructuredText table")
+    run = commands.add_parser("ladder", help="the ladder's vbulk, current and code a corner; --check holds them "
+                                              "against the ladder and trim benches")
+    run.add_argument("--params", default="layout/envdet_params.tcl")
+    run.add_argument("--tables", default=str(tables.FOLDER))
+    run.add_argument("--switch", default=str(switch.PATH))
+    run.add_argument("--extracted", default="build/well/envdet.spice")
+    run.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
+    run.add_argument("--check", action="store_true", help="run the ladder and trim benches on the judged netlist")
+    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    run.add_argument("--work", default="build/ladder")
+    run.add_argument("--rst", help="write the comparison as a reStructuredText table")
     args = parser.parse_args(argv)
     try:
         if args.command == "check":
             return check_command(args)
+        if args.command == "ladder":
+            return ladder_command(args)
     except REFUSED as problem:
         print(f"arledsizer: {problem}", file=sys.stderr)
         return 2

@@ -10,6 +10,9 @@ TEMPERATURES = (0.0, 27.0, 70.0)
 # drawn source and drain strips: the kit's generator and the xschem symbols
 GATE_SPACE = 0.29
 
+# ngspice's default gmin, which it puts across every junction of every instance
+GMIN = 1e-12
+
 # cap_mim_m3_1 of the continuous models: C = ca * (w + dw) * (l + dw)
 MIM_CA = 2e-15
 MIM_DW = 0.15

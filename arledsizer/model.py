@@ -37,6 +37,8 @@ class Point:
     carrier: float = 109e6
     # kit instances a device: 1 as the schematic draws it, one a finger as magic extracts it
     instances: int = 1
+    # ngspice's gmin across each junction of every instance; signoff's benches set 1e-15
+    gmin: float = kit.GMIN
 
     def sizes(self):
         """The point as a layout parameter file gives it."""
@@ -131,8 +133,8 @@ class Detector:
         area_d, area_s, edge_d, edge_s = (a - b for a, b in zip(drawn, shared))
         self.strips = {"d": (area_d, edge_d), "s": (area_s, edge_s)}
         self.rbody = body_resistance(point.flavour) / point.instances
-        # BSIM4 puts gbmin across each junction of every instance; the units carry one each
-        self.gbmin = (point.instances - point.fingers) * kit.body_network(point.flavour)["gbmin"]
+        # ngspice puts gmin across each junction of every instance; the table's units carry the default each
+        self.gmin = point.instances * point.gmin - point.fingers * kit.GMIN
 
         count = point.stages
         self.devices = []
@@ -189,8 +191,8 @@ class Detector:
 
     def _junction(self, forward, side):
         found = self.junction.evaluate(forward, *self.strips[side])
-        found["i"] = found["i"] + self.gbmin * np.asarray(forward)
-        found["g"] = found["g"] + self.gbmin
+        found["i"] = found["i"] + self.gmin * np.asarray(forward)
+        found["g"] = found["g"] + self.gmin
         return found
 
     # dc

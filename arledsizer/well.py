@@ -392,6 +392,9 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
         model = next((i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__nfet")), None)
         if model != 5 or any("=" not in word for word in words[6:]):
             raise WellError(f"{name}: garbled device line '{lines[k].strip()[:80]}'")
+        # the ladder's own nfets keep their bodies on their sources or on vss
+        if _base(words[4]) != "vbulk":
+            continue
         drain, source = _base(words[1]), _base(words[3])
         device = by_nets.get(frozenset((drain, source)))
         if device is None:
@@ -406,7 +409,7 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
                             f"w={device.finger:g} l={device.length:g} a finger")
         fingers[device.name].append(k)
     if not any(fingers.values()):
-        raise WellError(f"{name}: no nfet in .subckt {cell}")
+        raise WellError(f"{name}: no nfet with its body on vbulk in .subckt {cell}")
     for device in drawn.devices:
         if len(fingers[device.name]) != device.fingers:
             raise WellError(f"{name}: {device.name} has {len(fingers[device.name])} fingers in the netlist, "
@@ -438,7 +441,7 @@ def check(text, drawn, name="netlist", cell="envdet"):
     garbled = next((words for words in devices if len(words) < 6), None)
     if garbled:
         raise WellError(f"{name}: garbled device line '{' '.join(garbled)[:80]}'")
-    bare = [words[0] for words in devices if not words[4].startswith("pw_")]
+    bare = [words[0] for words in devices if _base(words[4]) == "vbulk"]
     if missing or bare:
         raise WellError(f"{name}: {len(resistors)} body resistors for {len(drawn.devices)} drawn devices"
                         + (f"; none for {', '.join(missing)}" if missing else "")

@@ -1,20 +1,19 @@
 envdet trim bench
-* the code source stands for the ladder until it is drawn: 16 codes of 12 mV, fed through an
-* inductor that passes dc and is open at the carrier, beside the ladder's 10 fF output node,
-* so the p-well floats at the carrier as in the block; held=1 holds it
+* the ladder's codes set vbulk; code[3:0] is driven at the supply's levels
 
-.param trim_hz=33.3 code_mv=12 held=0 lfeed=1
+.param trim_hz=33.3
 .csparam carrier={carrier}
 .csparam trim_hz={trim_hz}
-.csparam code_mv={code_mv}
+.csparam supply={vdd}
 
-xdut rf outp outn vcm vbulk vdd vss envdet
+xdut rf outp outn vcm vbulk vdd vss c3 c2 c1 c0 envdet
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 0
-vcode code 0 {15 * code_mv / 1000}
-lfeed code vbulk {held ? 1p : lfeed}
-cladder vbulk 0 10f
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
 vrf rf 0 dc 0 ac 0
 iop 0 outp dc 0 ac 0
 ion 0 outn dc 0 ac 0
@@ -32,8 +31,18 @@ set bw_max = 0
 set bw_trim = 0
 set done = 0
 while $done = 0
-  let vb = $now * code_mv / 1000
-  alter vcode dc = $&vb
+  let b3 = floor($now / 8)
+  let b2 = floor($now / 4) - 2 * b3
+  let b1 = floor($now / 2) - 2 * floor($now / 4)
+  let b0 = $now - 2 * floor($now / 2)
+  let level = b3 * supply
+  alter vc3 dc = $&level
+  let level = b2 * supply
+  alter vc2 dc = $&level
+  let level = b1 * supply
+  alter vc1 dc = $&level
+  let level = b0 * supply
+  alter vc0 dc = $&level
   alter @iop[acmag] = 1
   alter @ion[acmag] = 0
   ac dec 40 1m 10k
@@ -72,8 +81,22 @@ if $bw_max < $&trim_hz
 end
 
 * input admittance and output noise at the trimmed code
-let vb = $hi * code_mv / 1000
-alter vcode dc = $&vb
+set now = $hi
+let b3 = floor($now / 8)
+let b2 = floor($now / 4) - 2 * b3
+let b1 = floor($now / 2) - 2 * floor($now / 4)
+let b0 = $now - 2 * floor($now / 2)
+let level = b3 * supply
+alter vc3 dc = $&level
+let level = b2 * supply
+alter vc2 dc = $&level
+let level = b1 * supply
+alter vc1 dc = $&level
+let level = b0 * supply
+alter vc0 dc = $&level
+op
+let vbulk_trim_mv = 1e3 * (v(vbulk) - v(vcm))
+set vbulk_trim = "$&vbulk_trim_mv"
 alter @ion[acmag] = 0
 alter @vrf[acmag] = 1
 ac lin 1 $&carrier $&carrier
@@ -90,6 +113,7 @@ let code = $hi
 let bw_trim_hz = $bw_trim
 let rin_kohm = $rin
 let cin_pf = $cin
-print bw_max_hz code bw_trim_hz rin_kohm cin_pf vnoise_uv
+let vbulk_trim_mv = $vbulk_trim
+print bw_max_hz code bw_trim_hz vbulk_trim_mv rin_kohm cin_pf vnoise_uv
 .endc
 .end

@@ -6,11 +6,13 @@ Every bench is a plain ngspice deck under benches/ that signoff runs on the judg
 Trim bench
 ----------
 
-``benches/trim.sp`` drives rf from an ideal source, which is ac ground at baseband as the transformer coil is, holds vcm and vss at 0 V and loads each output with {cload}. Until the ladder is drawn, an ideal code source stepped in 16 codes of 12 mV from 0 to 180 mV stands for it. The source reaches vbulk through 1 H, which passes dc and is open at the carrier, and vbulk has 10 fF to ground for the ladder's output node, so the p-well floats at the carrier as it does in the block. The inductor resonates with the p-well junction at about 230 kHz, above the baseband sweep. ``--at held=1`` puts the source straight on vbulk, for comparison.
+``benches/trim.sp`` drives rf from an ideal source, which is ac ground at baseband as the transformer coil is, holds vcm and vss at 0 V and loads each output with {cload}. It drives code[3:0] from ideal sources at 0 V and {vdd}, and the block's own ladder sets vbulk. The bench puts nothing on vbulk, so the p-well floats at the carrier behind the ladder's gates as it does in use.
+
+Every bench runs with ngspice's gmin at 1e-15 S ([spice] options in signoff/envdet.toml). The default of 1 pS sits across each junction of every instance, and the judged netlist has one instance a finger, 216 in the detector. At 100 mV of forward bias that adds about 43 pA to the p-well load at ss, where the p-well itself draws about 13 pA, and the ladder's tap would sag under a current that no part draws.
 
 At each code that it visits, the bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance from 1 mHz to 10 kHz. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at 1 mHz. The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block). A differential reading would have passed 33.3 Hz there while outp missed it.
 
-The bench first reads code 15. It then bisects for the lowest code whose bandwidth reaches 33.3 Hz, which takes four more codes and relies on the bandwidth rising with the code (the monotonic row guards that once the ladder exists). Where code 15 misses, the trimmed code is 15. At the trimmed code the bench reads the input admittance at {carrier} and the differential output noise from 0.1 Hz to 10 kHz.
+The bench first reads code 15. It then bisects for the lowest code whose bandwidth reaches 33.3 Hz, which takes four more codes and relies on the bandwidth rising with the code (the monotonic row guards that). Where code 15 misses, the trimmed code is 15. At the trimmed code the bench reads vbulk, the input admittance at {carrier} and the differential output noise from 0.1 Hz to 10 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -23,6 +25,8 @@ The bench first reads code 15. It then bisects for the lowest code whose bandwid
      - trimmed code
    * - bw_trim_hz
      - bandwidth at the trimmed code
+   * - vbulk_trim_mv
+     - vbulk over vcm at the trimmed code
    * - rin_kohm
      - 1/Re(Y_in) at {carrier} and the trimmed code
    * - cin_pf
@@ -30,7 +34,7 @@ The bench first reads code 15. It then bisects for the lowest code whose bandwid
    * - vnoise_uv
      - ngspice .noise of v(outp, outn), integrated from 0.1 Hz to 10 kHz
 
-The deck's measurement lines are held against a hand calculation on ideal stand-in cells in tests/cases/ (tests/test_trim_bench.py): R_in, C_in, the bandwidth and the kT/C noise within 1 %, the lower output picked in either order, a bandwidth just under 33.3 Hz, and the bisection when every code meets, when none does and when the first code that meets is 7.
+The deck's measurement lines are held against a hand calculation on ideal stand-in cells in tests/cases/ (tests/test_trim_bench.py). Each stand-in has an ideal ladder of 12 mV a code. The tests cover R_in, C_in, the bandwidth and the kT/C noise within 1 %, the lower output picked in either order, a bandwidth just under 33.3 Hz, and the bisection when every code meets, when none does and when the first code that meets is 7, with its vbulk of 84 mV.
 
 Conversion bench
 ----------------
@@ -40,4 +44,18 @@ The conversion bench is not written yet. It runs the trim search as above, with 
 Ladder bench
 ------------
 
-The ladder bench is not written yet. It runs .op at every code and prints i_max_na, fwd_max_mv and step_min_mv.
+``benches/ladder.sp`` holds vcm, vss and rf at 0 V and steps code[3:0] from 0 to 15 at the supply's levels, with an .op at each code. The detector's p-well loads the ladder as it does in use. Each code prints one line with vbulk and the current drawn from vdd, which is the ladder's stack, its gates and inverters, the p-well current that the ladder delivers and the leakage of the detector's deep n-well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - i_max_na
+     - highest current from vdd over the 16 codes
+   * - fwd_max_mv
+     - highest vbulk over vcm over the 16 codes
+   * - step_min_mv
+     - smallest rise of vbulk from one code to the next
+
+The measurement lines are held against ideal stand-in cells in tests/cases/ (tests/test_ladder_bench.py): an ideal ladder of 12 mV and 10 pA a code against the hand figures, the highest current and a falling step found with the order reversed, 200.1 mV and 1.001 nA read past their limits, and a missing cell, which fails.

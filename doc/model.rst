@@ -62,10 +62,10 @@ Each table holds the drain and body currents, the 2 x 2 conductance and capacita
 Three properties of the kit's BSIM4 models set how the tables are built.
 
 * A junction whose perimeter is shorter than the gate width is dropped (the perimeter less W goes negative and the saturation current is set to zero), so a finger drawn without its diffusion does not add up to the device. Every unit therefore draws its share of the strips of a device of 12 fingers (ad = int((nf+1)/2)·W·0.29/nf and so on), and the model adds the difference for another finger count from the junction probes, whose base perimeter is kept above W.
-* Every instance carries gbmin (1 pS) across each junction. Twelve units carry twelve, the schematic's one device one, and the extracted netlist twelve, so the model adds or removes (instances - fingers)·gbmin. At 164 mV this term is 1.8 pA of a device's 2.6 pA drain junction current. Left out, it put outp at 34.3 mV against ngspice's 21.0 mV on the schematic netlist at tt.
+* ngspice puts its gmin (1 pS by default) across each junction of every instance. Twelve units carry twelve, the schematic's one device one, and the extracted netlist one a finger, so the model adds instances·gmin and removes the units' fingers·1 pS, with gmin that of the bench (1 pS in the prediction check, 1e-15 S in signoff's benches). At 164 mV the default term is 1.8 pA of a device's 2.6 pA drain junction current. Left out, it put outp at 34.3 mV against ngspice's 21.0 mV on the schematic netlist at tt. The term is ngspice's option, not the models' gbmin: ``.option gmin=1e-15`` removes it (tests/test_ladder.py holds the model's body current against ngspice with that option within 5 %).
 * Source and drain swap at 0 V, where the body capacitances step (c_bd of a 5 um finger from -4.5 to -6.4 fF at 164 mV). The grid has 0 V and 1 uV, and no slope is taken across the step. The chain's devices sit a few mV from it, the upper half below and the lower half above.
 
-Between grid points, currents and conductances are cubic Hermite with the tabulated conductances and their slopes, capacitances bilinear, L and W a finger log-linear on the quantities per um of width, and temperature linear. Twelve units of 5 um, corrected for gbmin, agree with the kit's device of 12 fingers within 2 % in drain current and admittance at -20, 0 and 20 mV (tests/test_tables.py).
+Between grid points, currents and conductances are cubic Hermite with the tabulated conductances and their slopes, capacitances bilinear, L and W a finger log-linear on the quantities per um of width, and temperature linear. Twelve units of 5 um, corrected for gmin, agree with the kit's device of 12 fingers within 2 % in drain current and admittance at -20, 0 and 20 mV (tests/test_tables.py).
 
 Prediction check
 ----------------

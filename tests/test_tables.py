@@ -95,7 +95,7 @@ def test_well_capacitance_matches_the_junction_formula():
 
 
 def test_units_add_up_to_one_drawn_device(tmp_path):
-    """Twelve table units and the gbmin of eleven fewer instances against the kit's device of
+    """Twelve table units and the gmin of eleven fewer instances against the kit's device of
     12 fingers of 5 um, drain and gate at v, body at 164 mV."""
     from arledsizer import model
     point = model.Point(instances=1)

@@ -84,3 +84,8 @@ def test_a_cell_without_an_output_path_fails(tmp_path):
 def test_a_missing_cell_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_trim(CASES / "absent.sp", tmp_path)
+
+
+def test_trimmed_code_reports_the_vbulk_its_codes_give(tmp_path):
+    figures = run_trim(CASES / "trim_ramp.sp", tmp_path)
+    assert figures["vbulk_trim_mv"] == pytest.approx(84.0, rel=1e-3)

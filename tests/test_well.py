@@ -163,6 +163,17 @@ def test_insertion_moves_every_body_and_prints_the_count(small_gds, tmp_path):
     assert run("check", out, "--gds", small_gds).returncode == 0
 
 
+def test_insertion_leaves_the_ladder_nfets_alone(small_gds, tmp_path):
+    out = tmp_path / "judged.spice"
+    result = run("insert", CASES / "well_ladder.spice", "--gds", small_gds, "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert "8 nfet bodies moved onto 4 body nodes" in result.stdout
+    lines = out.read_text().splitlines()
+    assert "X12 vdd vdd t1 t1 sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5" in lines
+    assert "X13 t1 code3 vbulk vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1" in lines
+    assert run("check", out, "--gds", small_gds).returncode == 0
+
+
 def test_per_finger_insertion_gives_every_finger_a_node(tmp_path):
     out = tmp_path / "judged.spice"
     result = run("insert", CASES / "well_extracted.spice", "--params", PARAMS, "--out", out, "--per-finger")
@@ -171,7 +182,7 @@ def test_per_finger_insertion_gives_every_finger_a_node(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("well_no_nfet.spice", ["well_no_nfet.spice", "no nfet"]),
+    ("well_no_nfet.spice", ["well_no_nfet.spice", "no nfet with its body on vbulk"]),
     ("well_garbled.spice", ["well_garbled.spice", "garbled device line 'X3 outp a1"]),
     ("well_stray.spice", ["well_stray.spice", "X6 on nets c1, q7 matches no drawn device"]),
     ("absent.spice", ["absent.spice", "no such netlist"]),

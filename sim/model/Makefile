@@ -1,5 +1,5 @@
 # time of the model against ngspice for one point of the drawn core
-PYTHON = ../../build/venv/bin/python
+PYTHON = build/venv/bin/python
 
 .PHONY: speed
 

@@ -1,0 +1,113 @@
+Bulk ladder
+===========
+
+The ladder sets vbulk, the forward bias of the detector's p-well, from a 4-bit code. It is a stack of 34 diode-connected nfet_01v8_lvt devices from vss to vdd, each with its body on its own source in a p-well of its own, so that no device sags by body effect and the taps divide vdd evenly. Code c selects tap t[c], c devices above vss, through a tree of lvt transmission gates: eight 2:1 multiplexers on code[0], four on code[1], two on code[2] and one on code[3]. Four standard-Vt inverters make the complements of the code bits. The schematic is xschem/envdet_ladder.sch with the cells envdet_mux and envdet_inv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - size
+   * - stack
+     - 34 x nfet_01v8_lvt, drain and gate on the upper tap, body on the source
+     - W = 120 um in 24 fingers of 5 um, L = 0.5 um
+   * - transmission gate
+     - nfet_01v8_lvt (body vss) and pfet_01v8_lvt (body vdd)
+     - W = 2 um, L = 1 um; W = 1 um, L = 0.35 um
+   * - code inverter
+     - pfet_01v8 and nfet_01v8
+     - W = 0.42 um, L = 1 um each
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - code[3:0]
+     - input
+     - ladder code at vdd levels, static; code 0 puts vbulk on vss and code 15 on tap 15 of 34
+   * - vbulk
+     - output
+     - the selected tap, for test; the block has no capacitor on it, so the p-well floats at the carrier
+
+Operation
+---------
+
+Unloaded, tap c sits at c/34 of vdd: 159, 176 and 194 mV for code 15 at ss (0.36 V), tt (0.40 V) and ff (0.44 V). The forward-biased p-well draws its junction current from the selected tap, and that current returns through the upper part of the stack, so the tap sags by the load times the tap's Thevenin resistance. The stack carries 14 pA at ss, 31 pA at tt and 71 pA at ff, so its Thevenin resistance at tap 15 is about 6 GOhm at ss and 1.3 GOhm at ff, and the sag is large: code 15 gives about 96 mV at ss and 139 mV at ff on the schematic netlist. Because the p-well's current grows about tenfold a 100 mV, the sag limits itself, and the loaded ladder behaves as a source of a few tens of picoamperes whose voltage the p-well clamps.
+
+The gates pass 0 to 140 mV with their gates at vdd, so only the nfet conducts. Its on resistance is about 65 MOhm at ss and 100 mV (four in series, 0.26 GOhm), small against the stack. An off gate leaks from the unselected subtree into vbulk. With gates of L = 0.15 um the leakage at ff made code 8 read 3 mV under code 7. At L = 1 um the off leakage is about 0.65 pA/um against 1.1 pA/um, and every step is positive.
+
+The inverters are standard-Vt devices of L = 1 um, which leak under 0.6 pA together at ff.
+
+Sizing with the detector
+------------------------
+
+The ladder and the detector were sized together, because the ladder cannot hold the bias that the first drawn block needed. That block (N = 3, W = 60 um, Cc = Ch = 11 um) trimmed at code 14 of the ideal 12 mV codes at ss, about 168 mV, and a ladder that divides vdd cannot give more than 0.36 V x 15/34 = 159 mV at ss before its sag while it keeps code 15 under 200 mV at ff. A stack stiff enough to hold 150 mV at ss under the p-well load needs about 800 um a device (27,000 um of stack), several times the detector's area.
+
+The detector was therefore made faster at ss, so that it needs less forward bias: W from 60 to 90 um (18 fingers of 5 um) and Cc = Ch from 11 to 9 um sides (about 250 to 170 fF). On the judged netlist the model then gives 33.3 Hz at ss from about 85 mV, and the p-well draws about 10 pA there. R_in falls with the wider devices and C_in rises, both well inside their rows (see the results in the README). The smaller capacitors lower k_ED, a stretch row that the review expects to miss at any size.
+
+The stack was then sized with the ladder model on the drawn detector (``make -C sim/ladder sweep``, schematic load, gmin 1e-15 S as in the benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W (um)
+     - stack W (um)
+     - ss code 15 (mV)
+     - ss Thevenin (GOhm)
+     - ss bandwidth (Hz)
+     - ff code 15 (mV)
+     - ff current (pA)
+   * - 34
+     - 40
+     - 1360
+     - 71.4
+     - 18.3
+     - 32.6
+     - 114.0
+     - 33
+   * - 34
+     - 80
+     - 2720
+     - 87.1
+     - 9.2
+     - 37.5
+     - 130.4
+     - 62
+   * - 34
+     - 120
+     - 4080
+     - 96.1
+     - 6.2
+     - 40.6
+     - 139.4
+     - 90
+   * - 34
+     - 200
+     - 6800
+     - 106.4
+     - 3.9
+     - 44.7
+     - 150.1
+     - 144
+   * - 34
+     - 400
+     - 13600
+     - 118.2
+     - 2.2
+     - 49.9
+     - 162.8
+     - 273
+   * - 30
+     - 120
+     - 3600
+     - 106.6
+     - 5.4
+     - 44.6
+     - 152.6
+     - 114
+
+The current is far below 1 nA at every size, so area, not the current row, binds the ladder. 34 devices keep code 15 under 200 mV at ff without its load (194 mV), which a stack of 30 would not (220 mV). W = 120 um gives the bandwidth at ss with about 16 % to spare on the judged netlist's model (38.8 Hz at code 15) for about a third of the block's area; each doubling of W buys about 10 mV at ss.

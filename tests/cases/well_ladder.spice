@@ -1,0 +1,20 @@
+* tests/cases/well_extracted.spice with two ladder nfets: a diode on its own source and a switch on vss
+.subckt envdet rf outp outn vcm vbulk vdd vss
+X0 vcm vcm a1 vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
+X1 a1 vcm vcm vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35
+X2 a1 a1 outp vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
+X3 outp a1 a1 vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35
+X4 vcm c1 c1 vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
+X5 c1 c1 vcm vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35
+X6 c1 outn outn vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
+X7 outn outn c1
++ vbulk sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35
+X8 a1 rf sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X9 outp vss sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X10 c1 rf sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X11 outn vss sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+Cw0 a1 vbulk 4.6e-15
+Cw1 vdd vss 1.8e-13
+X12 vdd vdd t1 t1 sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5
+X13 t1 code3 vbulk vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+.ends

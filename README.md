@@ -2,7 +2,9 @@
 
 arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one deep n-well, and their shared p-well (vbulk) is forward biased to set the output bandwidth. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply.
 
-The drawn block starts from the lvt point of the design review: N = 3, nfet_01v8_lvt at L = 0.35 um, and Cc = Ch = 11 um x 11 um cap_mim_m3_1 (about 250 fF, the review's twice the node capacitance at W = 50 um). At W = 50 um the slower output reached only 32.0 Hz at ss in the worst of 30 samples with vbulk at 180 mV (`signoff run signoff/envdet.toml` with the trim bench of commit c1407a4 on the sizes of commit 7caf29d), so W was raised to 60 um with the capacitors kept, which are then 1.7 times the 148 fF of a middle node (`make -C sim/node typical`). The 60 um are drawn as 12 fingers of 5 um: longer fingers save area but raise the output noise, and shorter ones miss the bandwidth (doc/well.rst, finger width). Until the bulk ladder is drawn, vbulk is an input pin.
+The drawn block is N = 3 with nfet_01v8_lvt at L = 0.35 um, W = 90 um in 18 fingers of 5 um, and Cc = Ch = 9 um x 9 um cap_mim_m3_1 (about 170 fF). It started from the lvt point of the design review (W = 50 um, capacitors of about 250 fF), was widened to 60 um for the bandwidth at ss with an ideal bulk source, and was then sized again with its ladder (doc/ladder.rst). A ladder that divides vdd gives at most about 160 mV at ss before its load pulls it down, while the 60 um block needed about 168 mV there, so the detector was made faster at ss to need about 85 mV.
+
+The bulk ladder sets vbulk from code[3:0]. It is a stack of 34 diode-connected nfet_01v8_lvt devices, each in a p-well of its own with its body on its source, whose taps 0 to 15 a 4-bit tree of lvt transmission gates selects. doc/ladder.rst describes it, its sizing with the detector and its model.
 
 The bodies are not ground at the carrier. Every device sits in one p-well inside a deep n-well, and the lateral p-well resistance, the p-well to deep n-well junction and the deep n-well's own resistance carry much of the input loss. Magic's extraction leaves them out, so `make well` adds them for every device from the drawn geometry (`arledsizer.well`), and signoff judges that netlist. The p-well floats at the carrier, because the ladder's output is a high impedance there and the block has no decoupling capacitor on vbulk. doc/well.rst describes the network, its checks and the figures behind these choices.
 
@@ -12,8 +14,9 @@ The bodies are not ground at the carrier. Every device sits in one p-well inside
 |---|---|
 | `make test` | sets up a virtual environment in build/venv and passes the tests |
 | `make signoff` | builds the schematic netlist, the layout and the judged netlist from source and signs the block off |
-| `make tables` | builds the device tables in data/tables/ from the kit (27 ngspice runs, 3 min 22 s on 8 cores) |
+| `make tables` | builds the device tables and the ladder's switch table in data/tables/ from the kit (27 ngspice runs, 3 min 22 s on 8 cores, and 9 short ones) |
 | `make check` | holds the detector model against ngspice on the drawn core and writes doc/model_check.rst |
+| `make ladder` | holds the ladder model against the ladder and trim benches on the judged netlist and writes doc/ladder_check.rst |
 
 `make signoff` is the main job until the sizing tool takes it over. Both commands do their own set-up on a fresh machine of this project's kind. `.ci/run` installs what is missing, calls `make test`, builds with `make netlist layout well`, runs `signoff run signoff/envdet.toml` whole and prints signoff/pending.
 
@@ -28,8 +31,9 @@ The project needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), Magic, N
 | rf | input | carrier from the transformer secondary |
 | outp, outn | output | pseudo-differential baseband output |
 | vcm | input | middle node of the chain |
-| vbulk | input | p-well bias (an output of the ladder once it is drawn); a high impedance at the carrier, with no decoupling |
-| vdd | supply | biases the deep n-well ring |
+| code[3:0] | input | ladder code at vdd levels, static; code c puts tap c of 34 on vbulk |
+| vbulk | output | p-well bias from the ladder, brought out for test; a high impedance at the carrier, with no decoupling |
+| vdd | supply | feeds the ladder and biases the deep n-well rings |
 | vss | supply | hold capacitors and substrate tap |
 
 ## Model

@@ -25,7 +25,7 @@ build/netlist/envdet.spice: xschem/envdet.sch xschem/envdet_stage_up.sch xschem/
 	$(XSCHEM) -o build/netlist -N envdet.spice xschem/envdet.sch
 	@grep -q '^\.subckt envdet ' $@ || { echo "netlist: no .subckt envdet in $@"; rm -f $@; exit 1; }
 
-build/gds/envdet.gds: layout/envdet.tcl layout/batch.tcl $(wildcard $(PARAMS))
+build/gds/envdet.gds: layout/envdet.tcl layout/ladder.tcl layout/batch.tcl $(wildcard $(PARAMS))
 	@test -f $(PARAMS) || { echo "layout: parameter file $(PARAMS) not found"; exit 2; }
 	@mkdir -p build/gds
 	ENVDET_PARAMS=$(abspath $(PARAMS)) ENVDET_OUT=$(abspath build/gds) \

@@ -136,6 +136,7 @@ foreach name $names {
     }
     dict set sizes $name $size
 }
+source [file join $root layout ladder.tcl]
 
 # drawing helpers, um on the 5 nm grid
 
@@ -325,9 +326,12 @@ file delete -force $out/mag
 file mkdir $out/mag
 cd $out/mag
 set drawn {}
+set stages_width 0
 foreach name $names {
     dict set drawn $name [draw_stage $name [string range $name 0 1] $flavour [dict get $sizes $name] $rows]
+    set stages_width [expr {$stages_width + [dict get $drawn $name width]}]
 }
+set ladder [draw_ladder $ladder_devices [dict create w $ladder_w l $ladder_l fingers $ladder_fingers] [expr {$stages_width + 5.6}]]
 
 load envdet -force
 set x 0
@@ -394,6 +398,25 @@ set vss_y [dict get $rows vss]
 rect metal3 [expr {$rail_x - 0.3}] [expr {$tap_y - 0.25}] [expr {$rail_x + 0.3}] [expr {$vss_y + 1.0}]
 rect metal3 [expr {$rail_x - 0.3}] $vss_y 0 [expr {$vss_y + 1.0}]
 
+# ladder below the tap strip: vss rail straps, vdd to the ring, vbulk to the rail
+set ladder_x $ix1
+set ladder_y [expr {$tap_y - 1.3 - [dict get $ladder top]}]
+place envdet_ladder $ladder_x $ladder_y
+set vss_top [expr {$ladder_y + [dict get $ladder rail]}]
+foreach x [list [expr {$ladder_x + [dict get $ladder vdd] - 2.5}] [expr {$ladder_x + 6.0}]] {
+    rect metal1 $x $vss_top [expr {$x + 1.0}] $tap_y
+}
+set vdd_x [expr {$ladder_x + [dict get $ladder vdd]}]
+set ring_y [expr {$iy1 - $c}]
+vline metal2 $vdd_x $ladder_y $ring_y 0.6
+via1 $vdd_x $ladder_y
+via1 $vdd_x $ring_y
+lassign [dict get $ladder vbulk] x y
+set vbulk_x [expr {$ladder_x + $x}]
+vline metal3 $vbulk_x [expr {$ladder_y + $y}] $rail 0.3
+stack $vbulk_x $rail metal3
+via1 $vbulk_x $rail
+
 # ports on metal
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -410,6 +433,10 @@ pin rf metal3 [expr {$total / 2 - 1.0}] [expr {$top - 0.9}] [expr {$total / 2 + 
 pin vss metal3 [expr {$rail_x - 0.3}] [expr {$vss_y - 2.0}] [expr {$rail_x + 0.3}] [expr {$vss_y - 1.0}]
 pin vbulk metal1 1.0 [expr {-$device_half - 0.115}] 2.0 [expr {-$device_half + 0.115}]
 pin vdd metal1 [expr {$total / 2 - 1.0}] [expr {$iy2 + $c - 0.17}] [expr {$total / 2 + 1.0}] [expr {$iy2 + $c + 0.17}]
+dict for {bit end} [dict get $ladder code] {
+    lassign $end x y
+    pin code\[$bit\] metal2 [expr {$ladder_x + $x}] [expr {$ladder_y + $y - 0.16}] [expr {$ladder_x + $x + 1.0}] [expr {$ladder_y + $y + 0.16}]
+}
 
 select top cell
 save envdet

@@ -403,8 +403,8 @@ set ladder_x $ix1
 set ladder_y [expr {$tap_y - 1.3 - [dict get $ladder top]}]
 place envdet_ladder $ladder_x $ladder_y
 set vss_top [expr {$ladder_y + [dict get $ladder rail]}]
-foreach x [list [expr {$ladder_x + [dict get $ladder vdd] - 2.5}] [expr {$ladder_x + 6.0}]] {
-    rect metal1 $x $vss_top [expr {$x + 1.0}] $tap_y
+foreach x [dict get $ladder straps] {
+    rect metal1 [expr {$ladder_x + $x}] $vss_top [expr {$ladder_x + $x + 1.0}] $tap_y
 }
 set vdd_x [expr {$ladder_x + [dict get $ladder vdd]}]
 set ring_y [expr {$iy1 - $c}]
@@ -442,5 +442,8 @@ select top cell
 save envdet
 writeall force
 gds write ../envdet.gds
-puts "envdet: [format %.2f [expr {$total}]] um of stages, written to $out/envdet.gds"
+set ladder_width [expr {[dict get $ladder right] - [dict get $ladder left]}]
+set ladder_height [expr {[dict get $ladder top] - [dict get $ladder bottom]}]
+puts "envdet: [format %.2f [expr {$total}]] um of stages, ladder [format %.1f $ladder_width] x [format %.1f $ladder_height] um\
+      ([dict get $ladder columns] x [dict get $ladder rows] devices, [dict get $ladder tracks] tracks), written to $out/envdet.gds"
 

@@ -11,7 +11,10 @@ foreach name {ladder_devices ladder_w ladder_l ladder_fingers} {
 whole ladder_devices $ladder_devices 16 64
 positive ladder_w $ladder_w
 positive ladder_l $ladder_l
-whole ladder_fingers $ladder_fingers 1 200
+whole ladder_fingers $ladder_fingers 2 200
+if {$ladder_fingers % 2} {
+    fail "ladder_fingers = '$ladder_fingers' must be even: both outer strips are sources, tied to the guard ring"
+}
 set ladder_bins [bins $models nfet_01v8_lvt]
 set ladder_finger [expr {double($ladder_w) / $ladder_fingers}]
 if {![in_bins $ladder_bins $ladder_l $ladder_finger]} {
@@ -107,7 +110,7 @@ proc draw_rung {size} {
 
     lassign [dict get $bands anode] a1 a2
     set half [expr {[dict get $dev finger] / 2.0}]
-    return [dict create island $island \
+    return [dict create island $island link [expr {$first + 2 * round($nf / 4.0) * $pitch}] \
         anode [list [expr {$first + 0.5 * $pitch - 0.155}] $a1 [expr {$first + ($nf - 0.5) * $pitch + 0.155}] [expr {$half + 0.45}]] \
         cathode [list [dict get $bands first] $c1 [dict get $bands last] $c2]]
 }
@@ -202,6 +205,7 @@ proc draw_ladder {devices size width} {
     set inner_right [expr {1.6 + $columns * $iw + ($columns - 1) * $gap}]
     lassign [dict get $rung anode] ax1 ay1 ax2 ay2
     lassign [dict get $rung cathode] cx1 cy1 cx2 cy2
+    set link [dict get $rung link]
 
     # row places: muxes in tree order, inverters at the right
     set pitch 6.2
@@ -353,14 +357,14 @@ proc draw_ladder {devices size width} {
         lassign $slot c r x y
         rect pwell [expr {$x + $ix1}] [expr {$y + $iy1}] [expr {$x + $ix2}] [expr {$y + $iy2}]
     }
-    set t 1.0
-    ring nsd [expr {-$t - 0.3}] [expr {$inner_bottom - $t - 0.3}] [expr {$right + $t + 0.3}] [expr {$inner_top + $t + 0.3}] 0.6
-    ring nsc [expr {-$t - 0.085}] [expr {$inner_bottom - $t - 0.085}] [expr {$right + $t + 0.085}] [expr {$inner_top + $t + 0.085}] 0.17
-    ring locali [expr {-$t - 0.17}] [expr {$inner_bottom - $t - 0.17}] [expr {$right + $t + 0.17}] [expr {$inner_top + $t + 0.17}] 0.34
-    ring mcon [expr {-$t - 0.085}] [expr {$inner_bottom - $t - 0.085}] [expr {$right + $t + 0.085}] [expr {$inner_top + $t + 0.085}] 0.17
-    ring metal1 [expr {-$t - 0.17}] [expr {$inner_bottom - $t - 0.17}] [expr {$right + $t + 0.17}] [expr {$inner_top + $t + 0.17}] 0.34
+    set inset 1.0
+    ring nsd [expr {-$inset - 0.3}] [expr {$inner_bottom - $inset - 0.3}] [expr {$right + $inset + 0.3}] [expr {$inner_top + $inset + 0.3}] 0.6
+    ring nsc [expr {-$inset - 0.085}] [expr {$inner_bottom - $inset - 0.085}] [expr {$right + $inset + 0.085}] [expr {$inner_top + $inset + 0.085}] 0.17
+    ring locali [expr {-$inset - 0.17}] [expr {$inner_bottom - $inset - 0.17}] [expr {$right + $inset + 0.17}] [expr {$inner_top + $inset + 0.17}] 0.34
+    ring mcon [expr {-$inset - 0.085}] [expr {$inner_bottom - $inset - 0.085}] [expr {$right + $inset + 0.085}] [expr {$inner_top + $inset + 0.085}] 0.17
+    ring metal1 [expr {-$inset - 0.17}] [expr {$inner_bottom - $inset - 0.17}] [expr {$right + $inset + 0.17}] [expr {$inner_top + $inset + 0.17}] 0.34
 
-    # stack devices and their links on metal2
+    # stack devices and their links on metal2, on a source strip near the middle
     set k 0
     foreach slot $slots {
         lassign $slot c r x y flip
@@ -372,15 +376,15 @@ proc draw_ladder {devices size width} {
         set sign [expr {$flip ? -1 : 1}]
         if {$k == $devices - 1} {
             # vdd on the last drain: through the empty slots to the tap ring
-            set to [expr {$flip ? $inner_bottom - $t : $inner_top + $t}]
-            vline metal2 $x [expr {$y + $sign * ($ay1 + $ay2) / 2.0}] $to 0.6
-            via1 $x $to
+            set to [expr {$flip ? $inner_bottom - $inset : $inner_top + $inset}]
+            vline metal2 [expr {$x + $link}] [expr {$y + $sign * ($ay1 + $ay2) / 2.0}] $to 0.6
+            via1 [expr {$x + $link}] $to
         } else {
             lassign [lindex $slots [expr {$k + 1}]] nc nr nx ny nflip
             if {$nc == $c} {
                 set from [expr {$y + $sign * ($ay1 + $ay2) / 2.0}]
                 set to [expr {$ny + $sign * ($cy1 + $cy2) / 2.0}]
-                vline metal2 $x $from $to 0.6
+                vline metal2 [expr {$x + $link}] $from $to 0.6
             } else {
                 set band [expr {$flip ? $cy1 : -$cy2}]
                 rect metal2 [expr {$x + $ax2 - 0.3}] [expr {$y + $band}] [expr {$nx + $cx1 + 0.3}] [expr {$y + $band + $cy2 - $cy1}]
@@ -414,11 +418,11 @@ proc draw_ladder {devices size width} {
     }
 
     # vdd from the row down to the stack's tap ring
-    rect metal1 $row_left [expr {$inner_top + $t - 0.17}] [expr {$row_left + 1.0}] 0.115
+    rect metal1 $row_left [expr {$inner_top + $inset - 0.17}] [expr {$row_left + 1.0}] 0.115
     save envdet_ladder
 
     return [dict create left -2.0 right [expr {$right + 2.0}] bottom [expr {$inner_bottom - 2.0}] top [expr {$rail + 0.4}] \
-        rail $rail vbulk [list [dict get $pins 3,0,y] $pin_y] vdd [expr {$row_right + 1.0}] \
+        rail $rail straps [list $row_left [expr {$row_right - 1.0}]] vbulk [list [dict get $pins 3,0,y] $pin_y] vdd [expr {$row_right + 1.0}] \
         code [dict create {*}[concat {*}[lmap bit {0 1 2 3} {list $bit [list [expr {$row_left - 0.5}] [dict get $code_y s$bit]]}]]] \
         tracks [llength $ends] columns $columns rows $rows]
 }

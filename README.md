@@ -2,7 +2,7 @@
 
 arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one deep n-well, and their shared p-well (vbulk) is forward biased to set the output bandwidth. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply.
 
-The drawn block starts from the lvt point of the design review: N = 3, nfet_01v8_lvt at L = 0.35 um, and Cc = Ch = 11 um x 11 um cap_mim_m3_1 (about 250 fF, the review's twice the node capacitance at W = 50 um). At W = 50 um the slower output reached only 32.0 Hz at ss in the worst of 30 samples with vbulk at 180 mV (`signoff run signoff/envdet.toml` with the trim bench of commit c1407a4 on the sizes of commit 7caf29d), so W was raised to 60 um with the capacitors kept, which are then 1.7 times the 148 fF of a middle node (`make -C sim/node typical`). The 60 um are drawn as 12 fingers of 5 um: longer fingers save area but raise the output noise, and shorter ones miss the bandwidth (doc/well.rst, finger width). Until the bulk ladder is drawn, vbulk is an input pin.
+The drawn block starts from the lvt point of the design review: N = 3, nfet_01v8_lvt at L = 0.35 um, and Cc = Ch = 11 um x 11 um cap_mim_m3_1 (about 250 fF, the review's twice the node capacitance at W = 50 um). At W = 50 um the slower output reached only 32.0 Hz at ss in the worst of 30 samples with vbulk at 180 mV (`signoff run signoff/envdet.toml` with the trim bench of commit c1407a4 on the sizes of commit 7caf29d), so W was raised to 60 um with the capacitors kept, which are then 1.7 times the 148 fF of a middle node (`make -C sim/node typical`). The 60 um are drawn as 12 fingers of 5 um: longer fingers save area but raise the output noise, and shorter ones miss the bandwidth (doc/well.rst, finger width). vbulk comes from the bulk ladder: a stack of 34 diode-connected devices from vss to vdd whose tap t[code] a 4-bit mux tree puts on vbulk.
 
 The bodies are not ground at the carrier. Every device sits in one p-well inside a deep n-well, and the lateral p-well resistance, the p-well to deep n-well junction and the deep n-well's own resistance carry much of the input loss. Magic's extraction leaves them out, so `make well` adds them for every device from the drawn geometry (`arledsizer.well`), and signoff judges that netlist. The p-well floats at the carrier, because the ladder's output is a high impedance there and the block has no decoupling capacitor on vbulk. doc/well.rst describes the network, its checks and the figures behind these choices.
 
@@ -28,9 +28,10 @@ The project needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), Magic, N
 | rf | input | carrier from the transformer secondary |
 | outp, outn | output | pseudo-differential baseband output |
 | vcm | input | middle node of the chain |
-| vbulk | input | p-well bias (an output of the ladder once it is drawn); a high impedance at the carrier, with no decoupling |
-| vdd | supply | biases the deep n-well ring |
-| vss | supply | hold capacitors and substrate tap |
+| vbulk | output | p-well bias, the ladder's tap t[code]; a high impedance at the carrier, with no decoupling |
+| vdd | supply | biases the deep n-well rings and tops the ladder |
+| vss | supply | hold capacitors, substrate tap and the bottom of the ladder |
+| code[3:0] | input | ladder code; code[0] is the least significant bit |
 
 ## Model
 
@@ -39,6 +40,8 @@ The sizing tool predicts R_in, C_in, the bandwidth of each output, the output no
 ## Layout
 
 `layout/envdet.tcl` draws the block in Magic from `layout/envdet_params.tcl`, which sets the flavour, N, W, L, the finger count and the sides of Cc and Ch. One stage can be given sizes of its own (`set stage(up2) {w 200}`). Every stage is its own cell (envdet_up1 to envdet_upN and envdet_dn1 to envdet_dnN) with two devices from the kit's generator, each with shared source and drain diffusions and its own p-well guard ring on vbulk. The stages stand in one row inside one deep n-well, whose n-well ring is tied to vdd. The capacitors sit above the row, with the bottom plate on rf for Cc and on vss for Ch. A p-tap strip below the ring ties the substrate to vss. The script refuses a size outside every model bin of the flavour, an unknown flavour, and a missing or garbled parameter file, with exit status 2 and one line that names the input.
+
+`layout/ladder.tcl`, sourced by the same script, draws the bulk ladder as the cell envdet_ladder below the tap strip, from ladder_devices, ladder_w, ladder_l and ladder_fingers in the parameter file. Each stack device (envdet_rung) is an nfet_01v8_lvt with its gates and drain on an upper metal2 band and its source on a lower one, and its guard ring tied to the source, so it sits in a p-well island of its own. The islands stand in columns that run down and up in turn inside one deep n-well, whose n-well fills the gaps and is tied to vdd. Above the stack, a row holds the 15 muxes (envdet_mux) in tree order and the four code inverters (envdet_inv), with the code lines on metal2 between the nfets and pfets. Taps t[0] to t[15] rise from the stack on metal4, the mux pins drop on metal2, and a channel of metal3 tracks joins them. vbulk runs up on metal3 to the detector's vbulk rail, vdd on metal2 to the detector's n-well ring, and the row's vss rail is strapped to the tap strip. The mux and inverter sizes are fixed to the schematic's. The script also refuses a ladder of fewer than 16 devices, an odd finger count (both outer strips must be sources) and a ladder finger outside every nfet_01v8_lvt bin. At 34 devices of 24 x 5 um the ladder is 157.2 um x 63.2 um, in 7 columns of 5.
 
 The schematic is `xschem/envdet.sch` with the stage cells `envdet_stage_up` and `envdet_stage_dn`, drawn from the kit's symbols and netlisted by xschem into build/netlist/.
 
@@ -69,7 +72,7 @@ The widened-stage fault (stage up2 at W = 240 um in schematic and layout) is not
 | arledsizer/ | the sizing tool: kit data (kit.py), device tables (tables.py), the detector model (model.py), the prediction check (check.py, `python -m arledsizer check`), the well network (well.py) and the summary of signoff's figures (figures.py) |
 | data/tables/ | device tables, generated by `make tables` |
 | xschem/ | schematics |
-| layout/ | the Magic script and its parameter file |
+| layout/ | the Magic scripts (detector and ladder) and their parameter file |
 | signoff/ | envdet.toml, the locked limits, pending |
 | tests/ | pytest, cases/, faults/ |
 | doc/ | design review table, bench reference, well network reference, detector model and its prediction check |

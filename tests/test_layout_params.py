@@ -83,3 +83,22 @@ def test_one_stage_of_its_own_size_is_drawn(params, tmp_path):
     assert result.returncode == 0, result.stderr[-2000:]
     views = {path.name for path in (tmp_path / "out" / "mag").glob("envdet_*.mag")}
     assert {"envdet_up1.mag", "envdet_up2.mag", "envdet_dn3.mag"} <= views
+
+
+@pytest.mark.parametrize("line, words", [
+    ("set ladder_devices 15", ["ladder_devices = '15' must be a whole number from 16 to 64"]),
+    ("set ladder_fingers 23", ["ladder_fingers = '23' must be even"]),
+    ("set ladder_w -120", ["ladder_w = '-120' must be a positive number"]),
+    ("set ladder_l 0.1", ["ladder_l = 0.1 um", "outside every nfet_01v8_lvt model bin"]),
+    ("set ladder_w 1000", ["ladder_w/ladder_fingers = 41.6667 um", "strap pattern"]),
+    ("unset ladder_w", ["does not set ladder_w"]),
+])
+def test_bad_ladder_sizes_are_refused(params, tmp_path, line, words):
+    result = draw(params(line), tmp_path / "out")
+    assert refused(result, *words), result.stderr[-2000:]
+    assert not (tmp_path / "out" / "envdet.gds").exists()
+
+
+def test_short_ladder_is_drawn(params, tmp_path):
+    result = draw(params("set ladder_devices 16"), tmp_path / "out")
+    assert result.returncode == 0, result.stderr[-2000:]

@@ -170,9 +170,8 @@ def from_gds(path, cell="envdet"):
     def um(box):
         return (box.left * unit, box.bottom * unit, box.right * unit, box.top * unit)
 
-    pwell = region(top, "dnwell") - region(top, "nwell")
-    if pwell.count() != 1:
-        raise WellError(f"{path}: expected one p-well inside the deep n-well, found {pwell.count()}")
+    # the ladder's devices sit in p-well islands of their own deep n-well
+    pieces = list((region(top, "dnwell") - region(top, "nwell")).each())
     stages = {}
     for instance in top.each_inst():
         name = layout.cell(instance.cell_index).name
@@ -211,7 +210,13 @@ def from_gds(path, cell="envdet"):
             devices.append(Device(f"{name}_{side}", nets, fingers, box[3] - box[1], round(length, 4),
                                   um(holes.bbox()), box))
     devices.sort(key=lambda device: device.ring[0])
-    return Drawn(devices, um(pwell.bbox()), str(path), count)
+    holding = [piece for piece in pieces if all(piece.bbox().contains(db.Point(round(0.5 * (d.diffusion[0] + d.diffusion[2]) / unit),
+                                                                                 round(0.5 * (d.diffusion[1] + d.diffusion[3]) / unit)))
+                                                for d in devices)]
+    if len(holding) != 1:
+        raise WellError(f"{path}: expected one p-well inside a deep n-well holding every stage device, "
+                        f"found {len(holding)}")
+    return Drawn(devices, um(holding[0].bbox()), str(path), count)
 
 
 def read_params(path):

@@ -236,9 +236,10 @@ def points(base, table, corners, biases, multiples, feeds):
     return found, unit
 
 
-def wiring(text, network):
+def wiring(text, network, known=None):
     """The extraction's capacitors between nets, each net's pieces joined, as elements the model
-    can carry; the well network's own elements and capacitors within one net are left out."""
+    can carry; the well network's own elements and capacitors within one net are left out. With
+    known nets given, every other net (the ladder's) counts as vss."""
     own = {element.name.lower() for element in network.elements}
     summed = {}
     for line in well._logical_lines(text):
@@ -246,6 +247,8 @@ def wiring(text, network):
         if len(words) < 4 or words[0][0] not in "Cc" or words[0].lower() in own:
             continue
         a, b = (well._base(word) for word in words[1:3])
+        if known is not None:
+            a, b = (net if net in known else "vss" for net in (a, b))
         if a == b:
             continue
         try:
@@ -278,7 +281,8 @@ def wire_resistance(text):
             if model is None:
                 continue
             nodes = words[1:words.index(model)]
-            if model.startswith("sky130_fd_pr__nfet"):
+            # the detector's nfets have their bodies on the well network; the ladder's do not
+            if model.startswith("sky130_fd_pr__nfet") and len(nodes) == 4 and nodes[3].startswith("pw_"):
                 for piece in nodes[:3]:
                     terminals.setdefault(well._base(piece), []).append(piece)
             elif model.startswith("sky130_fd_pr__cap_mim"):

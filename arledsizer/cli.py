@@ -48,7 +48,7 @@ def _cases(args, table):
         drawn = well.from_params(args.params)
         network = well.network(drawn)
         text = Path(args.extracted).read_text()
-        wires = check.wiring(text, network)
+        wires = check.wiring(text, network, known_nets(drawn, network))
         network = well.Network(network.elements + wires)
         resistance = check.wire_resistance(text)
         print(f"check: {len(wires)} wiring capacitors of the judged netlist go into the model, "
@@ -156,12 +156,20 @@ def write_rst(args, lines, transients, commit):
     print(f"check: wrote {args.rst}")
 
 
+def known_nets(drawn, network):
+    """Nets that the model carries: the chain, its ports and supplies and the well network's nodes."""
+    nets = {"rf", "outp", "outn", "vcm", "vbulk", "vdd", "vss", "0"}
+    nets.update(net for device in drawn.devices for net in device.nets)
+    nets.update(net for element in network.elements for net in element.nodes)
+    return nets
+
+
 def _judged(params, extracted):
     """The drawn core's network with the judged netlist's wiring and wire resistance."""
     drawn = well.from_params(params)
     network = well.network(drawn)
     text = Path(extracted).read_text()
-    network = well.Network(network.elements + check.wiring(text, network))
+    network = well.Network(network.elements + check.wiring(text, network, known_nets(drawn, network)))
     return drawn, network, check.wire_resistance(text)
 
 

@@ -362,21 +362,58 @@ def _base(net):
     return net.split("__")[0]
 
 
-def _one_vbulk(lines, start, end):
-    """Magic's "rc" extraction gives every finger's body a node in a resistive p-well of its
-    own; the network replaces that, so vbulk's pieces are joined and the resistors and
-    capacitors between them dropped."""
+def _ladder(net):
+    return net.startswith("x_ladder_") or re.fullmatch(r"code\[\d+\]", net) is not None
+
+
+def _join(lines, start, end, joined):
+    """Lines with the pieces of every joined net made one node, and the resistors and capacitors
+    between pieces of one such net dropped, with their count."""
     kept, dropped = [], 0
     for k, line in enumerate(lines):
         words = line.split()
-        if start < k < end and words and words[0][0] in "RrCc" and len(words) >= 3 \
-                and _base(words[1]) == "vbulk" and _base(words[2]) == "vbulk":
+        if start < k < end and words and words[0][0] in "RrCc" and len(words) >= 4 \
+                and _base(words[1]) == _base(words[2]) and joined(_base(words[1])):
             dropped += 1
             continue
         if start < k < end and words and not words[0].startswith("*"):
-            line = " ".join(["vbulk" if _base(word) == "vbulk" else word for word in words])
+            line = " ".join([_base(word) if joined(_base(word)) else word for word in words])
         kept.append(line)
     return kept, dropped
+
+
+def _parallel(lines, start, end, joined):
+    """Fingers of a device on the same joined nets made one instance of m fingers, with the mean
+    junction areas and perimeters; the count of instances removed."""
+    groups, order = {}, []
+    for k in range(start + 1, end):
+        words = lines[k].split()
+        if not words or words[0][0] not in "Xx" or len(words) < 6 or not words[5].startswith("sky130_fd_pr__"):
+            continue
+        if not all(joined(net) for net in words[1:5]):
+            continue
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if set(sizes) - {"ad", "as", "pd", "ps", "w", "l"} or not {"w", "l"} <= set(sizes):
+            continue
+        key = (tuple(words[1:6]), sizes["w"], sizes["l"])
+        if key not in groups:
+            order.append(key)
+        groups.setdefault(key, []).append((k, sizes))
+    merged, removed = {}, 0
+    for key in order:
+        found = groups[key]
+        if len(found) < 2:
+            continue
+        first = found[0][0]
+        means = {name: sum(float(sizes.get(name, 0)) for _, sizes in found) / len(found) for name in ("ad", "as", "pd", "ps")}
+        words = lines[first].split()
+        merged[first] = (f"{words[0]} {' '.join(key[0])} ad={means['ad']:.6g} pd={means['pd']:.6g} as={means['as']:.6g} "
+                         f"ps={means['ps']:.6g} w={key[1]} l={key[2]} m={len(found)}")
+        for k, _ in found[1:]:
+            merged[k] = None
+        removed += len(found) - 1
+    out = [merged.get(k, line) if k in merged else line for k, line in enumerate(lines)]
+    return [line for line in out if line is not None], removed
 
 
 def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
@@ -429,10 +466,20 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
             moved += 1
         added += [f"{element.name} {element.nodes[0]} {element.nodes[1]} {element.value:.6g}"
                   for element in elements if element.device == device.name]
-    lines, dropped = _one_vbulk(lines, start, end)
+    # magic's "rc" extraction gives every finger's body a node in a resistive p-well of its own;
+    # the network replaces that on vbulk
+    lines, dropped = _join(lines, start, end, lambda net: net == "vbulk")
     end -= dropped
+    # the ladder's nets carry picoamperes at dc and are not on the carrier's path, so each one's wires
+    # and p-well island mesh become one node; that keeps the netlist small enough for the benches
+    lines, joined = _join(lines, start, end, _ladder)
+    end -= joined
+    lines, parallel = _parallel(lines, start, end, lambda net: _ladder(net) or net in ("vdd", "vss"))
+    end -= parallel
     header = [f"* well network of arledsizer.well from {drawn.source}: {moved} nfet bodies moved, "
-              f"{len(added)} elements" + (f", {dropped} resistors of vbulk dropped" if dropped else "")]
+              f"{len(added)} elements" + (f", {dropped} resistors of vbulk dropped" if dropped else "")
+              + (f", {joined} resistors and capacitors within ladder nets dropped" if joined else "")
+              + (f", {parallel} ladder fingers merged into their devices" if parallel else "")]
     lines = lines[:end] + header + added + lines[end:]
     return "\n".join(lines) + "\n", moved, len(added)
 

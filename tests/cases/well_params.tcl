@@ -9,3 +9,9 @@ set cc_l 11
 set ch_w 11
 set ch_l 11
 array set stage {}
+
+# a small ladder that the script draws
+set ladder_devices 16
+set ladder_w 60
+set ladder_l 0.5
+set ladder_fingers 12

@@ -45,13 +45,13 @@ while $done = 0
   alter vc0 dc = $&level
   alter @iop[acmag] = 1
   alter @ion[acmag] = 0
-  ac dec 40 1m 10k
+  ac dec 40 0.1 3k
   let target = vdb(outp)[0] - 3.0103
   meas ac f3p when vdb(outp) = $&target fall = 1
   set fp = "$&f3p"
   alter @iop[acmag] = 0
   alter @ion[acmag] = 1
-  ac dec 40 1m 10k
+  ac dec 40 0.1 3k
   let target = vdb(outn)[0] - 3.0103
   meas ac f3n when vdb(outn) = $&target fall = 1
   set fn = "$&f3n"

@@ -10,7 +10,7 @@ Trim bench
 
 Every bench runs with ngspice's gmin at 1e-15 S ([spice] options in signoff/envdet.toml). The default of 1 pS sits across each junction of every instance, and the judged netlist has one instance a finger, 216 in the detector. At 100 mV of forward bias that adds about 43 pA to the p-well load at ss, where the p-well itself draws about 13 pA, and the ladder's tap would sag under a current that no part draws.
 
-At each code that it visits, the bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance from 1 mHz to 10 kHz. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at 1 mHz. The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block). A differential reading would have passed 33.3 Hz there while outp missed it.
+At each code that it visits, the bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance from 0.1 Hz to 3 kHz at 40 points a decade. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at 0.1 Hz. No output of the drawn block is slower than about 15 Hz at any code and corner, where 0.1 Hz lies within 0.001 dB of dc, and none is faster than about 260 Hz. The sweep ran from 1 mHz to 10 kHz before the ladder was drawn; at ss on the judged netlist both sweeps give 38.186 Hz at code 15 and the same trimmed code, and the shorter one saves about a quarter of a run. The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block). A differential reading would have passed 33.3 Hz there while outp missed it.
 
 The bench first reads code 15. It then bisects for the lowest code whose bandwidth reaches 33.3 Hz, which takes four more codes and relies on the bandwidth rising with the code (the monotonic row guards that). Where code 15 misses, the trimmed code is 15. At the trimmed code the bench reads vbulk, the input admittance at {carrier} and the differential output noise from 0.1 Hz to 10 kHz.
 

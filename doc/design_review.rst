@@ -26,20 +26,20 @@ Findings of the first review
      - Drawn junctions change every figure: p-well current, output offsets and C_in.
      - serious
      - Source and drain diffusions are shared between the fingers of every device, and each device has its own guard ring. The tables are built with the drawn areas (later part).
-     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn). The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection (outp 29.21 mV against ngspice's 29.22 mV on the judged netlist). The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap (doc/model.rst). On the judged netlist R_in holds once the model carries the extraction's wire resistance (about 13 Ohm a chain net); without it the model read up to 2.3 times high.
-     - open until the ladder is in place
+     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn). The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection (outp 29.21 mV against ngspice's 29.22 mV on the judged netlist). The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap (doc/model.rst). On the judged netlist R_in holds once the model carries the extraction's wire resistance (about 13 Ohm a chain net); without it the model read up to 2.3 times high. With the ladder in place the trim bench measures R_in and C_in on the real codes (worst 875 kOhm and 0.526 pF over 90 runs). The ladder check reads the model's R_in 1.3 to 1.7 times ngspice's on the judged netlist with the ladder feeding vbulk, a listed miss of the prediction check.
+     - trim rows closed; R_in model listed
    * - 3
      - A ladder on the substrate does not divide vdd evenly.
      - serious
-     - Each ladder device in a well of its own, with lvt transmission gates and standard-Vt code inverters.
-     - ladder bench at every corner (later part)
-     - open
+     - Each of the 34 ladder devices is an nfet_01v8_lvt in a p-well island of its own with its body on its source. The transmission gates are lvt at L = 1 um, which keeps their off leakage from making a step fall, and the code inverters are standard-Vt (doc/ladder.rst).
+     - The ladder bench judges forward_bias, monotonic and ladder_current at tt, ss and ff with 30 samples on the judged netlist: code 15 gives 94.7 to 96.6 mV at ss and 137.9 to 140.4 mV at ff, the smallest step is 3.3 mV. The ladder model agrees with the ladder bench within 1.6 mV at every code and within 4 % in current (doc/ladder_check.rst); tests/test_ladder.py holds the model against a hand calculation of a resistor stack.
+     - closed
    * - 4
      - The ladder current at ff and the top code at ss pull against each other.
      - serious
-     - The ladder and the detector are sized together on the loaded ladder.
-     - ladder_current and bandwidth rows, ladder-bit fault (later parts)
-     - open
+     - The ladder and the detector were sized together on the loaded ladder (doc/ladder.rst). The ladder cannot hold the 168 mV that the 60 um block needed at ss, so the detector went to W = 90 um and 9 um capacitors and needs about 85 mV at ss. The current row is then far from binding (0.093 nA at ff), and the stack's width is set by area against the sag at ss.
+     - bandwidth row at ss on the ladder: 37.5 Hz in the worst of 30 samples at code 15, trimmed at code 11 or 12; ladder_current 0.093 nA at ff; the ladder-bit fault in signoff's faults check
+     - closed
    * - 5
      - The reference's polarity decides the gain ratio.
      - serious
@@ -68,7 +68,7 @@ Findings of the first review
      - The widened-stage fault adds 20 % to C_in, not 30 %, so it is caught only from about 1.17 pF.
      - moderate
      - The fault stays as written and the design is not enlarged; a miss is listed with its figure. Every stage is its own cell, so one stage can be widened alone.
-     - signoff faults check: not caught, worst C_in 0.704 pF at ss with the fault against 0.625 pF without; listed in signoff/pending
+     - signoff faults check: not caught, worst C_in 0.598 pF at ss with the fault against 0.526 pF without (W = 90 um, fourfold 360 um); listed in signoff/pending
      - listed
    * - 10
      - ngspice .noise reads 0.83 to 0.85 of 4kT·Re(Z_out) at zero drain bias.

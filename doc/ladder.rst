@@ -111,3 +111,38 @@ The stack was then sized with the ladder model on the drawn detector (``make -C 
      - 114
 
 The current is far below 1 nA at every size, so area, not the current row, binds the ladder. 34 devices keep code 15 under 200 mV at ff without its load (194 mV), which a stack of 30 would not (220 mV). W = 120 um gives the bandwidth at ss with about 16 % to spare on the judged netlist's model (38.8 Hz at code 15) for about a third of the block's area; each doubling of W buys about 10 mV at ss.
+
+Model
+-----
+
+``arledsizer.ladder`` predicts vbulk and the supply current at every code and corner. Each stack device is the table's unit of nfet_01v8_lvt at the ladder's L and finger width with its body on its source, times the finger count (tests/test_ladder.py holds one device against the kit within 3 %). The detector's p-well current against vbulk comes from the detector model's operating point with vbulk held, at the corner's supply. For each code the model solves the stack with that load drawn from the selected tap, and the four gates in series between the tap and vbulk. The gates' on conductance and the inverters' supply current come from a switch table (data/tables/switch.npz, built by ``python -m arledsizer.switch`` as part of ``make tables``) over channel voltage and supply at every corner and temperature. The bandwidth at each code then comes from the detector model with vbulk fed through the ladder's Thevenin resistance at that code, and the trimmed code is the lowest code whose bandwidth reaches 33.3 Hz, or 15 where none does.
+
+``arledsizer ladder`` prints the code table, the trimmed code and the ladder rows a corner. On a judged netlist it carries that netlist's wiring capacitance and wire resistance, as the prediction check does, with one instance a finger and ngspice's gmin at 1e-15 S as in the benches. ``--check`` runs the ladder and trim benches on the judged netlist at each corner with the nominal devices and compares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tolerance
+   * - vbulk at each code, worst code
+     - 5 mV
+   * - supply current at each code, worst code
+     - 20 %
+   * - trimmed code
+     - one code
+   * - bandwidth at code 15
+     - 15 %
+   * - R_in and C_in at the bench's trimmed code
+     - 25 % and 10 %
+
+``make ladder`` runs it on all three corners and writes doc/ladder_check.rst. vbulk, the current, the code and the bandwidth hold at every corner. R_in misses: the model reads 1.3 to 1.7 times ngspice's. The p-well's swing at the carrier agrees (0.22 of the rf amplitude at tt in both), and cutting the ladder's four gates from vbulk raises ngspice's R_in at tt from 1112 to 1254 kOhm against the model's 1784 kOhm, so most of the gap lies in the detector's own network on this extraction, not in the ladder. The miss is listed in signoff/pending under the prediction check.
+
+Judged netlist
+--------------
+
+Magic's "rc" extraction meshes each p-well island of the stack and every ladder wire, about 40,000 resistors and capacitors, and each stack finger is its own instance. ``make well`` joins the pieces of every ladder net into one node and merges the fingers of each stack device that then share their four nets into one instance of m fingers, with the mean junction areas. The ladder's nets carry picoamperes at dc and are not on the carrier's path, so this changes no figure that the benches print by more than 0.03 %: the trim bench at ss read 38.18 Hz, code 11, 1190.9 kOhm and 0.52558 pF on the full extraction and 38.19 Hz, code 11, 1190.9 kOhm and 0.52557 pF on the joined one. A trim run at ss takes about 16 core-seconds and a ladder run about 6, against 250 s for a trim run on the full extraction.
+
+Fault
+-----
+
+The ladder-bit fault (tests/faults/ladder_bit.patch) ties the ladder's code[3] input to vss inside the block, in the schematic and in the layout, and leaves the code[3] pin unconnected. No code then reaches above tap 7. At ss the top code then reads 27.4 to 27.7 Hz against the 33.3 Hz of the bandwidth row, so signoff's faults check catches it (``signoff run signoff/envdet.toml --only faults``). Code 7 gives about three quarters of code 15's bandwidth at ss here, where the design review had estimated half.

@@ -262,11 +262,13 @@ def wiring(text, network, known=None):
 
 def wire_resistance(text):
     """Ohms a chain net, rf and vcm: the power-weighted resistance of the extraction's wires from
-    the net's capacitor plates and port to its device terminals, each terminal drawing an equal
-    share, or for rf from its port to the plates."""
-    resistors, terminals, plates = {}, {}, {}
+    the net's capacitor plates, and its port where it is one, to its device terminals, each
+    terminal drawing an equal share, or for rf from its port to the plates."""
+    resistors, terminals, plates, ports = {}, {}, {}, set()
     for line in well._logical_lines(text):
         words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports.update(word for word in words[2:] if "=" not in word)
         if not words or words[0][0] in "*.+":
             continue
         if words[0][0] in "Rr" and len(words) >= 4:
@@ -293,9 +295,14 @@ def wire_resistance(text):
         if net == "rf":
             sources, sinks = ["rf"], plates.get("rf", [])
         elif net in terminals and net not in ("vbulk", "vdd", "vss"):
-            sources, sinks = plates.get(net, []) + [net], terminals[net]
+            # magic gives an inner net's bare name to whichever piece holds its label, often a
+            # device terminal, so only a port's bare piece is held with the plates
+            sources = plates.get(net, []) + ([net] if net in ports else [])
+            sinks = terminals[net]
         else:
             continue
+        if not sources:
+            raise spice.SpiceError(f"net {net}: wires to its devices but neither a capacitor plate nor a port")
         if sinks:
             found[net] = _spread(net, pieces, sources, sinks)
     return found

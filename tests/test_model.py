@@ -243,6 +243,18 @@ def test_a_terminal_without_a_wire_fails():
         check.wire_resistance((ROOT / "tests" / "cases" / "wires_open.spice").read_text())
 
 
+def test_the_label_piece_of_an_inner_net_is_no_source():
+    found = check.wire_resistance((ROOT / "tests" / "cases" / "wires_label.spice").read_text())
+    assert found["a1"] == pytest.approx(20.0)
+    assert found["outp"] == pytest.approx(3.0)
+
+
+def test_an_inner_net_with_neither_plate_nor_port_fails():
+    from arledsizer import spice
+    with pytest.raises(spice.SpiceError, match="net a1: .* neither a capacitor plate nor a port"):
+        check.wire_resistance((ROOT / "tests" / "cases" / "wires_unheld.spice").read_text())
+
+
 def test_wire_resistance_lowers_r_in_and_leaves_c_in(table):
     point = model.Point(instances=12)
     plain = model.Detector(point, table).predict()

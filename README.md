@@ -38,7 +38,7 @@ The project needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), Magic, N
 
 ## Model
 
-The sizing tool predicts R_in, C_in, the bandwidth of each output, the output noise and k_ED from device tables, with the chain's operating point, the well network and the feed of vbulk in the network (`arledsizer.model`). The tables are committed in data/tables/ and rebuilt by `make tables`. `make check` holds the model against ngspice on the schematic and judged netlists of the drawn core. On the judged netlist the model also carries the extraction's wiring capacitance and wire resistance. About 13 Ohm of wire a chain net, from the plate of Cc to the fingers, lowers R_in so much that the model without it reads R_in up to 2.3 times too high. doc/model.rst describes the model, the tables and the results, with every miss.
+The sizing tool predicts R_in, C_in, the bandwidth of each output, the output noise and k_ED from device tables, with the chain's operating point, the well network and the feed of vbulk in the network (`arledsizer.model`). The tables are committed in data/tables/ and rebuilt by `make tables`. `make check` holds the model against ngspice on the schematic and judged netlists of the drawn core. On the judged netlist the model also carries the extraction's wiring capacitance and wire resistance. About 17 Ohm of wire a chain net, from the plate of Cc to the fingers, lowers R_in so much that the model without it reads R_in up to 2.3 times too high. doc/model.rst describes the model, the tables and the results, with every miss.
 
 ## Layout
 

@@ -1,13 +1,11 @@
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, model
+from . import kit, model, well
 
 CODES = 16
 LEVELS = 4
@@ -47,23 +45,11 @@ class Ladder:
 
 def from_params(path):
     """The ladder of a layout parameter file."""
-    path = Path(path)
-    if not path.is_file():
-        raise LadderError(f"{path}: parameter file not found")
-    script = ("if {[catch {source $env(ENVDET_PARAMS)} problem]} {puts stderr $problem; exit 3}\n"
-              f"foreach name {{{' '.join(KEYS)}}} {{\n"
-              "  if {![info exists $name]} {puts stderr \"does not set $name\"; exit 3}\n"
-              "  puts \"$name [set $name]\"\n"
-              "}\n")
     try:
-        result = subprocess.run(["tclsh"], input="array set stage {}\n" + script, capture_output=True, text=True,
-                                timeout=30, env={**os.environ, "ENVDET_PARAMS": str(path.resolve())})
-    except FileNotFoundError:
-        raise LadderError(f"{path}: tclsh is needed to read the parameter file")
-    if result.returncode:
-        reason = result.stderr.strip().splitlines()[-1] if result.stderr.strip() else "unreadable"
-        raise LadderError(f"{path}: {reason}")
-    values = dict(line.partition(" ")[::2] for line in result.stdout.splitlines())
+        lines = well.source_params(path, KEYS)
+    except well.WellError as problem:
+        raise LadderError(str(problem))
+    values = dict(line.partition(" ")[::2] for line in lines)
     parsed = {}
     for key in KEYS:
         word = values.get(key, "").strip()
@@ -150,16 +136,13 @@ class Solver:
         """Tap voltage and the current below it with a load drawn from the tap."""
         n = self.ladder.devices
         if code == 0:
-            return 0.0, self._string(0.0, n)
+            return 0.0, float(np.interp(self.vdd / n, self.volts, self.currents))
         low, high = 0.0, float(np.interp(self.vdd / n, self.volts, self.currents))
         for _ in range(80):
             below = 0.5 * (low + high)
             total = code * self.voltage(below) + (n - code) * self.voltage(below + load)
             low, high = (below, high) if total < self.vdd else (low, below)
         return code * self.voltage(below), below
-
-    def _string(self, load, n):
-        return float(np.interp(self.vdd / n, self.volts, self.currents))
 
     def path(self, vbulk):
         """Series resistance of the gates that are on."""

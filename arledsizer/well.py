@@ -219,14 +219,15 @@ def from_gds(path, cell="envdet"):
     return Drawn(devices, um(holding[0].bbox()), str(path), count)
 
 
-def read_params(path):
-    """The sizes of a layout parameter file, as the layout script reads them."""
+def source_params(path, names):
+    """Lines "name value" of the named variables and of every stage() entry, as tclsh reads a
+    layout parameter file."""
     path = Path(path)
     if not path.is_file():
         raise WellError(f"{path}: parameter file not found")
     script = ("array set stage {}\n"
               "if {[catch {source $env(ENVDET_PARAMS)} problem]} {puts stderr $problem; exit 3}\n"
-              "foreach name {flavour stages w l fingers cc_w cc_l ch_w ch_l} {\n"
+              f"foreach name {{{' '.join(names)}}} {{\n"
               "  if {![info exists $name]} {puts stderr \"does not set $name\"; exit 3}\n"
               "  puts \"$name [set $name]\"\n"
               "}\n"
@@ -238,8 +239,14 @@ def read_params(path):
         raise WellError(f"{path}: tclsh is needed to read the parameter file")
     if result.returncode:
         raise WellError(f"{path}: {result.stderr.strip().splitlines()[-1] if result.stderr.strip() else 'unreadable'}")
+    return result.stdout.splitlines()
+
+
+def read_params(path):
+    """The sizes of a layout parameter file, as the layout script reads them."""
+    lines = source_params(path, ("flavour", "stages", "w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l"))
     sizes, stage = {}, {}
-    for line in result.stdout.splitlines():
+    for line in lines:
         key, _, value = line.partition(" ")
         if key.startswith("stage("):
             words = value.split()

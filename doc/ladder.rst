@@ -135,7 +135,7 @@ Model
    * - R_in and C_in at the bench's trimmed code
      - 25 % and 10 %
 
-``make ladder`` runs it on all three corners and writes doc/ladder_check.rst. vbulk, the current, the code and the bandwidth hold at every corner. R_in misses: the model reads 1.3 to 1.7 times ngspice's. The p-well's swing at the carrier agrees (0.22 of the rf amplitude at tt in both), and cutting the ladder's four gates from vbulk raises ngspice's R_in at tt from 1112 to 1254 kOhm against the model's 1784 kOhm, so most of the gap lies in the detector's own network on this extraction, not in the ladder. The miss is listed in signoff/pending under the prediction check.
+``make ladder`` runs it on all three corners and writes doc/ladder_check.rst. vbulk, the current, the code and the bandwidth hold at every corner: vbulk within 1.7 mV, the current within 2 %, the code exactly. R_in holds at ss (1.12 times ngspice's at code 11) and misses at tt and ff, where the trimmed code is 0: the model reads 1.30 and 1.48 times ngspice's. At ff and code 1 (13 mV) it still reads 1.33 times, so the 0 V point, where every device sits on the table's step, is not the whole gap. The p-well's swing at the carrier agrees within 2 % (0.214 of the rf amplitude at ff and code 0 in ngspice, 0.211 in the model). Cutting the ladder's four gates from vbulk raises ngspice's R_in at tt and code 0 from 1112 to 1254 kOhm, so part of the gap is the gates' load on vbulk at the carrier, which the model leaves out, and part lies in the supplies' wires, which it takes as ideal (doc/model.rst). The miss is listed in signoff/pending under the prediction check.
 
 Judged netlist
 --------------

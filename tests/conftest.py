@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -55,3 +56,16 @@ def built(tmp_path_factory):
                             text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return copy
+
+
+def run_bench(bench, case, folder, params):
+    """A bench deck of benches/ on a stand-in cell with the given .param line: its log, or an error with the log."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "run.sp").write_text(f"{deck[0]}\n.param {params}\n.include {case}\n{deck[1]}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    if result.returncode or re.search(r"(?mi)^\s*error|singular matrix|failed", log):
+        raise RuntimeError(log[-3000:])
+    return log

@@ -1,22 +1,13 @@
 import re
-import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_bench
 
 
 def run_ladder(case, tmp_path, vdd=0.4):
     """The ladder deck on a stand-in cell: its printed figures and its lines a code, or an error with the log."""
-    deck = (ROOT / "benches" / "ladder.sp").read_text().split("\n", 1)
-    folder = tmp_path / case.stem
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(f"{deck[0]}\n.param vdd={vdd}\n.include {case}\n{deck[1]}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    if result.returncode or re.search(r"(?mi)^\s*error|singular matrix|failed", log):
-        raise RuntimeError(log[-3000:])
+    log = run_bench("ladder", case, tmp_path / case.stem, f"vdd={vdd}")
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log)}
     codes = re.findall(r"(?m)^code (\d+): vbulk (\S+) V, supply (\S+) A$", log)
     return figures, codes

@@ -1,10 +1,9 @@
 import math
 import re
-import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_bench
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -12,15 +11,7 @@ KELVIN = 300.15
 
 def run_trim(case, tmp_path, carrier="109meg", cload="0.4p"):
     """The trim deck on a stand-in cell: its printed figures, or an error with the log."""
-    deck = (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)
-    folder = tmp_path / case.stem
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(f"{deck[0]}\n.param vdd=0.4 carrier={carrier} cload={cload}\n.include {case}\n{deck[1]}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    if result.returncode or re.search(r"(?mi)^\s*error|singular matrix|failed", log):
-        raise RuntimeError(log[-3000:])
+    log = run_bench("trim", case, tmp_path / case.stem, f"vdd=0.4 carrier={carrier} cload={cload}")
     figures = {}
     for name, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log):
         figures[name] = float(value)

@@ -46,39 +46,41 @@ The sizing tool predicts R_in, C_in, the bandwidth of each output, the output no
 
 `layout/ladder.tcl`, sourced by the same script, draws the bulk ladder as the cell envdet_ladder below the tap strip, from ladder_devices, ladder_w, ladder_l and ladder_fingers in the parameter file. Each stack device (envdet_rung) is an nfet_01v8_lvt with its gates and drain on an upper metal2 band and its source on a lower one, and its guard ring tied to the source, so it sits in a p-well island of its own. The islands stand in columns that run down and up in turn inside one deep n-well, whose n-well fills the gaps and is tied to vdd. Above the stack, a row holds the 15 muxes (envdet_mux) in tree order and the four code inverters (envdet_inv), with the code lines on metal2 between the nfets and pfets. Taps t[0] to t[15] rise from the stack on metal4, the mux pins drop on metal2, and a channel of metal3 tracks joins them. vbulk runs up on metal3 to the detector's vbulk rail, vdd on metal2 to the detector's n-well ring, and the row's vss rail is strapped to the tap strip. The mux and inverter sizes are fixed to the schematic's. The script also refuses a ladder of fewer than 16 devices, an odd finger count (both outer strips must be sources) and a ladder finger outside every nfet_01v8_lvt bin. At 34 devices of 24 x 5 um the ladder is 157.2 um x 63.2 um, in 7 columns of 5.
 
-The schematic is `xschem/envdet.sch` with the stage cells `envdet_stage_up` and `envdet_stage_dn`, drawn from the kit's symbols and netlisted by xschem into build/netlist/.
+The schematic is `xschem/envdet.sch` with the stage cells `envdet_stage_up` and `envdet_stage_dn` and the ladder `envdet_ladder` with its cells `envdet_mux` and `envdet_inv`, drawn from the kit's symbols and netlisted by xschem into build/netlist/.
 
 ## Results
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| R_in at 109 MHz, trimmed code, least of 30 samples | 1433 kOhm | 1321 kOhm | 1425 kOhm |
-| C_in at 109 MHz, trimmed code, greatest of 30 samples | 0.500 pF | 0.511 pF | 0.505 pF |
-| bandwidth at code 15, slower output, least of 30 samples | 88.6 Hz | 37.3 Hz | 192.7 Hz |
-| trimmed code | 4 (one sample 3) | 14 | 0 |
-| differential output noise, 0.1 Hz to 10 kHz, greatest of 30 samples | 33.8 uV | 33.2 uV | 43.1 uV |
+| R_in at 109 MHz, trimmed code, least of 30 samples | 1079 kOhm | 1186 kOhm | 874 kOhm |
+| C_in at 109 MHz, trimmed code, greatest of 30 samples | 0.517 pF | 0.526 pF | 0.513 pF |
+| bandwidth at code 15, slower output, least of 30 samples | 95.0 Hz | 37.5 Hz | 239.1 Hz |
+| trimmed code | 0 | 11 (7 samples 12) | 0 |
+| vbulk at code 15, greatest of 30 samples | 118.5 mV | 96.6 mV | 140.4 mV |
+| smallest step of vbulk between codes, least of 30 samples | 3.9 mV | 3.3 mV | 4.5 mV |
+| ladder supply current, greatest over codes and samples | 0.041 nA | 0.018 nA | 0.093 nA |
+| differential output noise, 0.1 Hz to 10 kHz, greatest of 30 samples | 31.0 uV | 27.6 uV | 45.2 uV |
 
 | figure | value |
 |---|---|
-| area | 5113 um² (120.9 um x 42.3 um) |
+| area | 17089 um² (167.0 um x 102.3 um), of which the ladder takes 157.2 um x 63.2 um |
 | DRC, LVS, extraction | pass |
-| whole `signoff run` on two cores (`taskset -c 0,1`) | 288 s, of which the trim bench takes 149 s and the widened-stage fault 139 s (commit 4ebec2b) |
 
-The figures come from `make netlist layout well` and `signoff run signoff/envdet.toml` at commit 4ebec2b (`python -m arledsizer.figures build/signoff/envdet/spec/values.csv`), on the judged netlist: Magic's "rc" extraction with the well network and a floating p-well. Until the ladder is drawn, the codes are an ideal source stepped in 12 mV from 0 to 180 mV, which reaches vbulk through 1 H beside 10 fF. Before the well network was added, R_in read 46.2 MOhm and C_in 0.625 pF at ss on Magic's "c" extraction with vbulk held (commit 09e1ad5). With the network on Magic's "c" extraction and vbulk held, R_in read 615 kOhm at ss (commit 6674332), under the limit.
+The figures come from `make netlist layout well` and `signoff run signoff/envdet.toml -j 3` at commit d90c195 (`python -m arledsizer.figures build/signoff/envdet/spec/values.csv`, and the trimmed codes from the trim runs' logs), on the judged netlist: Magic's "rc" extraction with the well network and a floating p-well, fed by the block's own ladder. Every row of the specification that has a bench holds at every corner and sample; the conversion rows wait for their bench. The ladder-bit fault is caught (27.4 Hz at ss in the worst sample). The widened-stage fault (stage up2 at W = 360 um in schematic and layout) is not caught: it raises the worst C_in from 0.526 to 0.598 pF at ss, under the 1.4 pF limit, as the design review predicted. The miss stands in signoff/pending.
 
-The widened-stage fault (stage up2 at W = 240 um in schematic and layout) is not caught: it raises the worst C_in from 0.511 to 0.609 pF at ss, under the 1.4 pF limit, as the design review predicted. The miss stands in signoff/pending.
+Before the ladder, the block of W = 60 um with 11 um capacitors read 1321 kOhm, 0.511 pF and 37.3 Hz at ss with an ideal bulk source of 12 mV a code (commit 4ebec2b). Before the well network was added, R_in read 46.2 MOhm and C_in 0.625 pF at ss on Magic's "c" extraction with vbulk held (commit 09e1ad5).
 
 ## Repository
 
 | path | contents |
 |---|---|
-| arledsizer/ | the sizing tool: kit data (kit.py), device tables (tables.py), the detector model (model.py), the prediction check (check.py, `python -m arledsizer check`), the well network (well.py) and the summary of signoff's figures (figures.py) |
-| data/tables/ | device tables, generated by `make tables` |
+| arledsizer/ | the sizing tool: kit data (kit.py), device tables (tables.py), the switch table (switch.py), the detector model (model.py), the ladder model and its check (ladder.py, `python -m arledsizer ladder`), the prediction check (check.py, `python -m arledsizer check`), the well network (well.py) and the summary of signoff's figures (figures.py) |
+| data/tables/ | device tables and the switch table, generated by `make tables` |
 | xschem/ | schematics |
 | layout/ | the Magic scripts (detector and ladder) and their parameter file |
 | signoff/ | envdet.toml, the locked limits, pending |
 | tests/ | pytest, cases/, faults/ |
-| doc/ | design review table, bench reference, well network reference, detector model and its prediction check |
+| doc/ | design review table, bench reference, well network reference, detector model and its prediction check, bulk ladder and its check |
 | benches/ | ngspice decks that signoff runs |
-| sim/ | probes outside sign-off, one Makefile each: node capacitance, body resistance, the kit's junction diode, finger width, the model's speed |
+| sim/ | probes outside sign-off, one Makefile each: node capacitance, body resistance, the kit's junction diode, finger width, the model's speed, the ladder's size |
 | .ci/run | CI |

@@ -73,9 +73,9 @@ Findings of the first review
    * - 10
      - ngspice .noise reads 0.83 to 0.85 of 4kT·Re(Z_out) at zero drain bias.
      - moderate
-     - The model is held to kT/C within 2 % and to .noise within 25 % with the ratio printed. On the drawn core .noise reads 0.24 to 0.77 of the model's 4kT·Re(Z_out), lowest at ss, not 0.83 to 0.85, so every .noise comparison misses. The model's Z_out agrees with ngspice's to the bandwidth within 3 %, and .noise on an RC stand-in reads within 1 % of kT/C, so the low reading is BSIM4's channel noise at zero drain bias in weak inversion (tnoimod 1). The noise integral misses kT/C by up to 5.2 % at ff, because the band stops at 10 kHz.
+     - The model is held to kT/C within 2 % and to .noise within 25 % with the ratio printed. On the drawn core .noise reads 0.25 to 0.77 of the model's 4kT·Re(Z_out), lowest at ss, not 0.83 to 0.85, so every .noise comparison misses. The model's Z_out agrees with ngspice's to the bandwidth within 3 %, and .noise on an RC stand-in reads within 1 % of kT/C, so the low reading is BSIM4's channel noise at zero drain bias in weak inversion (tnoimod 1). The noise integral misses kT/C by up to 6.6 % at ff, because the band stops at 10 kHz.
      - prediction check (doc/model.rst); tests/test_model.py holds the integral to kT/C
-     - listed miss (.noise ratio 0.24 to 0.77; kT/C by up to 5.2 %)
+     - listed miss (.noise ratio 0.25 to 0.77; kT/C by up to 6.6 %)
    * - 11
      - The coil Q depends on the gain convention.
      - moderate

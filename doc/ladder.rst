@@ -140,7 +140,7 @@ Model
 Judged netlist
 --------------
 
-Magic's "rc" extraction meshes each p-well island of the stack and every ladder wire, about 40,000 resistors and capacitors, and each stack finger is its own instance. ``make well`` joins the pieces of every ladder net into one node and merges the fingers of each stack device that then share their four nets into one instance of m fingers, with the mean junction areas. The ladder's nets carry picoamperes at dc and are not on the carrier's path, so this changes no figure that the benches print by more than 0.03 %: the trim bench at ss read 38.18 Hz, code 11, 1190.9 kOhm and 0.52558 pF on the full extraction and 38.19 Hz, code 11, 1190.9 kOhm and 0.52557 pF on the joined one. A trim run at ss takes about 16 core-seconds and a ladder run about 6, against 250 s for a trim run on the full extraction.
+Magic's "rc" extraction meshes each p-well island of the stack and every ladder wire, about 40,000 resistors and capacitors, and each stack finger is its own instance. ``make well`` joins the pieces of every ladder net into one node and merges the fingers of each stack device that then share their four nets into one instance of m fingers, with the mean junction areas. The ladder's nets carry picoamperes at dc and are not on the carrier's path, so this changes no figure that the benches print by more than 0.03 %: the trim bench at ss read 38.18 Hz, code 11, 1190.9 kOhm and 0.52558 pF on the full extraction and 38.19 Hz, code 11, 1190.9 kOhm and 0.52557 pF on the joined one. On the joined netlist a trim run at ss took about 16 core-seconds and a ladder run about 6 (``signoff sim``, 30 samples on 8 cores), where a trim run on the full extraction took about 250 s with five runs side by side. The whole ``signoff run signoff/envdet.toml -j 3`` at commit d90c195 took 34 min 24 s and 70.8 min of CPU, both faults included.
 
 Fault
 -----

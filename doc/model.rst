@@ -70,10 +70,10 @@ Between grid points, currents and conductances are cubic Hermite with the tabula
 Prediction check
 ----------------
 
-``make check`` runs ``python -m arledsizer check --ked`` on the drawn core (N = 3, 12 fingers of 5 um, L = 0.35 um).
+``make check`` runs ``python -m arledsizer check --ked`` on the drawn core (N = 3, W = 90 um in 18 fingers of 5 um, L = 0.35 um, 9 um capacitors).
 
 * Schematic netlist: at tt, ss and ff with their supplies, at vbulk 100, 140 and 180 mV, at Cc = Ch = 1, 2 and 8 times the node capacitance (147.9 fF at tt and 164 mV; ``make -C sim/node typical`` gives 148 fF), vbulk held and through the tap stand-in. The check writes the netlist with the kit's devices and cap_mim_m3_1, and attaches the same well network as the model, at the point's corner and reverse bias.
-* Judged netlist (build/well/envdet.spice): at every corner and bias, held and through the tap, at the drawn 11 um capacitors. The model carries that netlist's own well network, its wiring capacitance between nets (66 capacitors, 703 fF, each net's pieces joined) and its wire resistance. For every chain net and vcm, the wire resistance is the power-weighted resistance of the extraction's wires from the net's capacitor plates, and from its port where it is one of the block's ports (outp, outn, vcm), to its device terminals, each drain, gate and source terminal of a finger drawing an equal share; for rf it runs from the port to the plates. An inner net's piece that bears its bare name is where magic put the label, not a source. The 60 um block gave 13.0 to 13.3 Ohm on the middle and stage nets and outn, 5.8 Ohm on outp, 6.5 Ohm on vcm and 0.24 Ohm on rf with that piece still held; the widened block (W = 90 um in 18 fingers, 9 um capacitors) gives 17.5 Ohm on the middle nets, 16.5 Ohm on the stage nets, 9.2 Ohm on outn, 4.7 Ohm on outp, 4.6 Ohm on vcm and 0.6 Ohm on rf. Taken apart, the gates, reached through poly, see about 55 Ohm and the diffusions about 9 Ohm.
+* Judged netlist (build/well/envdet.spice): at every corner and bias with vbulk held, at the drawn capacitors. The block's ladder drives vbulk through its gates, so the check sets code 0 and holds vbulk with an ideal source, which overrides it. The ladder-fed block, where the p-well floats at the carrier, is compared by ``arledsizer ladder --check`` (doc/ladder.rst). The model carries that netlist's own well network, its wiring capacitance between nets (66 capacitors, 703 fF, each net's pieces joined) and its wire resistance. For every chain net and vcm, the wire resistance is the power-weighted resistance of the extraction's wires from the net's capacitor plates, and from its port where it is one of the block's ports (outp, outn, vcm), to its device terminals, each drain, gate and source terminal of a finger drawing an equal share; for rf it runs from the port to the plates. An inner net's piece that bears its bare name is where magic put the label, not a source. The 60 um block gave 13.0 to 13.3 Ohm on the middle and stage nets and outn, 5.8 Ohm on outp, 6.5 Ohm on vcm and 0.24 Ohm on rf with that piece still held; the widened block (W = 90 um in 18 fingers, 9 um capacitors) gives 17.5 Ohm on the middle nets, 16.5 Ohm on the stage nets, 9.2 Ohm on outn, 4.7 Ohm on outp, 4.6 Ohm on vcm and 0.6 Ohm on rf. Taken apart, the gates, reached through poly, see about 55 Ohm and the diffusions about 9 Ohm.
 * k_ED: at tt with vbulk held, a transient with the carrier at a thousandth of its frequency and 5 mV peak, for five time constants of the slower output, with tight tolerances (reltol 1e-6, chgtol 1e-20). At default tolerances the rectified shift is lost to charge error: 50 points a cycle read 7.2 /V where the converged figure is 15.6 /V. The check runs 100 and 200 points a cycle and prints the change.
 
 .. list-table::
@@ -105,7 +105,7 @@ Prediction check
 Results
 ~~~~~~~
 
-``make check`` at commit 91aa702 ran 72 points and 10 transients in 30 min 49 s on 8 cores, most of it in the two transients on the judged netlist. Every ratio below is the model's figure over ngspice's.
+``python -m arledsizer check --jobs 5 --rst doc/model_check.rst`` at commit 64b8dc1 ran 63 points in 1 min 32 s on 5 cores, without the k_ED transients. With the ladder in the block a transient on the judged netlist ran past 45 min of CPU at 100 points a cycle, so the k_ED figures below are those of the 60 um block at commit 91aa702, whose run took 30 min 49 s on 8 cores. Every ratio is the model's figure over ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Results
    * - figure
      - tolerance
      - schematic netlist, 54 points
-     - judged netlist, 18 points
+     - judged netlist, 9 points held
      - held
    * - C_in
      - 10 %
@@ -123,31 +123,31 @@ Results
      - all
    * - R_in
      - 25 %
-     - 0.984 to 1.064
-     - 1.055 to 1.190
+     - 0.979 to 1.076
+     - 1.017 to 1.029
      - all
    * - bandwidth, each output
      - 15 %
-     - 0.970 to 1.032
-     - 0.998 to 1.007
+     - 0.967 to 1.033
+     - 0.998 to 1.006
      - all
-   * - k_ED
+   * - k_ED (commit 91aa702)
      - 25 %
      - 1.054 to 1.102 (9 transients)
      - 1.051 (one transient)
      - all
    * - noise against kT/C
      - 2 %
-     - 0.948 to 0.996
-     - 0.957 to 0.995
-     - 49 of 72
+     - 0.934 to 0.996
+     - 0.939 to 0.993
+     - 36 of 63
    * - noise against .noise
      - 25 %
-     - 1.310 to 3.764
-     - 1.307 to 4.148
+     - 1.306 to 3.752
+     - 1.306 to 4.056
      - none
 
-The operating point agrees too: on the judged netlist at tt and 140 mV the model puts outp at 29.21 mV and ngspice at 29.22 mV.
+The operating point agrees too: on the judged netlist of the 60 um block at tt and 140 mV the model put outp at 29.21 mV and ngspice at 29.22 mV.
 
 The misses, and the one closed during the check, have these causes.
 
@@ -155,8 +155,8 @@ The misses, and the one closed during the check, have these causes.
 * **R_in on the judged netlist of the widened block.** With W = 90 um in 18 fingers and 9 um capacitors the model read 644 kOhm against ngspice's 542 kOhm held (1.19) and 1784 against 1243 kOhm through a 35 MOhm tap with the ladder's four gates on vbulk taken out (1.44), at tt, 0.4 V, vbulk 0 V and gmin 1e-15, and 1.10 and 1.31 at 100 mV. Without its wire resistance the model reads 741 and 3027 kOhm at 100 mV, and ngspice with every wire resistor divided by 100 reads 737 and 2960 kOhm, so the devices, the well network and the wiring capacitance hold and the wires are the gap. The wires of the chain nets alone, divided by 100, take 443 nS off ngspice's input conductance held and 338 nS through the tap, where the model's lumps added 303 and 239 nS. The lump held the piece named after the net as a source beside the plate, as it holds a port. On an inner net that piece only carries magic's label and sits among the device terminals (on a1 it is one finger's source), so it shorted the 13 Ohm from the Cc plate into the net and gave 11.9 Ohm where the plate alone gives 17.5 Ohm. Held at the plates only, the chain lumps add 443 nS held and 346 nS through the tap, and the model reads 1.02 held and 1.12 through the tap at 100 and 164 mV and 1.09 and 1.20 at 0 V. At every corner and bias of the check, held, it reads 1.015 to 1.026, where it read 1.09 to 1.11. C_in and the bandwidths move by less than 0.1 %.
 * **R_in through the tap, what is left.** The model holds vdd and vss ideal, and leaves out their wires. Through the tap, vbulk's swing drives 29 uA into vdd through its 172 fF of wiring and the deep n-well, and Ch's bottom plates 105 uA into vss. With the wires of vdd and vss divided by 100, ngspice reads 1288 kOhm at 100 mV, and the model's 1341 kOhm is 1.04 times that. Held, the same wires take 5 nS.
 * **R_in at vbulk 0 V.** With no junction current every chain node sits at 0 V, so every device sits on the tables' step at 0 V, and ngspice puts each finger on the side that magic's naming of its drain and source gives. Between the judged netlist and the same netlist with a body node a finger (``python -m arledsizer.well insert --per-finger``) ngspice's R_in moves by 4 % and C_in by 2.4 % at 0 V, against 0.2 % and 0 at 100 mV. On the schematic netlist through the tap the model reads 3456 kOhm on the 0 V side of the step and 2039 kOhm on the 1 uV side, against ngspice's 2430 kOhm, and at vbulk 1 mV the schematic netlist holds at 0.97 held and 1.03 through the tap. Take points at 1 mV and above.
-* **Noise against .noise.** ngspice's .noise reads 0.24 to 0.77 of the model's 4kT·Re(Z), lowest at ss and highest at ff, not the 0.83 to 0.85 the design review measured. The model's integral follows ngspice's own Z_out, whose bandwidth agrees within 3 %, and .noise on an RC stand-in of the outputs reads 112.2 uV against 112.9 uV of kT/C. The low readings therefore come from BSIM4's channel noise at zero drain bias (tnoimod 1), which falls short of 4kT·g in weak inversion, the more so at ss. The trim bench's noise row reads low for the same reason.
-* **Noise against kT/C.** The band stops at 10 kHz, and the chain's faster sections put up to 5.2 % of the rms noise above it, most at ff. The integral to 100 kHz agrees with kT/C within 0.2 % at tt and 164 mV.
+* **Noise against .noise.** ngspice's .noise reads 0.25 to 0.77 of the model's 4kT·Re(Z), lowest at ss and highest at ff, not the 0.83 to 0.85 the design review measured. The model's integral follows ngspice's own Z_out, whose bandwidth agrees within 3 %, and .noise on an RC stand-in of the outputs reads 112.2 uV against 112.9 uV of kT/C. The low readings therefore come from BSIM4's channel noise at zero drain bias (tnoimod 1), which falls short of 4kT·g in weak inversion, the more so at ss. The trim bench's noise row reads low for the same reason.
+* **Noise against kT/C.** The band stops at 10 kHz, and the chain's faster sections put up to 6.6 % of the rms noise above it, most at ff. The integral to 100 kHz agrees with kT/C within 0.2 % at tt and 164 mV.
 
 The bandwidth ceiling of the design review (N = 5, multiple 8, ss, 164 mV held) is held by tests/test_model.py at 50 and 200 um: the model gives 7.0 and 7.8 Hz and ngspice 7.1 and 8.1 Hz. The bandwidth rises with W instead of staying flat, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise stays in as a listed miss.
 

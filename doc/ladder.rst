@@ -39,7 +39,9 @@ Unloaded, tap c sits at c/34 of vdd: 159, 176 and 194 mV for code 15 at ss (0.36
 
 The gates pass 0 to 140 mV with their gates at vdd, so only the nfet conducts. Its on resistance is about 65 MOhm at ss and 100 mV (four in series, 0.26 GOhm), small against the stack. An off gate leaks from the unselected subtree into vbulk. With gates of L = 0.15 um the leakage at ff made code 8 read 3 mV under code 7. At L = 1 um the off leakage is about 0.65 pA/um against 1.1 pA/um, and every step is positive.
 
-The inverters are standard-Vt devices of L = 1 um, which leak under 0.6 pA together at ff.
+The inverters are standard-Vt devices of L = 1 um, which leak under 0.6 pA together at ff. At 0.36 V their pfets are deep in weak inversion, so they switch slowly, which a static code allows.
+
+Each p-well island forms a junction with the deep n-well on vdd, reverse biased by vdd less its tap's voltage. Neither the schematic nor Magic's extraction holds these junctions, so their leakage into the taps is not simulated.
 
 Sizing with the detector
 ------------------------

@@ -121,6 +121,9 @@ foreach name $names {
     }
     dict for {key value} $size {positive "$key of $name" $value}
     whole "fingers of $name" [dict get $size fingers] 1 200
+    if {[dict get $size fingers] % 2} {
+        fail "fingers of $name = [dict get $size fingers] must be even: both outer strips of a device are its cathode"
+    }
     foreach key {cc_w cc_l ch_w ch_l} {
         if {[dict get $size $key] < 2 || [dict get $size $key] > 30} {
             fail "$key of $name = [dict get $size $key] um is outside the 2 to 30 um of cap_mim_m3_1"

@@ -36,6 +36,11 @@ def test_fingers_too_narrow_for_the_straps_are_refused(params, tmp_path):
     assert refused(result, "W/fingers = 0.833333 um", "strap pattern")
 
 
+def test_odd_finger_count_is_refused(params, tmp_path):
+    result = draw(params("set w 85", "set fingers 17"), tmp_path / "out")
+    assert refused(result, "fingers of up3 = 17 must be even"), result.stderr[-2000:]
+
+
 def test_unknown_flavour_is_refused(params, tmp_path):
     result = draw(params("set flavour nokit"), tmp_path / "out")
     assert refused(result, "flavour 'nokit'")
@@ -101,4 +106,12 @@ def test_bad_ladder_sizes_are_refused(params, tmp_path, line, words):
 
 def test_short_ladder_is_drawn(params, tmp_path):
     result = draw(params("set ladder_devices 16"), tmp_path / "out")
+    assert result.returncode == 0, result.stderr[-2000:]
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: under the one-stage detector of tests/cases/well_params.tcl, "
+                                        "20 devices of 60 um in 12 fingers stop at 'no room for the tap t[8] on the stack'")
+def test_ladder_of_twenty_short_devices_is_drawn_under_a_narrow_detector(params, tmp_path):
+    result = draw(params("set ladder_devices 20", "set ladder_w 60", "set ladder_fingers 12",
+                         source=CASES / "well_params.tcl"), tmp_path / "out")
     assert result.returncode == 0, result.stderr[-2000:]

@@ -42,7 +42,7 @@ The sizing tool predicts R_in, C_in, the bandwidth of each output, the output no
 
 ## Layout
 
-`layout/envdet.tcl` draws the block in Magic from `layout/envdet_params.tcl`, which sets the flavour, N, W, L, the finger count and the sides of Cc and Ch. One stage can be given sizes of its own (`set stage(up2) {w 200}`). Every stage is its own cell (envdet_up1 to envdet_upN and envdet_dn1 to envdet_dnN) with two devices from the kit's generator, each with shared source and drain diffusions and its own p-well guard ring on vbulk. The stages stand in one row inside one deep n-well, whose n-well ring is tied to vdd. The capacitors sit above the row, with the bottom plate on rf for Cc and on vss for Ch. A p-tap strip below the ring ties the substrate to vss. The script refuses a size outside every model bin of the flavour, an unknown flavour, and a missing or garbled parameter file, with exit status 2 and one line that names the input.
+`layout/envdet.tcl` draws the block in Magic from `layout/envdet_params.tcl`, which sets the flavour, N, W, L, the finger count and the sides of Cc and Ch. One stage can be given sizes of its own (`set stage(up2) {w 200}`). Every stage is its own cell (envdet_up1 to envdet_upN and envdet_dn1 to envdet_dnN) with two devices from the kit's generator, each with shared source and drain diffusions and its own p-well guard ring on vbulk. The stages stand in one row inside one deep n-well, whose n-well ring is tied to vdd. The capacitors sit above the row, with the bottom plate on rf for Cc and on vss for Ch. A p-tap strip below the ring ties the substrate to vss. The script refuses a size outside every model bin of the flavour, an unknown flavour, an odd finger count (both outer strips of a device are its cathode) and a missing or garbled parameter file, with exit status 2 and one line that names the input.
 
 `layout/ladder.tcl`, sourced by the same script, draws the bulk ladder as the cell envdet_ladder below the tap strip, from ladder_devices, ladder_w, ladder_l and ladder_fingers in the parameter file. Each stack device (envdet_rung) is an nfet_01v8_lvt with its gates and drain on an upper metal2 band and its source on a lower one, and its guard ring tied to the source, so it sits in a p-well island of its own. The islands stand in columns that run down and up in turn inside one deep n-well, whose n-well fills the gaps and is tied to vdd. Above the stack, a row holds the 15 muxes (envdet_mux) in tree order and the four code inverters (envdet_inv), with the code lines on metal2 between the nfets and pfets. Taps t[0] to t[15] rise from the stack on metal4, the mux pins drop on metal2, and a channel of metal3 tracks joins them. vbulk runs up on metal3 to the detector's vbulk rail, vdd on metal2 to the detector's n-well ring, and the row's vss rail is strapped to the tap strip. The mux and inverter sizes are fixed to the schematic's. The script also refuses a ladder of fewer than 16 devices, an odd finger count (both outer strips must be sources) and a ladder finger outside every nfet_01v8_lvt bin. At 34 devices of 24 x 5 um the ladder is 157.2 um x 63.2 um, in 7 columns of 5.
 

@@ -65,6 +65,7 @@ The schematic is `xschem/envdet.sch` with the stage cells `envdet_stage_up` and 
 |---|---|
 | area | 17089 um² (167.0 um x 102.3 um), of which the ladder takes 157.2 um x 63.2 um |
 | DRC, LVS, extraction | pass |
+| whole `signoff run` on two cores (`taskset -c 0,1 signoff run signoff/envdet.toml -j 2`) | 37 min 38 s, of which the spec rows take 880 s and the two faults 1377 s (commit ec1ff3f; 65.8 min of CPU) |
 
 The figures come from `make netlist layout well` and `signoff run signoff/envdet.toml -j 3` at commit d90c195 (`python -m arledsizer.figures build/signoff/envdet/spec/values.csv`, and the trimmed codes from the trim runs' logs), on the judged netlist: Magic's "rc" extraction with the well network and a floating p-well, fed by the block's own ladder. Every row of the specification that has a bench holds at every corner and sample; the conversion rows wait for their bench. The ladder-bit fault is caught (27.4 Hz at ss in the worst sample). The widened-stage fault (stage up2 at W = 360 um in schematic and layout) is not caught: it raises the worst C_in from 0.526 to 0.598 pF at ss, under the 1.4 pF limit, as the design review predicted. The miss stands in signoff/pending.
 

@@ -20,18 +20,8 @@ set fwd_max = -1
 set step_min = 1
 set last = 0
 while $code < 16
-  let b3 = floor($code / 8)
-  let b2 = floor($code / 4) - 2 * b3
-  let b1 = floor($code / 2) - 2 * floor($code / 4)
-  let b0 = $code - 2 * floor($code / 2)
-  let level = b3 * supply
-  alter vc3 dc = $&level
-  let level = b2 * supply
-  alter vc2 dc = $&level
-  let level = b1 * supply
-  alter vc1 dc = $&level
-  let level = b0 * supply
-  alter vc0 dc = $&level
+  * signoff fills in $ROOT, which plain ngspice does not know
+  source $ROOT/benches/codes.ctl
   op
   let fwd = v(vbulk) - v(vcm)
   let drawn = -i(vdd)

@@ -26,23 +26,13 @@ set num_threads=1
 * bandwidth of a code: the lower of the two outputs' -3 dB points
 set lo = -1
 set hi = 15
-set now = 15
+set code = 15
 set bw_max = 0
 set bw_trim = 0
 set done = 0
 while $done = 0
-  let b3 = floor($now / 8)
-  let b2 = floor($now / 4) - 2 * b3
-  let b1 = floor($now / 2) - 2 * floor($now / 4)
-  let b0 = $now - 2 * floor($now / 2)
-  let level = b3 * supply
-  alter vc3 dc = $&level
-  let level = b2 * supply
-  alter vc2 dc = $&level
-  let level = b1 * supply
-  alter vc1 dc = $&level
-  let level = b0 * supply
-  alter vc0 dc = $&level
+  * signoff fills in $ROOT, which plain ngspice does not know
+  source $ROOT/benches/codes.ctl
   alter @iop[acmag] = 1
   alter @ion[acmag] = 0
   ac dec 40 0.1 3k
@@ -59,19 +49,19 @@ while $done = 0
   if $fn < $fp
     set bw = $fn
   end
-  echo "code $now: outp $fp Hz, outn $fn Hz"
-  if $now = 15
+  echo "code $code: outp $fp Hz, outn $fn Hz"
+  if $code = 15
     set bw_max = $bw
   end
   if $bw < $&trim_hz
-    set lo = $now
+    set lo = $code
   else
-    set hi = $now
+    set hi = $code
     set bw_trim = $bw
   end
   if $hi - $lo > 1
     let middle = floor(($lo + $hi) / 2)
-    set now = "$&middle"
+    set code = "$&middle"
   else
     set done = 1
   end
@@ -81,19 +71,8 @@ if $bw_max < $&trim_hz
 end
 
 * input admittance and output noise at the trimmed code
-set now = $hi
-let b3 = floor($now / 8)
-let b2 = floor($now / 4) - 2 * b3
-let b1 = floor($now / 2) - 2 * floor($now / 4)
-let b0 = $now - 2 * floor($now / 2)
-let level = b3 * supply
-alter vc3 dc = $&level
-let level = b2 * supply
-alter vc2 dc = $&level
-let level = b1 * supply
-alter vc1 dc = $&level
-let level = b0 * supply
-alter vc0 dc = $&level
+set code = $hi
+source $ROOT/benches/codes.ctl
 op
 let vbulk_trim_mv = 1e3 * (v(vbulk) - v(vcm))
 set vbulk_trim = "$&vbulk_trim_mv"

@@ -60,7 +60,8 @@ def built(tmp_path_factory):
 
 def run_bench(bench, case, folder, params):
     """A bench deck of benches/ on a stand-in cell with the given .param line: its log, or an error with the log."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    # signoff fills in $ROOT, also inside .control, where the decks source benches/codes.ctl
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     folder.mkdir()
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "run.sp").write_text(f"{deck[0]}\n.param {params}\n.include {case}\n{deck[1]}")

@@ -1,11 +1,11 @@
 import math
-import re
-from dataclasses import dataclass, replace
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, well
+from . import extraction, kit, model, params, report, spice, switch, tables
 
 CODES = 16
 LEVELS = 4
@@ -13,7 +13,7 @@ FORWARD_LIMIT = 0.1999
 CURRENT_LIMIT = 1e-9
 BANDWIDTH_TARGET = 33.3
 LOAD_GRID = np.round(np.arange(0.0, 0.2501, 0.01), 4)
-KEYS = ("ladder_devices", "ladder_w", "ladder_l", "ladder_fingers")
+BENCHES = params.ROOT / "benches"
 
 
 class LadderError(Exception):
@@ -43,21 +43,10 @@ class Ladder:
         return self
 
 
-def from_params(path):
+def from_params(path=params.DRAWN):
     """The ladder of a layout parameter file."""
-    try:
-        lines = well.source_params(path, KEYS)
-    except well.WellError as problem:
-        raise LadderError(str(problem))
-    values = dict(line.partition(" ")[::2] for line in lines)
-    parsed = {}
-    for key in KEYS:
-        word = values.get(key, "").strip()
-        try:
-            parsed[key] = int(word) if key in ("ladder_devices", "ladder_fingers") else float(word)
-        except ValueError:
-            raise LadderError(f"{path}: {key} = '{word}' is not a {'whole ' if key in ('ladder_devices', 'ladder_fingers') else ''}number")
-    return Ladder(parsed["ladder_devices"], parsed["ladder_w"], parsed["ladder_l"], parsed["ladder_fingers"]).check()
+    found = params.ladder(path)
+    return Ladder(found["ladder_devices"], found["ladder_w"], found["ladder_l"], found["ladder_fingers"]).check()
 
 
 # pickers
@@ -174,10 +163,8 @@ def pwell_load(point, table, network=None, drawn=None, wires=None):
     """The detector's p-well current against vbulk at the point's corner, held at dc."""
     values = []
     for vbulk in LOAD_GRID:
-        detector = model.Detector(replace(point, vbulk=float(vbulk), tap=None), table, network, drawn, wires)
-        volts, held, _ = detector.operating_point()
-        currents, _, _ = detector._device_currents(volts, held)
-        values.append(float(np.sum(currents["b"])))
+        detector = model.Detector(point.at(vbulk=float(vbulk), tap=None), table, network, drawn, wires)
+        values.append(detector.pwell_current())
     values = np.array(values)
 
     def load(vbulk):
@@ -190,15 +177,16 @@ def pwell_load(point, table, network=None, drawn=None, wires=None):
 def code_table(ladder, point, table, switch, network=None, drawn=None, wires=None, target=BANDWIDTH_TARGET):
     """vbulk, supply current and bandwidth at every code, and the trimmed code, at the point's corner."""
     load = pwell_load(point, table, network, drawn, wires)
-    solver = Solver(ladder, table, switch, point.corner, point.temperature, point.vdd, load)
+    conditions = point.conditions
+    solver = Solver(ladder, table, switch, conditions.corner, conditions.temperature, conditions.vdd, load)
     rows = []
     for operating in solver.codes():
         # the detector sees the ladder as a source behind its thevenin resistance
         source = operating.vbulk + operating.load * operating.thevenin
-        detector = model.Detector(replace(point, vbulk=source, tap=operating.thevenin), table, network, drawn, wires)
+        detector = model.Detector(point.at(vbulk=source, tap=operating.thevenin), table, network, drawn, wires)
         prediction = detector.predict()
         rows.append((operating, prediction))
-    code = pick_code([prediction.bw for _, prediction in rows], target)
+    code = pick_code([prediction.lower_bandwidth for _, prediction in rows], target)
     return rows, code
 
 
@@ -211,35 +199,10 @@ TRIM_FIGURES = ("bw_max_hz", "code", "bw_trim_hz", "vbulk_trim_mv", "rin_kohm", 
 
 def bench_deck(bench, netlist, corner, vdd, temperature=27.0, carrier=109e6, cload=0.4e-12):
     title, _, body = Path(bench).read_text().partition("\n")
+    # as signoff does, for the shared control scripts
+    body = body.replace("$ROOT", str(params.ROOT))
     return (f"{title}\n.lib {kit.library()} {corner}\n.temp {temperature:g}\n.option gmin={BENCH_GMIN:g}\n"
             f".param vdd={vdd:g} carrier={carrier:g} cload={cload:g}\n.include {Path(netlist).resolve()}\n{body}")
-
-
-def ladder_figures(log, path):
-    """vbulk and supply current a code from the ladder bench's log; all 16 codes must be there."""
-    found = {}
-    for code, vbulk, supply in re.findall(r"(?m)^code (\d+): vbulk (\S+) V, supply (\S+) A$", log):
-        try:
-            found[int(code)] = (float(vbulk), float(supply))
-        except ValueError:
-            raise LadderError(f"{path}: code {code} has an unreadable line")
-    if sorted(found) != list(range(CODES)):
-        raise LadderError(f"{path}: {len(found)} of {CODES} codes")
-    return [found[code] for code in range(CODES)]
-
-
-def trim_figures(log, path):
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)\s*$", log):
-        if name in TRIM_FIGURES:
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise LadderError(f"{path}: {name} = '{value}' is not a number")
-    missing = [name for name in TRIM_FIGURES if name not in found]
-    if missing:
-        raise LadderError(f"{path}: no {missing[0]}")
-    return found
 
 
 def compare(rows, code, codes, trim):
@@ -257,7 +220,7 @@ def compare(rows, code, codes, trim):
     measured = int(round(trim["code"]))
     out.append(("trimmed code", code, measured, abs(code - measured), TOLERANCE["code"],
                 abs(code - measured) <= TOLERANCE["code"]))
-    top = rows[CODES - 1][1].bw
+    top = rows[CODES - 1][1].lower_bandwidth
     share = abs(top / trim["bw_max_hz"] - 1)
     out.append(("bandwidth at code 15 (Hz)", top, trim["bw_max_hz"], share, TOLERANCE["bandwidth"],
                 share <= TOLERANCE["bandwidth"]))
@@ -268,3 +231,80 @@ def compare(rows, code, codes, trim):
         share = abs(value / reference - 1)
         out.append((name, value, reference, share, TOLERANCE[key], share <= TOLERANCE[key]))
     return out
+
+
+def _corner(corner, sizes, base, table, gates, judged, extracted, work, benches):
+    point = base.at(corner=corner, vdd=kit.SUPPLY[corner], gmin=BENCH_GMIN)
+    if judged:
+        drawn, network, wires = judged
+        point = point.at(instances=base.sizes.fingers)
+    else:
+        drawn, network, wires = None, None, None
+    rows, code = code_table(sizes, point, table, gates, network, drawn, wires)
+    measured = None
+    if benches:
+        folder = Path(work) / corner
+        logs = {}
+        for bench in ("ladder", "trim"):
+            deck = bench_deck(BENCHES / f"{bench}.sp", extracted, corner, kit.SUPPLY[corner])
+            logs[bench] = spice.run(deck, folder, bench, timeout=1800)
+        measured = (spice.code_lines(logs["ladder"], folder / "ladder.log", CODES),
+                    spice.printed(logs["trim"], folder / "trim.log", TRIM_FIGURES))
+    return corner, rows, code, measured
+
+
+def run(command, params_file=params.DRAWN, tables_folder=tables.FOLDER, switch_table=switch.PATH,
+        extracted="build/well/envdet.spice", corners=kit.CORNERS, benches=False, jobs=1, work="build/ladder",
+        rst=None):
+    """The ladder's vbulk, current and code a corner, and with benches the comparison with the ladder
+    and trim benches on the judged netlist."""
+    if rst and not benches:
+        raise LadderError("--rst writes the comparison, so it needs --check")
+    commit = report.commit()
+    sizes = from_params(params_file)
+    base = model.Point(sizes=model.Sizes.from_params(params_file))
+    table = tables.Table(base.sizes.flavour, tables_folder)
+    gates = switch.Switch(switch_table)
+    judged = None
+    if Path(extracted).is_file():
+        judged = extraction.judged(params_file, extracted)
+        print(f"ladder: the detector's load from the judged netlist {extracted}")
+    elif benches:
+        raise LadderError(f"{extracted}: judged netlist not found (make well builds it)")
+    else:
+        print(f"ladder: {extracted} not found, so the detector's load is the schematic's")
+    print(f"ladder: {sizes.devices} devices of W = {sizes.width:g} um in {sizes.fingers} fingers, L = {sizes.length:g} um")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(lambda corner: _corner(corner, sizes, base, table, gates, judged, extracted, work,
+                                                       benches), corners))
+
+    comparisons = []
+    for corner, rows, code, measured in results:
+        print(f"ladder: {corner} at {kit.SUPPLY[corner]:g} V, trimmed code {code}")
+        print("  code  vbulk (mV)  supply (pA)  bandwidth (Hz)")
+        for operating, prediction in rows:
+            print(f"  {operating.code:>4}  {1e3 * operating.vbulk:>10.1f}  {1e12 * operating.supply:>11.1f}  "
+                  f"{prediction.lower_bandwidth:>14.1f}")
+        volts = [operating.vbulk for operating, _ in rows]
+        for name, value, held in judge(volts, [operating.supply for operating, _ in rows]):
+            unit, scale = ("nA", 1e9) if name == "ladder_current" else ("mV", 1e3)
+            print(f"  {name}: {scale * value:.3f} {unit}, {'held' if held else 'MISS'}")
+        if measured:
+            comparisons += [(corner,) + line for line in compare(rows, code, *measured)]
+    if not benches:
+        return 0
+
+    misses = sum(not line[-1] for line in comparisons)
+    for corner, name, value, reference, error, tolerance, held in comparisons:
+        print(f"{corner}  {name:<34} {value:>10.4g} {reference:>10.4g}  {'held' if held else 'MISS'}")
+    print(f"ladder: {len(comparisons) - misses} of {len(comparisons)} comparisons within tolerance, {misses} missed")
+    if rst:
+        rows = [(corner, name, f"{value:.4g}", f"{reference:.4g}",
+                 f"{tolerance:g}" if name == "trimmed code" else
+                 (f"{tolerance:g} mV" if name.startswith("vbulk") else f"{100 * tolerance:g} %"),
+                 "held" if held else "miss")
+                for corner, name, value, reference, error, tolerance, held in comparisons]
+        report.write_rst(rst, "arledsizer.ladder", command, commit,
+                         [(None, ("corner", "figure", "model", "ngspice", "tolerance", "result"), rows)])
+        print(f"ladder: wrote {rst}")
+    return 0

@@ -8,13 +8,13 @@ resistance to the n-well ring, and inserts that network into an extracted netlis
 """
 
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from . import kit, params, spice
 
 # sheet resistances of the kit's magic extraction rules, ohm per square
 PWELL_SHEET = 4400.0
@@ -35,7 +35,6 @@ WORST_CORNER = "ss"
 REVERSE_BIAS = 0.18
 
 # kit generator and layout script, um
-GATE_SPACE = 0.29
 RING_EXTRA_X = 0.97
 RING_EXTRA_Y = 1.09
 DIFF_SHIFT_Y = -0.155
@@ -219,56 +218,9 @@ def from_gds(path, cell="envdet"):
     return Drawn(devices, um(holding[0].bbox()), str(path), count)
 
 
-def source_params(path, names):
-    """Lines "name value" of the named variables and of every stage() entry, as tclsh reads a
-    layout parameter file."""
-    path = Path(path)
-    if not path.is_file():
-        raise WellError(f"{path}: parameter file not found")
-    script = ("array set stage {}\n"
-              "if {[catch {source $env(ENVDET_PARAMS)} problem]} {puts stderr $problem; exit 3}\n"
-              f"foreach name {{{' '.join(names)}}} {{\n"
-              "  if {![info exists $name]} {puts stderr \"does not set $name\"; exit 3}\n"
-              "  puts \"$name [set $name]\"\n"
-              "}\n"
-              "foreach name [array names stage] {puts \"stage($name) $stage($name)\"}\n")
-    try:
-        result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30,
-                                env={**os.environ, "ENVDET_PARAMS": str(path.resolve())})
-    except FileNotFoundError:
-        raise WellError(f"{path}: tclsh is needed to read the parameter file")
-    if result.returncode:
-        raise WellError(f"{path}: {result.stderr.strip().splitlines()[-1] if result.stderr.strip() else 'unreadable'}")
-    return result.stdout.splitlines()
-
-
-def read_params(path):
-    """The sizes of a layout parameter file, as the layout script reads them."""
-    lines = source_params(path, ("flavour", "stages", "w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l"))
-    sizes, stage = {}, {}
-    for line in lines:
-        key, _, value = line.partition(" ")
-        if key.startswith("stage("):
-            words = value.split()
-            if len(words) % 2:
-                raise WellError(f"{path}: {key} must be a list of names and values")
-            stage[key[6:-1]] = dict(zip(words[::2], words[1::2]))
-        else:
-            sizes[key] = value
-    numbers = {}
-    for key in ("stages", "w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l"):
-        try:
-            numbers[key] = float(sizes[key])
-        except ValueError:
-            raise WellError(f"{path}: {key} = '{sizes[key]}' is not a number")
-    numbers["flavour"] = sizes["flavour"]
-    numbers["stage"] = stage
-    return numbers
-
-
 def from_params(path):
     """The devices and the p-well that layout/envdet.tcl draws for a parameter file."""
-    return from_sizes(read_params(path), path)
+    return from_sizes(params.detector(path), path)
 
 
 def from_sizes(sizes, path="sizes"):
@@ -295,7 +247,7 @@ def from_sizes(sizes, path="sizes"):
         size = own[name]
         fingers = int(size["fingers"])
         finger = size["w"] / fingers
-        pitch = size["l"] + GATE_SPACE
+        pitch = size["l"] + kit.GATE_SPACE
         span = fingers * pitch
         slot = span + DEVICE_EXTRA_X + SLOT_GAP
         width = max(2 * slot, max(size["cc_w"], size["ch_w"]) + CAP_EXTRA)
@@ -305,8 +257,8 @@ def from_sizes(sizes, path="sizes"):
         for side, nets, centre in zip(("left", "right"), chain_nets(polarity, number, count), centres):
             ring = _box(centre - (span + RING_EXTRA_X) / 2, -(finger + RING_EXTRA_Y) / 2,
                         centre + (span + RING_EXTRA_X) / 2, (finger + RING_EXTRA_Y) / 2)
-            diffusion = _box(centre - (span + GATE_SPACE) / 2, DIFF_SHIFT_Y - finger / 2,
-                             centre + (span + GATE_SPACE) / 2, DIFF_SHIFT_Y + finger / 2)
+            diffusion = _box(centre - (span + kit.GATE_SPACE) / 2, DIFF_SHIFT_Y - finger / 2,
+                             centre + (span + kit.GATE_SPACE) / 2, DIFF_SHIFT_Y + finger / 2)
             devices.append(Device(f"envdet_{name}_{side}", nets, fingers, finger, size["l"], ring, diffusion))
         x += width
     pwell = (-PWELL_MARGIN, -half - PWELL_MARGIN, x + PWELL_MARGIN, half + PWELL_MARGIN)
@@ -354,84 +306,17 @@ def network(drawn, reverse_bias=REVERSE_BIAS, corner=WORST_CORNER, per_finger=Fa
 
 # netlist
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
-
-def _base(net):
-    # with "rc" a net's other pieces are NET__*
-    return net.split("__")[0]
-
-
 def _ladder(net):
     return net.startswith("x_ladder_") or re.fullmatch(r"code\[\d+\]", net) is not None
 
 
-def _join(lines, start, end, joined):
-    """Lines with the pieces of every joined net made one node, and the resistors and capacitors
-    between pieces of one such net dropped, with their count."""
-    kept, dropped = [], 0
-    for k, line in enumerate(lines):
-        words = line.split()
-        if start < k < end and words and words[0][0] in "RrCc" and len(words) >= 4 \
-                and _base(words[1]) == _base(words[2]) and joined(_base(words[1])):
-            dropped += 1
-            continue
-        if start < k < end and words and not words[0].startswith("*"):
-            line = " ".join([_base(word) if joined(_base(word)) else word for word in words])
-        kept.append(line)
-    return kept, dropped
-
-
-def _parallel(lines, start, end, joined):
-    """Fingers of a device on the same joined nets made one instance of m fingers, with the mean
-    junction areas and perimeters; the count of instances removed."""
-    groups, order = {}, []
-    for k in range(start + 1, end):
-        words = lines[k].split()
-        if not words or words[0][0] not in "Xx" or len(words) < 6 or not words[5].startswith("sky130_fd_pr__"):
-            continue
-        if not all(joined(net) for net in words[1:5]):
-            continue
-        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        if set(sizes) - {"ad", "as", "pd", "ps", "w", "l"} or not {"w", "l"} <= set(sizes):
-            continue
-        key = (tuple(words[1:6]), sizes["w"], sizes["l"])
-        if key not in groups:
-            order.append(key)
-        groups.setdefault(key, []).append((k, sizes))
-    merged, removed = {}, 0
-    for key in order:
-        found = groups[key]
-        if len(found) < 2:
-            continue
-        first = found[0][0]
-        means = {name: sum(float(sizes.get(name, 0)) for _, sizes in found) / len(found) for name in ("ad", "as", "pd", "ps")}
-        words = lines[first].split()
-        merged[first] = (f"{words[0]} {' '.join(key[0])} ad={means['ad']:.6g} pd={means['pd']:.6g} as={means['as']:.6g} "
-                         f"ps={means['ps']:.6g} w={key[1]} l={key[2]} m={len(found)}")
-        for k, _ in found[1:]:
-            merged[k] = None
-        removed += len(found) - 1
-    out = [merged.get(k, line) if k in merged else line for k, line in enumerate(lines)]
-    return [line for line in out if line is not None], removed
-
-
 def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
     """The extracted netlist with every nfet's body on its device's node and the well network added."""
-    lines = _logical_lines(text)
-    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I)), None)
-    if start is None:
-        raise WellError(f"{name}: no .subckt {cell}")
-    end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
-    if end is None:
-        raise WellError(f"{name}: .subckt {cell} has no .ends")
+    lines = spice.logical_lines(text)
+    try:
+        start, end = spice.subcircuit(lines, cell, name)
+    except spice.SpiceError as problem:
+        raise WellError(str(problem))
     by_nets = {frozenset(device.nets): device for device in drawn.devices}
     fingers = {device.name: [] for device in drawn.devices}
     for k in range(start + 1, end):
@@ -442,9 +327,9 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
         if model != 5 or any("=" not in word for word in words[6:]):
             raise WellError(f"{name}: garbled device line '{lines[k].strip()[:80]}'")
         # the ladder's own nfets keep their bodies on their sources or on vss
-        if _base(words[4]) != "vbulk":
+        if spice.base_net(words[4]) != "vbulk":
             continue
-        drain, source = _base(words[1]), _base(words[3])
+        drain, source = spice.base_net(words[1]), spice.base_net(words[3])
         device = by_nets.get(frozenset((drain, source)))
         if device is None:
             raise WellError(f"{name}: {words[0]} on nets {drain}, {source} matches no drawn device of {drawn.source}")
@@ -475,13 +360,13 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
                   for element in elements if element.device == device.name]
     # magic's "rc" extraction gives every finger's body a node in a resistive p-well of its own;
     # the network replaces that on vbulk
-    lines, dropped = _join(lines, start, end, lambda net: net == "vbulk")
+    lines, dropped = spice.join_nets(lines, start, end, lambda net: net == "vbulk")
     end -= dropped
     # the ladder's nets carry picoamperes at dc and are not on the carrier's path, so each one's wires
     # and p-well island mesh become one node; that keeps the netlist small enough for the benches
-    lines, joined = _join(lines, start, end, _ladder)
+    lines, joined = spice.join_nets(lines, start, end, _ladder)
     end -= joined
-    lines, parallel = _parallel(lines, start, end, lambda net: _ladder(net) or net in ("vdd", "vss"))
+    lines, parallel = spice.merge_fingers(lines, start, end, lambda net: _ladder(net) or net in ("vdd", "vss"))
     end -= parallel
     header = [f"* well network of arledsizer.well from {drawn.source}: {moved} nfet bodies moved, "
               f"{len(added)} elements" + (f", {dropped} resistors of vbulk dropped" if dropped else "")
@@ -493,14 +378,14 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
 
 def check(text, drawn, name="netlist", cell="envdet"):
     """Refuses a judged netlist whose devices lack their body resistors."""
-    lines = _logical_lines(text)
+    lines = spice.logical_lines(text)
     resistors = {line.split()[0] for line in lines if line.startswith("Rpw_")}
     missing = [device.name for device in drawn.devices if not any(r.startswith(f"Rpw_{device.name}") for r in resistors)]
     devices = [line.split() for line in lines if line[:1] in "Xx" and "sky130_fd_pr__nfet" in line]
     garbled = next((words for words in devices if len(words) < 6), None)
     if garbled:
         raise WellError(f"{name}: garbled device line '{' '.join(garbled)[:80]}'")
-    bare = [words[0] for words in devices if _base(words[4]) == "vbulk"]
+    bare = [words[0] for words in devices if spice.base_net(words[4]) == "vbulk"]
     if missing or bare:
         raise WellError(f"{name}: {len(resistors)} body resistors for {len(drawn.devices)} drawn devices"
                         + (f"; none for {', '.join(missing)}" if missing else "")
@@ -536,16 +421,16 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m arledsizer.well", description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
-    show = commands.add_parser("network", help="print the network of a GDS or a layout parameter file")
-    put = commands.add_parser("insert", help="add the network to an extracted netlist")
-    put.add_argument("extracted")
-    put.add_argument("--out", required=True)
-    look = commands.add_parser("check", help="refuse a judged netlist that lacks body resistors")
-    look.add_argument("judged")
-    for command in (show, put, look):
+    printing = commands.add_parser("network", help="print the network of a GDS or a layout parameter file")
+    inserting = commands.add_parser("insert", help="add the network to an extracted netlist")
+    inserting.add_argument("extracted")
+    inserting.add_argument("--out", required=True)
+    checking = commands.add_parser("check", help="refuse a judged netlist that lacks body resistors")
+    checking.add_argument("judged")
+    for command in (printing, inserting, checking):
         command.add_argument("--gds", help="the drawn block")
         command.add_argument("--params", help="the layout parameter file, in place of a GDS")
-    for command in (show, put):
+    for command in (printing, inserting):
         command.add_argument("--per-finger", action="store_true", help="one body node a finger")
     args = parser.parse_args(argv)
     try:
@@ -562,7 +447,7 @@ def main(argv=None):
         else:
             count = check(_netlist(args.judged), drawn, args.judged)
             print(f"well: {args.judged} holds {count} body resistors for {len(drawn.devices)} devices")
-    except WellError as problem:
+    except (WellError, params.ParamsError) as problem:
         print(f"well: {problem}", file=sys.stderr)
         return 2
     return 0

@@ -1,7 +1,8 @@
-# envdet sizes, from the lvt start point of the design review with W raised to 60 um;
+# envdet sizes, the one source for the layout, the model and the checks
+# W = 90 um was sized with the bulk ladder for the bandwidth at ss (make -C sim/ladder sweep);
 # fingers of 5 um keep the noise lowest among those that meet the bandwidth (make -C sim/fingers sweep)
-# cc and ch are cap_mim_m3_1 sides in um; 11 x 11 um is about 250 fF, 1.7 times
-# the 148 fF of a middle node at tt and 164 mV (make -C sim/node typical)
+# cc and ch are cap_mim_m3_1 sides in um; 9 x 9 um is about 167 fF, 0.76 times
+# the 221 fF of a middle node at tt and 164 mV (make check prints it)
 
 set flavour nfet_01v8_lvt
 set stages 3

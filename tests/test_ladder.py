@@ -1,10 +1,9 @@
-from dataclasses import replace
-
 import numpy as np
 import pytest
 
 from arledsizer import kit, ladder, model, switch, tables
-from conftest import CASES, ROOT
+from arledsizer.params import ParamsError
+from conftest import ROOT
 
 TABLES = ROOT / "data" / "tables"
 
@@ -138,13 +137,13 @@ def test_the_block_parameter_file_gives_the_drawn_ladder():
     (["set ladder_w {"], ["missing close-brace"]),
 ])
 def test_garbled_ladder_description_is_refused(params, lines, words):
-    with pytest.raises(ladder.LadderError) as caught:
+    with pytest.raises((ladder.LadderError, ParamsError)) as caught:
         ladder.from_params(params(*lines))
     assert all(word in str(caught.value) for word in words), str(caught.value)
 
 
 def test_missing_ladder_description_is_refused(tmp_path):
-    with pytest.raises(ladder.LadderError, match="parameter file not found"):
+    with pytest.raises(ParamsError, match="parameter file not found"):
         ladder.from_params(tmp_path / "absent.tcl")
 
 
@@ -205,15 +204,16 @@ def test_the_check_uses_the_gmin_that_signoff_sets():
 def test_model_with_a_lower_gmin_matches_the_kit_device(table, tmp_path):
     """The detector's body current at 100 mV with ngspice's gmin lowered, model against ngspice."""
     from arledsizer import spice
-    point = model.Point(instances=1, gmin=1e-15, vbulk=0.1)
+    point = model.Point().at(instances=1, gmin=1e-15, vbulk=0.1)
     detector = model.Detector(point, table)
-    area_d, area_s, edge_d, edge_s = kit.junctions(point.width, point.fingers)
+    sizes = point.sizes
+    area_d, area_s, edge_d, edge_s = kit.junctions(sizes.width, sizes.fingers)
     deck = (f"one device\n.lib {kit.library()} tt\n.temp 27\n.option gmin=1e-15\n"
-            f"x1 0 0 0 b sky130_fd_pr__nfet_01v8_lvt l=0.35 w={point.width:g} nf={point.fingers} ad={area_d:g} "
+            f"x1 0 0 0 b sky130_fd_pr__nfet_01v8_lvt l=0.35 w={sizes.width:g} nf={sizes.fingers} ad={area_d:g} "
             f"as={area_s:g} pd={edge_d:g} ps={edge_s:g}\nvb b 0 0.1\n.control\nop\nwrite device.raw\n.endc\n.end\n")
     spice.run(deck, tmp_path, "device")
     current = -spice.read_raw(tmp_path / "device.raw")[0][1]["i(vb)"][0].real
-    currents, _, _ = detector._device_currents({}, 0.1)
+    currents, _, _ = detector.assembly.device_currents(np.zeros(len(detector.topology.dc_nodes)))
     assert float(currents["b"][0]) == pytest.approx(current, rel=0.05)
 
 
@@ -250,18 +250,19 @@ def test_command_refuses_a_missing_switch_table(tmp_path):
 
 def test_bench_logs_short_of_a_code_or_a_figure_are_refused(tmp_path):
     line = "code {}: vbulk 0.01 V, supply 1e-11 A"
-    with pytest.raises(ladder.LadderError, match="15 of 16 codes"):
-        ladder.ladder_figures("\n".join(line.format(code) for code in range(15)), tmp_path / "ladder.log")
-    with pytest.raises(ladder.LadderError, match="no cin_pf"):
-        ladder.trim_figures("bw_max_hz = 40\ncode = 3\nbw_trim_hz = 34\nvbulk_trim_mv = 30\nrin_kohm = 900\n",
-                            tmp_path / "trim.log")
-    with pytest.raises(ladder.LadderError, match="'nan'|not a number"):
-        ladder.trim_figures("bw_max_hz = 40\ncode = x3\n", tmp_path / "trim.log")
+    from arledsizer import spice
+    with pytest.raises(spice.SpiceError, match="15 of 16 codes"):
+        spice.code_lines("\n".join(line.format(code) for code in range(15)), tmp_path / "ladder.log", ladder.CODES)
+    with pytest.raises(spice.SpiceError, match="no cin_pf"):
+        spice.printed("bw_max_hz = 40\ncode = 3\nbw_trim_hz = 34\nvbulk_trim_mv = 30\nrin_kohm = 900\n",
+                      tmp_path / "trim.log", ladder.TRIM_FIGURES)
+    with pytest.raises(spice.SpiceError, match="'nan'|not a number"):
+        spice.printed("bw_max_hz = 40\ncode = x3\n", tmp_path / "trim.log", ladder.TRIM_FIGURES)
 
 
 class Predicted:
-    def __init__(self, bw, rin=1e6, cin=0.5e-12):
-        self.bw, self.rin, self.cin = bw, rin, cin
+    def __init__(self, bandwidth, rin=1e6, cin=0.5e-12):
+        self.lower_bandwidth, self.rin, self.cin = bandwidth, rin, cin
 
 
 def fake_rows(volts, supplies):

@@ -98,7 +98,7 @@ def test_units_add_up_to_one_drawn_device(tmp_path):
     """Twelve table units and the gmin of eleven fewer instances against the kit's device of
     12 fingers of 5 um, drain and gate at v, body at 164 mV."""
     from arledsizer import model
-    point = model.Point(instances=1)
+    point = model.Point(sizes=model.Sizes(width=60.0, fingers=12))
     detector = model.Detector(point, tables.Table(LVT, TABLES))
     deck = [f"one device\n.lib {kit.library()} tt\n.temp 27"]
     area_d, area_s, edge_d, edge_s = kit.junctions(60, 12)
@@ -111,8 +111,8 @@ def test_units_add_up_to_one_drawn_device(tmp_path):
     spice.run("\n".join(deck), tmp_path, "device")
     plots = spice.read_raw(tmp_path / "device.raw")
     for k, volts in enumerate((-0.02, 0.0, 0.02)):
-        unit = detector.unit.evaluate(volts, 0.164)
-        junction = detector._junction(0.164 - volts, "d")
+        unit = detector.assembly.unit.evaluate(volts, 0.164)
+        junction = detector.assembly.junction(0.164 - volts, "d")
         into = 12 * unit["i_d"][0] - junction["i"]
         admittance = 12 * (unit["g_dd"][0] + 2j * np.pi * 1e6 * unit["c_dd"][0]) \
             + junction["g"] + 2j * np.pi * 1e6 * junction["c"]

@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 
@@ -6,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from arledsizer import well
+from arledsizer.params import ParamsError
 from conftest import CASES, ROOT, draw
 
 PARAMS = CASES / "well_params.tcl"
@@ -82,7 +82,7 @@ def test_per_finger_network_splits_each_device():
 def test_garbled_parameter_file_is_refused(tmp_path, lines, words):
     path = tmp_path / "params.tcl"
     path.write_text(PARAMS.read_text() + "\n".join(lines) + "\n")
-    with pytest.raises(well.WellError) as problem:
+    with pytest.raises((well.WellError, ParamsError)) as problem:
         well.from_params(path)
     assert all(word in str(problem.value) for word in words)
 

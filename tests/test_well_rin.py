@@ -1,11 +1,9 @@
-import math
 import re
 import subprocess
-from dataclasses import replace
 
 import pytest
 
-from arledsizer import check, cli, model, tables, well
+from arledsizer import check, extraction, model, tables, well
 from conftest import PDK_ROOT, ROOT
 
 CARRIER = 109e6
@@ -112,11 +110,11 @@ def judged_rin(folder, netlist, tap):
 def test_model_r_in_on_the_judged_netlist(built, tmp_path, tap):
     params = built / "layout" / "envdet_params.tcl"
     path = built / "build" / "well" / "envdet.spice"
-    drawn, network, wires = cli._judged(params, path)
-    start = cli.drawn_point(params)
+    drawn, network, wires = extraction.judged(params, path)
+    start = model.Point(sizes=model.Sizes.from_params(params))
     # not at vbulk 0 V: there every device sits on the tables' step at 0 V, and ngspice's side of it
     # follows how magic named each finger's drain and source
-    point = replace(start, vbulk=0.1, vdd=0.4, gmin=1e-15, instances=start.fingers, tap=tap)
-    predicted = model.Detector(point, tables.Table(point.flavour, ROOT / "data" / "tables"), network, drawn,
+    point = start.at(vbulk=0.1, vdd=0.4, gmin=1e-15, instances=start.sizes.fingers, tap=tap)
+    predicted = model.Detector(point, tables.Table(point.sizes.flavour, ROOT / "data" / "tables"), network, drawn,
                                wires).predict()
     assert check.within(predicted.rin, judged_rin(tmp_path / "judged", path.read_text(), tap), check.TOLERANCE["rin"])

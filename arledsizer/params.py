@@ -1,0 +1,75 @@
+"""The layout parameter file, read as the layout script reads it."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWN = ROOT / "layout" / "envdet_params.tcl"
+DETECTOR_KEYS = ("flavour", "stages", "w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l")
+LADDER_KEYS = ("ladder_devices", "ladder_w", "ladder_l", "ladder_fingers")
+WHOLE = ("ladder_devices", "ladder_fingers")
+
+
+class ParamsError(Exception):
+    """A missing or garbled parameter file: the message names it."""
+
+
+def source(path, names):
+    """Lines "name value" of the named variables and of every stage() entry, as tclsh reads the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"{path}: parameter file not found")
+    script = ("array set stage {}\n"
+              "if {[catch {source $env(ENVDET_PARAMS)} problem]} {puts stderr $problem; exit 3}\n"
+              f"foreach name {{{' '.join(names)}}} {{\n"
+              "  if {![info exists $name]} {puts stderr \"does not set $name\"; exit 3}\n"
+              "  puts \"$name [set $name]\"\n"
+              "}\n"
+              "foreach name [array names stage] {puts \"stage($name) $stage($name)\"}\n")
+    try:
+        result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30,
+                                env={**os.environ, "ENVDET_PARAMS": str(path.resolve())})
+    except FileNotFoundError:
+        raise ParamsError(f"{path}: tclsh is needed to read the parameter file")
+    if result.returncode:
+        raise ParamsError(f"{path}: {result.stderr.strip().splitlines()[-1] if result.stderr.strip() else 'unreadable'}")
+    return result.stdout.splitlines()
+
+
+def read(path, names):
+    """The named values as numbers (flavour as text), and the stage() entries as {stage: {size: text}}."""
+    values, stage = {}, {}
+    for line in source(path, names):
+        key, _, value = line.partition(" ")
+        if key.startswith("stage("):
+            words = value.split()
+            if len(words) % 2:
+                raise ParamsError(f"{path}: {key} must be a list of names and values")
+            stage[key[6:-1]] = dict(zip(words[::2], words[1::2]))
+        else:
+            values[key] = value.strip()
+    numbers = {}
+    for key in names:
+        if key == "flavour":
+            numbers[key] = values[key]
+            continue
+        try:
+            numbers[key] = int(values[key]) if key in WHOLE else float(values[key])
+        except ValueError:
+            kind = "whole number" if key in WHOLE else "number"
+            raise ParamsError(f"{path}: {key} = '{values[key]}' is not a {kind}")
+    numbers["stage"] = stage
+    return numbers
+
+
+def detector(path=DRAWN):
+    """Sizes of the detector: flavour, stages, w, l, fingers, cc_w, cc_l, ch_w, ch_l and stage."""
+    return read(path, DETECTOR_KEYS)
+
+
+def ladder(path=DRAWN):
+    """ladder_devices, ladder_w, ladder_l and ladder_fingers."""
+    found = read(path, LADDER_KEYS)
+    del found["stage"]
+    return found

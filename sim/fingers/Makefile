@@ -8,8 +8,9 @@ SOURCES = Makefile xschem layout signoff benches arledsizer pyproject.toml
 CHECKS = drc,lvs,pex,spec
 JOBS = 3
 VARIANTS = $(addprefix nf,$(FINGERS))
+DRAWN = nf$(shell sed -n 's/^set fingers *\([0-9]*\).*/\1/p' $(ROOT)/layout/envdet_params.tcl)
 
-.PHONY: sweep table $(VARIANTS)
+.PHONY: typical sweep table $(sort $(VARIANTS) $(DRAWN))
 
 sweep: $(VARIANTS)
 	cd $(ROOT) && build/venv/bin/python sim/fingers/table.py $(addprefix build/fingers/,$(VARIANTS))
@@ -17,7 +18,12 @@ sweep: $(VARIANTS)
 table:
 	cd $(ROOT) && build/venv/bin/python sim/fingers/table.py $(addprefix build/fingers/,$(VARIANTS))
 
-$(VARIANTS): nf%:
+# the drawn finger count alone; its variant is built and signed off only when it has no result yet
+typical:
+	test -f $(OUT)/$(DRAWN)/signoff.status || $(MAKE) $(DRAWN)
+	cd $(ROOT) && build/venv/bin/python sim/fingers/table.py build/fingers/$(DRAWN)
+
+$(sort $(VARIANTS) $(DRAWN)): nf%:
 	rm -rf $(OUT)/$@
 	mkdir -p $(OUT)/$@/build
 	git -C $(ROOT) archive $(REVISION) $(SOURCES) | tar -x -C $(OUT)/$@

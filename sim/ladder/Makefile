@@ -2,7 +2,10 @@
 PYTHON = build/venv/bin/python
 JOBS ?= 4
 
-.PHONY: sweep
+.PHONY: typical sweep
+
+typical:
+	cd ../.. && $(PYTHON) sim/ladder/sweep.py --jobs $(JOBS) --corners tt
 
 sweep:
 	cd ../.. && $(PYTHON) sim/ladder/sweep.py --jobs $(JOBS)

@@ -3,7 +3,6 @@ import statistics
 import sys
 import tempfile
 import time
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +11,9 @@ from arledsizer import check, kit, model, tables, well
 
 table = tables.Table("nfet_01v8_lvt")
 base = model.Point()
-drawn = well.from_sizes(base.sizes())
-network = well.network(drawn, reverse_bias=base.vdd - base.vbulk, corner=base.corner)
+conditions = base.conditions
+drawn = well.from_sizes(base.sizes.layout())
+network = well.network(drawn, reverse_bias=conditions.vdd - conditions.vbulk, corner=conditions.corner)
 
 single = []
 for _ in range(20):
@@ -22,8 +22,8 @@ for _ in range(20):
     single.append(time.perf_counter() - started)
 
 # 1,000 points: ten biases, ten widths, ten capacitor sides
-points = [replace(base, vbulk=bias, width=width, fingers=int(round(width / 5)), cc=kit.mim(side, side),
-                  ch=kit.mim(side, side))
+points = [base.at(vbulk=bias).sized(width=width, fingers=int(round(width / 5)), cc=kit.mim(side, side),
+                                    ch=kit.mim(side, side))
           for bias in np.linspace(0.10, 0.19, 10) for width in np.linspace(20, 65, 10) for side in np.linspace(6, 15, 10)]
 started = time.perf_counter()
 for point in points:

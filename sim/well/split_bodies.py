@@ -1,6 +1,5 @@
 """Give every nfet of an extracted netlist a body resistor {rwell} to its body net."""
 
-import re
 import sys
 
 

@@ -2,7 +2,8 @@ envdet input admittance against a body resistance on every finger
 .include kit.spice
 .include split.spice
 .param rwell=0.001
-xdut rf outp outn vcm vbulk vdd vss envdet
+* code[3:0] is tied to vss, since vbulk is held by its own source and the code cannot reach rf
+xdut rf outp outn vcm vbulk vdd vss vss vss vss vss envdet
 vrf rf 0 dc 0 ac 1
 vbulk vbulk 0 0.164
 vdd vdd 0 0.4

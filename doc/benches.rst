@@ -1,16 +1,16 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck under benches/ that signoff runs on the judged netlist of envdet (Magic's "rc" extraction with the well network, see the well network reference) at tt, ss and ff with 30 mismatch samples each. A deck instantiates the cell by name and takes {vdd}, {carrier} and {cload} from signoff. Each run is one sample and uses one thread.
+The trim and ladder benches are plain ngspice decks under benches/ that signoff runs on the judged netlist of envdet (Magic's "rc" extraction with the well network, described in Well network) at tt, ss and ff with 30 mismatch samples each. A deck instantiates the cell by name and takes {vdd}, {carrier} and {cload} from signoff. Each run is one sample and uses one thread.
 
 Trim bench
 ----------
 
-``benches/trim.sp`` drives rf from an ideal source, which is ac ground at baseband as the transformer coil is, holds vcm and vss at 0 V and loads each output with {cload}. It drives code[3:0] from ideal sources at 0 V and {vdd}, and the block's own ladder sets vbulk. The bench puts nothing on vbulk, so the p-well floats at the carrier behind the ladder's gates as it does in use.
+``benches/trim.sp`` drives rf from an ideal source, which is ac ground at baseband as the transformer coil is, holds vcm and vss at 0 V and loads each output with {cload}. It drives code[3:0] from ideal sources at 0 V and {vdd}, and the block's own ladder sets vbulk. The code levels are set in one place for the trim and ladder benches. The bench puts nothing on vbulk, so the p-well floats at the carrier behind the ladder's gates as it does in use.
 
-Every bench runs with ngspice's gmin at 1e-15 S ([spice] options in signoff/envdet.toml). The default of 1 pS sits across each junction of every instance, and the judged netlist has one instance a finger, 216 in the detector. At 100 mV of forward bias that adds about 43 pA to the p-well load at ss, where the p-well itself draws about 13 pA, and the ladder's tap would sag under a current that no part draws.
+Both benches run with ngspice's gmin at 1e-15 S ([spice] options in signoff/envdet.toml). The default of 1 pS sits across each junction of every instance, and the judged netlist has one instance a finger, 216 in the detector. At 100 mV of forward bias that adds about 43 pA to the p-well load at ss, where the p-well itself draws about 13 pA (recorded at commit e429d2f), and the ladder's tap would sag under a current that no part draws.
 
-At each code that it visits, the bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance from 0.1 Hz to 3 kHz at 40 points a decade. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at 0.1 Hz. No output of the drawn block is slower than about 15 Hz at any code and corner, where 0.1 Hz lies within 0.001 dB of dc, and none is faster than about 260 Hz. The sweep ran from 1 mHz to 10 kHz before the ladder was drawn; at ss on the judged netlist both sweeps give 38.186 Hz at code 15 and the same trimmed code, and the shorter one saves about a quarter of a run. The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block). A differential reading would have passed 33.3 Hz there while outp missed it.
+At each code that it visits, the bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance from 0.1 Hz to 3 kHz at 40 points a decade. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at 0.1 Hz. No output of the drawn block is slower than about 15 Hz at any code and corner, where 0.1 Hz lies within 0.001 dB of dc, and none is faster than about 260 Hz. Before the ladder was drawn the sweep ran from 1 mHz to 10 kHz. At ss on the judged netlist both sweeps give 38.186 Hz at code 15 and the same trimmed code, and the shorter one saves about a quarter of a run (recorded at commit 763d84d). The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block, recorded at commit 904da80). A differential reading would have passed 33.3 Hz there while outp missed it.
 
 The bench first reads code 15. It then bisects for the lowest code whose bandwidth reaches 33.3 Hz, which takes four more codes and relies on the bandwidth rising with the code (the monotonic row guards that). Where code 15 misses, the trimmed code is 15. At the trimmed code the bench reads vbulk, the input admittance at {carrier} and the differential output noise from 0.1 Hz to 10 kHz.
 
@@ -59,3 +59,8 @@ Ladder bench
      - smallest rise of vbulk from one code to the next
 
 The measurement lines are held against ideal stand-in cells in tests/cases/ (tests/test_ladder_bench.py): an ideal ladder of 12 mV and 10 pA a code against the hand figures, the highest current and a falling step found with the order reversed, 200.1 mV and 1.001 nA read past their limits, and a missing cell, which fails.
+
+Prediction check decks
+----------------------
+
+benches/check.sp and benches/check_transient.sp are the templates of the prediction check, which ``arledsizer.check`` fills in for every point with its netlist, corner, supply and feed of vbulk. check.sp runs the operating point, the input admittance at the carrier, Z_out of each output and .noise. check_transient.sp drives the carrier at a thousandth of its frequency to read k_ED from the rectified outputs. signoff does not run them, and the Detector model reference describes the check and its tolerances.

@@ -20,25 +20,25 @@ Findings of the first review
      - Cc and Ch scaled with W make the bandwidth independent of W, so N = 5 reaches 33.3 Hz at ss only with a capacitor multiple near 1.
      - serious
      - The sweep covers N, W and the multiples of Cc and Ch apart, with the bandwidth from the full line model. The drawn start is N = 3, multiple 2, W = 50 um.
-     - The prediction check holds the model's bandwidth against ngspice at multiples 1, 2 and 8 at every corner (doc/model.rst, within 3.2 %). tests/test_model.py holds it at N = 5, multiple 8, ss and 164 mV at 50 and 200 um. There the model's bandwidth rises from 7.0 to 7.8 Hz (ngspice 7.1 to 8.1 Hz), not flat as the review found, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise stays in as a listed miss. The sweep itself belongs to the sizing sweep.
+     - The prediction check holds the model's bandwidth against ngspice at multiples 1, 2 and 8 at every corner (Detector model, Results: within 3.3 %). tests/test_model.py holds it at N = 5, multiple 8, ss and 164 mV at 50 and 200 um. There the model's bandwidth rises from 7.0 to 7.8 Hz (ngspice 7.1 to 8.1 Hz), not flat as the review found, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise stays in as a listed miss. The sweep itself belongs to the sizing sweep.
      - listed miss (7.0 to 7.8 Hz from 50 to 200 um); sweep open
    * - 2
      - Drawn junctions change every figure: p-well current, output offsets and C_in.
      - serious
      - Source and drain diffusions are shared between the fingers of every device, and each device has its own guard ring. The tables are built with the drawn areas (later part).
-     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them; the trim bench measures C_in and R_in on the extracted netlist at every corner and sample (ideal vbulk until the ladder is drawn). The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection (outp 29.21 mV against ngspice's 29.22 mV on the judged netlist). The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap (doc/model.rst). On the judged netlist R_in holds once the model carries the extraction's wire resistance (about 13 Ohm a chain net); without it the model read up to 2.3 times high. With the ladder in place the trim bench measures R_in and C_in on the real codes (worst 875 kOhm and 0.526 pF over 90 runs). The ladder check reads the model's R_in 1.3 to 1.7 times ngspice's on the judged netlist with the ladder feeding vbulk, a listed miss of the prediction check.
+     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them. The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection. The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap, once the model carries the extraction's wire resistance (Detector model, Network and Results). The trim bench measures R_in and C_in on the real codes at every corner and sample (README, Results). With the ladder feeding vbulk, the ladder check reads the model's R_in 1.30 and 1.48 times ngspice's at tt and ff at code 0 (Bulk ladder, Model), a listed miss of the prediction check. Earlier figures are kept under Earlier states.
      - trim rows closed; R_in model listed
    * - 3
      - A ladder on the substrate does not divide vdd evenly.
      - serious
-     - Each of the 34 ladder devices is an nfet_01v8_lvt in a p-well island of its own with its body on its source. The transmission gates are lvt at L = 1 um, which keeps their off leakage from making a step fall, and the code inverters are standard-Vt (doc/ladder.rst).
-     - The ladder bench judges forward_bias, monotonic and ladder_current at tt, ss and ff with 30 samples on the judged netlist: code 15 gives 94.7 to 96.6 mV at ss and 137.9 to 140.4 mV at ff, the smallest step is 3.3 mV. The ladder model agrees with the ladder bench within 1.6 mV at every code and within 4 % in current (doc/ladder_check.rst); tests/test_ladder.py holds the model against a hand calculation of a resistor stack.
+     - Each of the 34 ladder devices is an nfet_01v8_lvt in a p-well island of its own with its body on its source. The transmission gates are lvt at L = 1 um, which keeps their off leakage from making a step fall, and the code inverters are standard-Vt (Bulk ladder).
+     - The ladder bench judges forward_bias, monotonic and ladder_current at tt, ss and ff with 30 samples on the judged netlist, and every row holds (README, Results). The ladder model agrees with the ladder bench within 1.7 mV at every code and 2 % in current (Bulk ladder, Model). tests/test_ladder.py holds the model against a hand calculation of a resistor stack.
      - closed
    * - 4
      - The ladder current at ff and the top code at ss pull against each other.
      - serious
-     - The ladder and the detector were sized together on the loaded ladder (doc/ladder.rst). The ladder cannot hold the 168 mV that the 60 um block needed at ss, so the detector went to W = 90 um and 9 um capacitors and needs about 85 mV at ss. The current row is then far from binding (0.093 nA at ff), and the stack's width is set by area against the sag at ss.
-     - bandwidth row at ss on the ladder: 37.5 Hz in the worst of 30 samples at code 15, trimmed at code 11 or 12; ladder_current 0.093 nA at ff; the ladder-bit fault in signoff's faults check
+     - The ladder and the detector were sized together on the loaded ladder (Bulk ladder, Sizing with the detector). The ladder cannot hold the 168 mV that the 60 um block needed at ss, so the detector went to W = 90 um and 9 um capacitors and needs about 85 mV at ss. The current row is then far from binding (0.093 nA at ff), and the stack's width is set by area against the sag at ss.
+     - the bandwidth row at ss and the ladder_current row at ff (README, Results); the ladder-bit fault in signoff's faults check
      - closed
    * - 5
      - The reference's polarity decides the gain ratio.
@@ -74,7 +74,7 @@ Findings of the first review
      - ngspice .noise reads 0.83 to 0.85 of 4kT·Re(Z_out) at zero drain bias.
      - moderate
      - The model is held to kT/C within 2 % and to .noise within 25 % with the ratio printed. On the drawn core .noise reads 0.25 to 0.77 of the model's 4kT·Re(Z_out), lowest at ss, not 0.83 to 0.85, so every .noise comparison misses. The model's Z_out agrees with ngspice's to the bandwidth within 3 %, and .noise on an RC stand-in reads within 1 % of kT/C, so the low reading is BSIM4's channel noise at zero drain bias in weak inversion (tnoimod 1). The noise integral misses kT/C by up to 6.6 % at ff, because the band stops at 10 kHz.
-     - prediction check (doc/model.rst); tests/test_model.py holds the integral to kT/C
+     - prediction check (Detector model, Results); tests/test_model.py holds the integral to kT/C
      - listed miss (.noise ratio 0.25 to 0.77; kT/C by up to 6.6 %)
    * - 11
      - The coil Q depends on the gain convention.
@@ -92,7 +92,7 @@ Findings of the first review
      - The CI budget holds only if runs spread over the cores.
      - moderate
      - The code search bisects, and a whole signoff run is timed on two cores.
-     - the trim bench bisects (code 15, then four codes) in place of a full scan; README: a whole signoff run on the judged "rc" netlist takes 288 s on two cores with the trim bench (149 s) and the widened-stage fault (139 s)
+     - the trim bench bisects (code 15, then four codes) in place of a full scan; a whole signoff run is timed on two cores (README, Results)
      - open until every bench is in
 
 Cases of the second review
@@ -117,14 +117,14 @@ Cases of the second review
    * - 2
      - outp and outn have different bandwidths, and a differential or outn reading can pass while outp misses.
      - serious
-     - The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, in the trim bench and in the conversion bench's trim search. On the drawn block at ss, code 15 reads 38.0 Hz at outp and 61.2 Hz at outn (sample 1).
+     - The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, in the trim bench and in the conversion bench's trim search. On the 60 um block at ss, code 15 read 38.0 Hz at outp and 61.2 Hz at outn in sample 1 (recorded at commit 22d8948).
      - benches/trim.sp; tests/test_trim_bench.py picks the lower output in either order
      - fixed
    * - 3
      - R_in is judged without the p-well and deep n-well resistances, which the extraction leaves out.
      - serious
-     - The judged netlist carries the well network: a lateral p-well resistance, a junction share and a deep n-well resistance for every device, from the drawn geometry, inserted into Magic's extraction by ``make well``. The p-well floats at the carrier, as the ladder leaves it. With it held, R_in would read 615 kOhm at ss.
-     - signoff's rin row on the judged netlist, 90 runs: least 1321 kOhm at ss (``signoff run signoff/envdet.toml``); tests/test_well.py, tests/test_well_mesh.py, tests/test_well_rin.py
+     - The judged netlist carries the well network: a lateral p-well resistance, a junction share and a deep n-well resistance for every device, from the drawn geometry, inserted into Magic's extraction by ``make well``. The p-well floats at the carrier, as the ladder leaves it. With the p-well held, R_in read 615 kOhm at ss on the 60 um block ("c" extraction, Earlier states).
+     - signoff's rin row on the judged netlist, 90 runs (README, Results); tests/test_well.py, tests/test_well_mesh.py, tests/test_well_rin.py
      - fixed
 
 Review of the well change
@@ -144,13 +144,13 @@ Review of the well change
      - One body node a finger makes transients about 15 times slower.
      - serious
      - The fingers of a device share one body node. The merged netlist was held once at tt against the per-finger one: C_in agrees exactly and R_in differs by 1.02 %, just past the 1 % set, because Magic gives two fingers of each device a double share of diffusion. The conversion gain is not compared yet, because the conversion bench does not exist.
-     - the well network reference, merged and per-finger bodies (commit 6674332); the two-core time of a whole run in the README
-     - listed miss (R_in 1.02 % against 1 %)
+     - the comparison of merged and per-finger bodies under Earlier states (commit 6674332); the two-core time of a whole run (README, Results)
+     - listed miss (R_in 1.02 % against 1 %, not repeated on the drawn block)
    * - 15
      - The prediction check would compare a model with the well against a netlist without it.
      - serious
      - One piece of code (``arledsizer.well``) builds the network from the GDS and from the layout parameter file, and the judged netlist carries it. The build fails when a drawn device has no body resistor. The prediction check itself belongs to the model.
-     - tests/test_well.py: GDS against parameter file within 5 % at five parameter sets, the check on a judged netlist short of a resistor, the insertion on hand-written netlists. The prediction check writes the schematic netlist of a point with the same network that the model carries, and runs the model on the judged netlist with that netlist's own network and wiring capacitance (doc/model.rst).
+     - tests/test_well.py: GDS against parameter file within 5 % at five parameter sets, the check on a judged netlist short of a resistor, the insertion on hand-written netlists. The prediction check writes the schematic netlist of a point with the same network that the model carries, and runs the model on the judged netlist with that netlist's own network and wiring capacitance (Detector model, Prediction check).
      - fixed
    * - 16
      - References tied to the detector's vbulk triple the ladder's load.
@@ -161,8 +161,8 @@ Review of the well change
    * - 17
      - A held p-well turns every body resistance into input loss.
      - serious
-     - The block has no decoupling capacitor on vbulk, and the trim bench feeds vbulk through an inductor that is open at the carrier, beside 10 fF. Held, the least R_in is 764, 615 and 848 kOhm at tt, ss and ff (5 um fingers, "c"); floating, 3242, 2837 and 2925 kOhm.
-     - the well network reference, the p-well floats at the carrier
+     - The block has no decoupling capacitor on vbulk, and the trim bench puts nothing on vbulk, so the ladder leaves the p-well floating at the carrier. Before the ladder, the bench fed vbulk through an inductor that is open at the carrier, beside 10 fF.
+     - Well network, The p-well floats at the carrier; the held and floating figures of the 60 um block under Earlier states
      - fixed
    * - 18
      - The kit's pw2dn diode breaks current balance: its anode carries no current.
@@ -173,6 +173,142 @@ Review of the well change
    * - 19
      - Wire resistance lowers R_in.
      - moderate
-     - The judged netlist uses Magic's "rc" extraction, with vbulk's pieces joined because the well network replaces Magic's resistive p-well. The worst R_in falls from 2837 to 1321 kOhm at ss.
+     - The judged netlist uses Magic's "rc" extraction, with vbulk's pieces joined because the well network replaces Magic's resistive p-well. On the 60 um block the worst R_in fell from 2837 to 1321 kOhm at ss (Earlier states).
      - signoff's rin row; ``make -C sim/fingers sweep``
      - fixed
+
+Earlier states
+--------------
+
+The block was first drawn at W = 50 um from the lvt point of the first review, with capacitors of about 250 fF. It was widened to W = 60 um in 12 fingers of 5 um with 11 um capacitors for the bandwidth at ss with an ideal bulk source, and then to W = 90 um in 18 fingers with 9 um capacitors so that its own ladder can bias it (Bulk ladder, Sizing with the detector). The figures in this section belong to those states and do not describe the drawn block. Each names the run and the commit that made it or, where the run's commit is not known, the commit at which it was recorded.
+
+60 um block, before the ladder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - value
+     - run and commit
+   * - trim bench at ss, "rc" judged netlist, floating p-well, ideal bulk source of 12 mV a code
+     - least R_in 1321 kOhm, greatest C_in 0.511 pF, least bandwidth 37.3 Hz
+     - ``signoff run signoff/envdet.toml``, commit 4ebec2b
+   * - trim bench at ss, "c" extraction without the well network, vbulk held
+     - R_in 46.2 MOhm, C_in 0.625 pF
+     - ``taskset -c 0,1 signoff run signoff/envdet.toml``, commit 09e1ad5
+   * - whole signoff run on two cores, "rc" judged netlist
+     - 288 s, of which the trim bench takes 149 s and the widened-stage fault 139 s
+     - ``taskset -c 0,1 signoff run signoff/envdet.toml``, commit 4ebec2b
+   * - ``signoff run --only spec``, "rc" against "c"
+     - 54 s on 7 cores against 15 s on 8 cores
+     - commits 0cbf64a ("rc") and 6674332 ("c")
+   * - resistors on vbulk in Magic's "rc" extraction
+     - 2,011
+     - ``make well``, commit 4ebec2b
+
+The trim bench of that time fed vbulk from its code source through 1 H, which passes dc and is open at the carrier, with 10 fF from vbulk to ground. Holding the p-well at the carrier instead (the code source straight on vbulk) turned every body resistance into input loss. Both cases were run with 30 samples a corner on 12 fingers of 5 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - p-well at the carrier
+     - netlist
+     - least R_in tt / ss / ff (kOhm)
+     - greatest C_in tt / ss / ff (pF)
+   * - held
+     - "c"
+     - 764 / 615 / 848
+     - 0.599 / 0.625 / 0.596
+   * - floating
+     - "c"
+     - 3242 / 2837 / 2925
+     - 0.500 / 0.511 / 0.505
+   * - held
+     - "rc"
+     - 565 / 471 / 617
+     - 0.599 / 0.625 / 0.597
+   * - floating
+     - "rc"
+     - 1433 / 1321 / 1425
+     - 0.500 / 0.511 / 0.505
+
+The held rows ran with ``signoff sim signoff/envdet.toml trim --samples 30 --at held=1``, at commit 6674332 for "c" and 6b7c5e8 for "rc". The floating row at "c" ran with ``signoff run signoff/envdet.toml --only pex,spec`` at commit 6674332, and the one at "rc" with ``signoff run signoff/envdet.toml`` at commit 4ebec2b. The held row at "c" reproduces the 616 kOhm at ss that put the well on the plan. The bandwidth was the same in both cases, because the inductor held vbulk at baseband. The "rc" extraction took the worst floating R_in from 2837 to 1321 kOhm at ss and left C_in and the bandwidth as they were.
+
+Finger width at W = 60 um
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make -C sim/fingers sweep`` built and signed off four finger counts at commit 0cbf64a ("rc", floating p-well, 30 samples a corner). The noise column is the trim bench's stretch figure at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fingers
+     - area (um²)
+     - least R_in tt / ss / ff (kOhm)
+     - greatest C_in (pF)
+     - least bandwidth tt / ss / ff (Hz)
+     - greatest noise at tt (uV)
+   * - 6 of 10 um
+     - 4514
+     - 927 / 879 / 931
+     - 0.514
+     - 97.4 / 44.8 / 199.2
+     - 51.6
+   * - 8 of 7.5 um
+     - 4276
+     - 1201 / 1130 / 1225
+     - 0.504
+     - 94.9 / 42.3 / 198.2
+     - 44.0
+   * - 12 of 5 um
+     - 5113
+     - 1433 / 1321 / 1425
+     - 0.511
+     - 88.6 / 37.3 / 192.7
+     - 33.8
+   * - 24 of 2.5 um
+     - 8478
+     - 1610 / 1536 / 1640
+     - 0.547
+     - 75.1 / 29.8 / 179.5
+     - 19.7
+
+Every count passed DRC and LVS, and every count but 24 met rin, cin and bandwidth at all 90 runs. 24 fingers missed the bandwidth at every ss sample. Fewer, longer fingers save area up to 8 fingers (the stage is then as wide as its capacitors, and longer fingers only add height) and leave more bandwidth for the ladder's droop, but the output noise rises steeply with the finger width. Fingers of 5 um were kept. Against 8 fingers they took 20 % more area and 5 Hz less bandwidth at ss, and had 23 % less noise at tt, which enters the letter's detector SNR directly, while R_in || the coil's loss resistance, and so A_V, differed by under 1 %. The worst R_in was 76 % over the limit, more than the 10 % aimed at, because the longer fingers that would spend that margin cost noise. Why the noise depends so strongly on the finger width has not been found.
+
+Merged and per-finger bodies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit 6674332 ("c", 12 fingers of 5 um, tt, two samples, ``signoff sim signoff/envdet.toml trim --corner tt --samples 2 -D judged=...``) the two netlists gave the figures below (finding 14).
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - R_in
+     - C_in
+     - trim run, 2 samples on one core
+   * - one body node a device
+     - 3243.8 kOhm
+     - 0.50001 pF
+     - 3.6 s
+   * - one body node a finger
+     - 3210.9 kOhm
+     - 0.50001 pF
+     - 4.0 s
+
+C_in agreed exactly, and R_in differed by 1.02 %, just past the 1 % that was set. The per-finger netlist reads lower because two of each device's fingers get a double share of diffusion (Well network, Network).
+
+Prediction check
+~~~~~~~~~~~~~~~~
+
+These figures were taken on the 60 um block unless a W is given.
+
+* **Device tables without the gmin term.** Without instances·gmin the model put outp at 34.3 mV against ngspice's 21.0 mV on the schematic netlist at tt (recorded at commit 352f205).
+* **k_ED at default tolerances.** With 50 points a cycle the transient read 7.2 /V where the converged figure is 15.6 /V (recorded at commit c54a8b5).
+* **Operating point.** On the judged netlist at tt and 140 mV the model put outp at 29.21 mV and ngspice at 29.22 mV (recorded at commit 1ce1d0c).
+* **R_in before the wire resistance.** Without the wire resistance the model read 1.31 to 2.29 times ngspice's R_in on the judged netlist (commit ad23a1f). With every wire resistor of the judged netlist divided by 100, ngspice read 692 kOhm held and 2975 kOhm through the tap at tt and 140 mV, against the model's 695 and 3042 kOhm, and the bandwidths stayed within 0.4 %. Shorting the wires to 1 mOhm instead upset ngspice's operating point (the bandwidth moved by 13 %). With one lumped wire resistance a net, R_in held at all 18 points, with the model 5.5 to 7.3 % high held and 16 to 19 % high through the tap (commit 91aa702).
+* **Wire resistance of the 60 um block.** The lumps gave 13.0 to 13.3 Ohm on the middle and stage nets and outn, 5.8 Ohm on outp, 6.5 Ohm on vcm and 0.24 Ohm on rf, with the piece that carries an inner net's label still held as a source. Taken apart, the gates, reached through poly, saw about 55 Ohm and the diffusions about 9 Ohm (commit 91aa702).
+* **k_ED.** ``python -m arledsizer check --jobs 8 --ked --rst doc/model_check.rst`` at commit 91aa702 took 30 min 49 s on 8 cores. The model read 1.054 to 1.102 times the transient on the schematic netlist (9 transients) and 1.051 on the judged netlist (one transient), within the 25 % tolerance.
+* **R_in of the widened block with the label piece held (W = 90 um).** The model read 644 kOhm against ngspice's 542 kOhm held (1.19) and 1784 against 1243 kOhm through a 35 MOhm tap with the ladder's four gates taken off vbulk (1.44), at tt, 0.4 V, vbulk 0 V and gmin 1e-15, and 1.10 and 1.31 at 100 mV. Without its wire resistance the model read 741 and 3027 kOhm at 100 mV, and ngspice with every wire resistor divided by 100 read 737 and 2960 kOhm, so the wires were the gap. The wires of the chain nets alone, divided by 100, took 443 nS off ngspice's input conductance held and 338 nS through the tap, where the model's lumps added 303 and 239 nS. On an inner net the piece named after the net only carries Magic's label and sits among the device terminals (on a1 it is one finger's source), so holding it shorted the 13 Ohm from the Cc plate into the net and gave 11.9 Ohm where the plate alone gives 17.5 Ohm. Held at the plates only (commit 81dcc6d), the chain lumps add 443 nS held and 346 nS through the tap. The model then read 1.02 held and 1.12 through the tap at 100 and 164 mV, 1.09 and 1.20 at 0 V, and 1.015 to 1.026 held at every corner and bias of the check, where it had read 1.09 to 1.11. C_in and the bandwidths moved by less than 0.1 %. These figures were recorded at commit 8034abd.

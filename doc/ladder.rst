@@ -11,7 +11,7 @@ The ladder sets vbulk, the forward bias of the detector's p-well, from a 4-bit c
      - size
    * - stack
      - 34 x nfet_01v8_lvt, drain and gate on the upper tap, body on the source
-     - W = 120 um in 24 fingers of 5 um, L = 0.5 um
+     - ``ladder_w``, ``ladder_fingers`` and ``ladder_l`` of layout/envdet_params.tcl
    * - transmission gate
      - nfet_01v8_lvt (body vss) and pfet_01v8_lvt (body vdd)
      - W = 2 um, L = 1 um; W = 1 um, L = 0.35 um
@@ -43,14 +43,16 @@ The inverters are standard-Vt devices of L = 1 um, which leak under 0.6 pA toget
 
 Each p-well island forms a junction with the deep n-well on vdd, reverse biased by vdd less its tap's voltage. Neither the schematic nor Magic's extraction holds these junctions, so their leakage into the taps is not simulated.
 
+The figures of this section were recorded at commit e429d2f.
+
 Sizing with the detector
 ------------------------
 
 The ladder and the detector were sized together, because the ladder cannot hold the bias that the first drawn block needed. That block (N = 3, W = 60 um, Cc = Ch = 11 um) trimmed at code 14 of the ideal 12 mV codes at ss, about 168 mV, and a ladder that divides vdd cannot give more than 0.36 V x 15/34 = 159 mV at ss before its sag while it keeps code 15 under 200 mV at ff. A stack stiff enough to hold 150 mV at ss under the p-well load needs about 800 um a device (27,000 um of stack), several times the detector's area.
 
-The detector was therefore made faster at ss, so that it needs less forward bias: W from 60 to 90 um (18 fingers of 5 um) and Cc = Ch from 11 to 9 um sides (about 250 to 170 fF). On the judged netlist the model then gives 33.3 Hz at ss from about 85 mV, and the p-well draws about 10 pA there. R_in falls with the wider devices and C_in rises, both well inside their rows (see the results in the README). The smaller capacitors lower k_ED, a stretch row that the review expects to miss at any size.
+The detector was therefore made faster at ss, so that it needs less forward bias: W from 60 to 90 um (18 fingers of 5 um) and Cc = Ch from 11 to 9 um sides (about 250 to 170 fF). On the judged netlist the model then gives 33.3 Hz at ss from about 85 mV, and the p-well draws about 10 pA there. R_in falls with the wider devices and C_in rises, both well inside their rows (README, Results). The smaller capacitors lower k_ED, a stretch row that the review expects to miss at any size.
 
-The stack was then sized with the ladder model on the drawn detector (``make -C sim/ladder sweep``, schematic load, gmin 1e-15 S as in the benches):
+The stack was then sized with the ladder model on the drawn detector (``make -C sim/ladder sweep``, schematic load, gmin 1e-15 S as in the benches, recorded at commit e429d2f):
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +121,7 @@ Model
 
 ``arledsizer.ladder`` predicts vbulk and the supply current at every code and corner. Each stack device is the table's unit of nfet_01v8_lvt at the ladder's L and finger width with its body on its source, times the finger count (tests/test_ladder.py holds one device against the kit within 3 %). The detector's p-well current against vbulk comes from the detector model's operating point with vbulk held, at the corner's supply. For each code the model solves the stack with that load drawn from the selected tap, and the four gates in series between the tap and vbulk. The gates' on conductance and the inverters' supply current come from a switch table (data/tables/switch.npz, built by ``python -m arledsizer.switch`` as part of ``make tables``) over channel voltage and supply at every corner and temperature. The bandwidth at each code then comes from the detector model with vbulk fed through the ladder's Thevenin resistance at that code, and the trimmed code is the lowest code whose bandwidth reaches 33.3 Hz, or 15 where none does.
 
-``arledsizer ladder`` prints the code table, the trimmed code and the ladder rows a corner. On a judged netlist it carries that netlist's wiring capacitance and wire resistance, as the prediction check does, with one instance a finger and ngspice's gmin at 1e-15 S as in the benches. ``--check`` runs the ladder and trim benches on the judged netlist at each corner with the nominal devices and compares:
+``python -m arledsizer ladder`` prints the code table, the trimmed code and the ladder rows a corner. On a judged netlist it carries that netlist's wiring capacitance and wire resistance, as the prediction check does, with one instance a finger and ngspice's gmin at 1e-15 S as in the benches. ``--check`` runs the ladder and trim benches on the judged netlist at each corner with the nominal devices and compares:
 
 .. list-table::
    :header-rows: 1
@@ -137,14 +139,14 @@ Model
    * - R_in and C_in at the bench's trimmed code
      - 25 % and 10 %
 
-``make ladder`` runs it on all three corners and writes doc/ladder_check.rst. vbulk, the current, the code and the bandwidth hold at every corner: vbulk within 1.7 mV, the current within 2 %, the code exactly. R_in holds at ss (1.12 times ngspice's at code 11) and misses at tt and ff, where the trimmed code is 0: the model reads 1.30 and 1.48 times ngspice's. At ff and code 1 (13 mV) it still reads 1.33 times, so the 0 V point, where every device sits on the table's step, is not the whole gap. The p-well's swing at the carrier agrees within 2 % (0.214 of the rf amplitude at ff and code 0 in ngspice, 0.211 in the model). Cutting the ladder's four gates from vbulk raises ngspice's R_in at tt and code 0 from 1112 to 1254 kOhm, so part of the gap is the gates' load on vbulk at the carrier, which the model leaves out, and part lies in the supplies' wires, which it takes as ideal (doc/model.rst). The miss is listed in signoff/pending under the prediction check.
+``make ladder`` runs it on all three corners and writes doc/ladder_check.rst. At commit f9e7216 vbulk, the current, the code and the bandwidth hold at every corner: vbulk within 1.7 mV, the current within 2 %, the code exactly. R_in holds at ss (1.12 times ngspice's at code 11) and misses at tt and ff, where the trimmed code is 0: the model reads 1.30 and 1.48 times ngspice's. At ff and code 1 (13 mV) it still reads 1.33 times, so the 0 V point, where every device sits on the table's step, is not the whole gap. The p-well's swing at the carrier agrees within 2 % (0.214 of the rf amplitude at ff and code 0 in ngspice, 0.211 in the model, recorded at commit d90c195). Cutting the ladder's four gates from vbulk raises ngspice's R_in at tt and code 0 from 1112 to 1254 kOhm (recorded at commit 763d84d), so part of the gap is the gates' load on vbulk at the carrier, which the model leaves out, and part lies in the supplies' wires, which it takes as ideal (Detector model, Limits). The miss is listed in signoff/pending under the prediction check.
 
 Judged netlist
 --------------
 
-Magic's "rc" extraction meshes each p-well island of the stack and every ladder wire, about 40,000 resistors and capacitors, and each stack finger is its own instance. ``make well`` joins the pieces of every ladder net into one node and merges the fingers of each stack device that then share their four nets into one instance of m fingers, with the mean junction areas. The ladder's nets carry picoamperes at dc and are not on the carrier's path, so this changes no figure that the benches print by more than 0.03 %: the trim bench at ss read 38.18 Hz, code 11, 1190.9 kOhm and 0.52558 pF on the full extraction and 38.19 Hz, code 11, 1190.9 kOhm and 0.52557 pF on the joined one. On the joined netlist a trim run at ss took about 16 core-seconds and a ladder run about 6 (``signoff sim``, 30 samples on 8 cores), where a trim run on the full extraction took about 250 s with five runs side by side. The whole ``signoff run signoff/envdet.toml -j 3`` at commit d90c195 took 34 min 24 s and 70.8 min of CPU, both faults included.
+Magic's "rc" extraction meshes each p-well island of the stack and every ladder wire, about 40,000 resistors and capacitors, and each stack finger is its own instance. ``make well`` joins the pieces of every ladder net into one node and merges the fingers of each stack device that then share their four nets into one instance of m fingers, with the mean junction areas. The ladder's nets carry picoamperes at dc and are not on the carrier's path, so this changes no figure that the benches print by more than 0.03 %: the trim bench at ss read 38.18 Hz, code 11, 1190.9 kOhm and 0.52558 pF on the full extraction and 38.19 Hz, code 11, 1190.9 kOhm and 0.52557 pF on the joined one. On the joined netlist a trim run at ss took about 16 core-seconds and a ladder run about 6 (``signoff sim``, 30 samples on 8 cores), where a trim run on the full extraction took about 250 s with five runs side by side. These comparisons were recorded at commit 763d84d. The whole ``signoff run signoff/envdet.toml -j 3`` at commit d90c195 took 34 min 24 s and 70.8 min of CPU, both faults included.
 
 Fault
 -----
 
-The ladder-bit fault (tests/faults/ladder_bit.patch) ties the ladder's code[3] input to vss inside the block, in the schematic and in the layout, and leaves the code[3] pin unconnected. No code then reaches above tap 7. At ss the top code then reads 27.4 to 27.7 Hz against the 33.3 Hz of the bandwidth row, so signoff's faults check catches it (``signoff run signoff/envdet.toml --only faults``). Code 7 gives about three quarters of code 15's bandwidth at ss here, where the design review had estimated half.
+The ladder-bit fault (tests/faults/ladder_bit.patch) ties the ladder's code[3] input to vss inside the block, in the schematic and in the layout, and leaves the code[3] pin unconnected. No code then reaches above tap 7. At ss the top code then reads 27.4 to 27.7 Hz against the 33.3 Hz of the bandwidth row, so signoff's faults check catches it (``signoff run signoff/envdet.toml --only faults``, recorded at commit 763d84d). Code 7 gives about three quarters of code 15's bandwidth at ss here, where the design review had estimated half.

@@ -1,0 +1,80 @@
+Layout
+======
+
+envdet is drawn in Magic by ``layout/envdet.tcl``, which reads its sizes from ``layout/envdet_params.tcl`` and sources ``layout/ladder.tcl`` for the bulk ladder. ``make layout`` runs both through ``layout/batch.tcl`` and writes build/gds/envdet.gds with the .mag views beside it. Magic reads on after a script error, so the batch script ends the run with status 1 on any error that the scripts do not refuse themselves.
+
+.. list-table:: Parameter file
+   :header-rows: 1
+   :widths: 30 70
+
+   * - parameter
+     - meaning
+   * - ``flavour``
+     - kit device of the chain, with a generator in the kit
+   * - ``stages``
+     - N, from 1 to 8
+   * - ``w``, ``l``, ``fingers``
+     - width, length (um) and finger count of a chain device
+   * - ``cc_w``, ``cc_l``, ``ch_w``, ``ch_l``
+     - sides of Cc and Ch in cap_mim_m3_1 (um)
+   * - ``stage(NAME)``
+     - sizes of one stage of its own, for example ``set stage(up2) {w 200}``
+   * - ``ladder_devices``
+     - devices of the ladder's stack, from 16 to 64
+   * - ``ladder_w``, ``ladder_l``, ``ladder_fingers``
+     - width, length (um) and finger count of a stack device
+
+Detector
+--------
+
+Every stage is its own cell (envdet_up1 to envdet_upN and envdet_dn1 to envdet_dnN), so that one stage can be given sizes of its own. A stage holds two devices from the kit's generator, each with shared source and drain diffusions and its own p-well guard ring on vbulk. The stages stand in one row inside one deep n-well, whose n-well ring is tied to vdd. The capacitors are placed above the row, with the bottom plate on rf for Cc and on vss for Ch. The MiM generator puts a bottom-plate via3 on the right of each capacitor, so every top-plate route leaves on the left or from below. A p-tap strip below the ring ties the substrate to vss.
+
+Bulk ladder
+-----------
+
+The ladder is the cell envdet_ladder, placed below the tap strip. Each stack device (envdet_rung) is an nfet_01v8_lvt with its gates and drain on an upper metal2 band and its source on a lower one. Its guard ring is tied to the source, so it sits in a p-well island of its own. The islands stand in columns that run down and up in turn inside one deep n-well, whose n-well fills the gaps and is tied to vdd.
+
+Above the stack, a row holds the 15 multiplexers (envdet_mux) in tree order and the four code inverters (envdet_inv), with the code lines on metal2 between the nfets and the pfets. The taps t[0] to t[15] rise from the stack on metal4, the multiplexer pins drop on metal2, and a channel of metal3 tracks joins them. vbulk runs up on metal3 to the detector's vbulk rail and vdd on metal2 to the detector's n-well ring, and the row's vss rail is strapped to the tap strip. The multiplexer and inverter sizes are fixed to those of the schematic.
+
+The last line of the layout log gives the length of the stage row and the ladder's size. At the drawn sizes ``make layout`` at commit 830cb0e reports 159.12 um of stages and a ladder of 157.2 um x 63.2 um, with 34 devices in 7 columns of 5 and 8 metal3 tracks.
+
+Refused input
+-------------
+
+The script refuses the inputs below with exit status 2 and one line that names the input, which ``make layout`` prints from build/gds/magic.log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - input
+     - refused when
+   * - parameter file
+     - it is missing, it is not valid Tcl, or it does not set one of the parameters above
+   * - ``flavour``
+     - the kit has no generator or no model bins for it
+   * - ``stages``
+     - it is not a whole number from 1 to 8
+   * - ``stage(NAME)``
+     - it names no stage, is not a list of names and values, or sets something that is not a size
+   * - a size
+     - it is not a positive number
+   * - ``fingers``
+     - it is odd, because both outer strips of a device are its cathode, or outside 1 to 200
+   * - finger width of a chain device
+     - W/fingers at L lies outside every model bin of the flavour, or outside the 1 to 40 um that the strap pattern takes
+   * - ``cc_w``, ``cc_l``, ``ch_w``, ``ch_l``
+     - a side lies outside the 2 to 30 um of cap_mim_m3_1, or ``ch_w`` leaves no room for the top-plate route
+   * - ``ladder_devices``
+     - it is not a whole number from 16 to 64 (the multiplexer tree reads t[0] to t[15])
+   * - ``ladder_fingers``
+     - it is odd, because both outer strips are sources tied to the guard ring, or outside 2 to 200
+   * - finger width of a stack device
+     - ladder_w/ladder_fingers at ladder_l lies outside every nfet_01v8_lvt bin, or outside 1 to 40 um
+
+The stack has as many columns as fit under the detector, and each tap leaves its device's cathode band on metal4 at least 1 um from the other taps of its column. Under a narrow detector many taps share a column, and the script then stops with ``ladder: no room for the tap t[k] on the stack``. A ladder of 20 devices of 60 um in 12 fingers under a one-stage detector stops at t[8]. That case is a listed miss of the sizing tool in the pending list, because the sizing sweep must propose only ladders that can be drawn, and tests/test_layout_params.py holds it as an expected failure beside the refusals at the edges of their ranges.
+
+Schematic
+---------
+
+The schematic is ``xschem/envdet.sch`` with the stage cells ``envdet_stage_up`` and ``envdet_stage_dn`` and the ladder ``envdet_ladder`` with its cells ``envdet_mux`` and ``envdet_inv``, drawn from the kit's symbols. ``make netlist`` writes it with xschem to build/netlist/envdet.spice, which LVS compares with the extraction.

@@ -176,6 +176,12 @@ Review of the well change
      - The judged netlist uses Magic's "rc" extraction, with vbulk's pieces joined because the well network replaces Magic's resistive p-well. On the 60 um block the worst R_in fell from 2837 to 1321 kOhm at ss (Earlier states).
      - signoff's rin row; ``make -C sim/fingers sweep``
      - fixed
+   * - 20
+     - Magic's "rc" extraction of one GDS is not repeatable, so the judged netlist and R_in move from build to build.
+     - moderate
+     - None yet. Three extractions of the same GDS (``signoff extract`` at commit 830cb0e) gave 52,024, 52,034 and another count of lines. The resistors of every net add up to the same values and every device keeps its nets and sizes, but the pieces connect differently. On two of the judged netlists the trim bench at ss without mismatch reads R_in 1206.8 and 1188.4 kOhm with the ladder feeding vbulk (1.5 %), and 496.9 and 494.5 kOhm with vbulk held at 80 mV (0.5 %). The other figures agree within 0.02 %. The cause has not been found. The rin row keeps 58 % of margin at ss and 16 % at ff, so the spread does not decide it.
+     - a figure compared before and after a change is taken on one judged netlist; ``make well`` on the same extraction gives a byte-identical netlist
+     - open
 
 Earlier states
 --------------

@@ -167,7 +167,7 @@ At vbulk 0 V no junction current flows and every chain node sits at 0 V, so ever
 Speed
 -----
 
-sim/model/speed.py (``make -C sim/model speed``) times the model pinned to one core with taskset. The figures below are from commit 2723283.
+sim/model/speed.py (``make -C sim/model typical``) times the model pinned to one core with taskset, at the drawn sizes and tt. The figures below are from commit 6ad9abb. Before the package was split into topology, assembly and analyses, the speed script of commit 830cb0e, whose one point is the earlier 60 um block, ran on the same machine just before in 77.6 ms a point and 80.9 s for 1,000 points.
 
 .. list-table::
    :header-rows: 1
@@ -176,13 +176,13 @@ sim/model/speed.py (``make -C sim/model speed``) times the model pinned to one c
    * - run
      - time
    * - model, one point (operating point, carrier, both Z_out, noise, k_ED)
-     - 63 ms (median of 20)
+     - 77.9 ms (median of 20)
    * - model, 1,000 points (ten biases, widths and capacitor sides)
-     - 46 s
+     - 81.6 s
    * - ngspice, one point (op, .ac at the carrier, two Z_out sweeps, .noise)
-     - 4.7 s (median of 3), about 4 s of it loading the kit
+     - 7.16 s (median of 3)
    * - ratio, one point
-     - 74
+     - 92
 
 A point spends about half its time in batched complex solves of the network (48 nodes, 49 with the tap) over 71 + 2 x 64 frequencies for the bandwidths and 201 for the noise, and about a third in setting up: interpolating the table and building the well network.
 

@@ -9,13 +9,14 @@ from pathlib import Path
 from . import extraction, kit, model, params, report, spice, tables, well
 
 # model against ngspice, relative
-TOLERANCE = {"cin": 0.10, "rin": 0.25, "bandwidth": 0.15, "ktc": 0.02, "noise": 0.25, "ked": 0.25}
+TOLERANCE = {"cin": 0.10, "rin": 0.25, "bandwidth": 0.15, "ktc": 0.02, "integral": 0.10, "noise": 0.25,
+             "ked": 0.25}
 TAP_RESISTANCE = 300e6
 CARRIER_DIVISOR = 1000
 CYCLE_POINTS = (100, 200)
 TRANSIENT_PEAK = 0.005
 PORTS = ("rf", "outp", "outn", "vcm", "vbulk", "vdd", "vss")
-BENCH_FIGURES = ("outp_v", "outn_v", "vbulk_v", "rin", "cin", "bandwidth_outp", "bandwidth_outn", "noise")
+BENCH_FIGURES = ("outp_v", "outn_v", "vbulk_v", "rin", "cin", "bandwidth_outp", "bandwidth_outn", "integral", "noise")
 BENCH = params.ROOT / "benches" / "check.sp"
 TRANSIENT = params.ROOT / "benches" / "check_transient.sp"
 
@@ -91,11 +92,12 @@ def _fields(point, dut):
         raise spice.SpiceError(f"{dut}: a block with its ladder is checked with vbulk held, not through a tap")
     return {"library": kit.library(), "corner": conditions.corner, "temperature": f"{conditions.temperature:g}",
             "dut": dut, "codes": " vss" * (len(found) - len(PORTS)), "vdd": f"{conditions.vdd:g}", "feed": feed,
-            "cload": f"{conditions.cload:g}", "carrier": f"{conditions.carrier:g}"}
+            "cload": f"{conditions.cload:g}", "carrier": f"{conditions.carrier:g}", "root": params.ROOT}
 
 
 def bench(point, dut):
-    """op, the input admittance at the carrier, Z_out of each output and .noise."""
+    """op, the input admittance at the carrier, Z_out of each output, the integral of 4kT Re(Z) of the
+    differential output and .noise."""
     return BENCH.read_text().format(**_fields(point, dut))
 
 
@@ -137,6 +139,7 @@ def rows(prediction, figures):
            ("bandwidth outp (Hz)", prediction.bandwidth["outp"], figures["bandwidth_outp"], TOLERANCE["bandwidth"]),
            ("bandwidth outn (Hz)", prediction.bandwidth["outn"], figures["bandwidth_outn"], TOLERANCE["bandwidth"]),
            ("noise against kT/C (uV)", prediction.noise * 1e6, prediction.ktc * 1e6, TOLERANCE["ktc"]),
+           ("noise against 4kT Re(Z) (uV)", prediction.noise * 1e6, figures["integral"] * 1e6, TOLERANCE["integral"]),
            ("noise against .noise (uV)", prediction.noise * 1e6, figures["noise"] * 1e6, TOLERANCE["noise"])]
     if "ked" in figures:
         out.append(("k_ED (1/V)", prediction.ked, figures["ked"], TOLERANCE["ked"]))

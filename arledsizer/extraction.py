@@ -15,29 +15,109 @@ def known_nets(drawn, network):
     return nets
 
 
+SUPPLIES = ("vdd", "vss")
+
+
 def judged(params, path):
-    """The drawn core's well network with the judged netlist's wiring, and its wire resistance a net."""
+    """The drawn core's well network with the judged netlist's wiring and supply pieces, and its wire
+    resistance a net."""
     drawn = well.from_params(params)
     network = well.network(drawn)
     text = Path(path).read_text()
-    wires = wiring(text, network, known_nets(drawn, network))
-    return drawn, well.Network(network.elements + wires), wire_resistance(text)
+    known = known_nets(drawn, network)
+    pieces, plates = supply_pieces(text, known)
+    resistors = supply_network(text, pieces)
+    wires = wiring(text, network, known, pieces)
+    return drawn, well.Network(network.elements + wires + resistors, plates), wire_resistance(text)
 
 
-def wiring(text, network, known=None):
-    """The extraction's capacitors between nets, each net's pieces joined, as elements the model
-    can carry; the well network's own elements and capacitors within one net are left out. With
-    known nets given, every other net (the ladder's) counts as vss."""
+def supply_pieces(text, known):
+    """Pieces of vdd and vss, other than their ports, that hold a capacitor to a net of the model or a
+    hold capacitor's lower plate; and that piece by the hold capacitor's chain net."""
+    pieces, plates = set(), {}
+    for line in spice.logical_lines(text):
+        words = line.split()
+        if len(words) < 3 or words[0][0] not in "CcXx":
+            continue
+        if words[0][0] in "Xx":
+            if not any(word.startswith("sky130_fd_pr__cap_mim") for word in words):
+                continue
+            nets = words[1:3]
+        else:
+            nets = words[1:3]
+        for word, other in (nets, nets[::-1]):
+            base = spice.base_net(word)
+            if base in SUPPLIES and word != base and spice.base_net(other) in known - set(SUPPLIES) - {"0"}:
+                pieces.add(word)
+                if words[0][0] in "Xx":
+                    plates[spice.base_net(other)] = word
+    return pieces, plates
+
+
+def supply_network(text, pieces):
+    """Resistors between the kept supply pieces and from each to its port: the extraction's mesh of
+    each supply reduced onto them, the port held."""
+    meshes = {}
+    for line in spice.logical_lines(text):
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Rr":
+            a, b = spice.base_net(words[1]), spice.base_net(words[2])
+            if a == b and a in SUPPLIES:
+                try:
+                    meshes.setdefault(a, []).append((words[1], words[2], spice.number(words[3])))
+                except ValueError:
+                    raise spice.SpiceError(f"resistor {words[0]}: value '{words[3]}' is not a number")
+    elements = []
+    for net in SUPPLIES:
+        kept = sorted(piece for piece in pieces if spice.base_net(piece) == net)
+        if not kept:
+            continue
+        resistors = meshes.get(net, [])
+        names = sorted({name for a, b, _ in resistors for name in (a, b)} | set(kept) | {net})
+        index = {name: k for k, name in enumerate(names)}
+        laplacian = np.zeros((len(names), len(names)))
+        for a, b, ohms in resistors:
+            i, j = index[a], index[b]
+            conductance = 1 / max(ohms, 1e-6)
+            laplacian[[i, j], [i, j]] += conductance
+            laplacian[i, j] -= conductance
+            laplacian[j, i] -= conductance
+        keep = [index[piece] for piece in kept]
+        rest = [k for k in range(len(names)) if k not in keep and k != index[net]]
+        inner = laplacian[np.ix_(rest, rest)]
+        if rest and np.linalg.matrix_rank(inner) < len(rest):
+            raise spice.SpiceError(f"net {net}: a piece has no wire to its port")
+        reduced = laplacian[np.ix_(keep, keep)]
+        if rest:
+            reduced = reduced - laplacian[np.ix_(keep, rest)] @ np.linalg.solve(inner, laplacian[np.ix_(rest, keep)])
+        if np.linalg.matrix_rank(reduced) < len(keep):
+            raise spice.SpiceError(f"net {net}: a kept piece has no wire to its port")
+        for i, a in enumerate(kept):
+            to_port = reduced[i].sum()
+            if to_port > 1e-15:
+                elements.append(well.Element(f"Rsupply_{a}", "R", (a, net), 1 / to_port, "supply"))
+            for j in range(i + 1, len(kept)):
+                if -reduced[i, j] > 1e-15:
+                    elements.append(well.Element(f"Rsupply_{a}_{kept[j]}", "R", (a, kept[j]), -1 / reduced[i, j],
+                                                 "supply"))
+    return elements
+
+
+def wiring(text, network, known=None, pieces=()):
+    """The extraction's capacitors between nets, each net's pieces joined except the supply pieces
+    given, as elements the model can carry; the well network's own elements and capacitors within
+    one net are left out. With known nets given, every other net (the ladder's) counts as vss."""
     own = {element.name.lower() for element in network.elements}
     summed = {}
     for line in spice.logical_lines(text):
         words = line.split()
         if len(words) < 4 or words[0][0] not in "Cc" or words[0].lower() in own:
             continue
-        a, b = (spice.base_net(word) for word in words[1:3])
+        a, b = (word if word in pieces else spice.base_net(word) for word in words[1:3])
         if known is not None:
-            a, b = (net if net in known else "vss" for net in (a, b))
-        if a == b:
+            a, b = (net if net in known or net in pieces else "vss" for net in (a, b))
+        # between two supplies, the island junctions among them, the model has nothing to carry
+        if a == b or {a, b} <= {"0", "vdd", "vss"}:
             continue
         try:
             value = spice.number(words[3])
@@ -119,3 +199,22 @@ def _spread(net, resistors, sources, sinks):
     if free:
         volts[free] = np.linalg.solve(reduced, -drawn[free])
     return float(-drawn @ volts)
+
+
+def tree_wiring(text):
+    """Capacitance (F) of every net of the ladder's gate tree to all other nets, which the carrier
+    sees as held."""
+    found = {}
+    for line in spice.logical_lines(text):
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "Cc":
+            continue
+        nets = {spice.base_net(word) for word in words[1:3]}
+        tree = [net for net in nets if net.startswith("x_ladder_m")]
+        if len(tree) != 1:
+            continue
+        try:
+            found[tree[0]] = found.get(tree[0], 0.0) + spice.number(words[3])
+        except ValueError:
+            raise spice.SpiceError(f"capacitor {words[0]}: value '{words[3]}' is not a number")
+    return found

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extraction, kit, model, params, report, spice, switch, tables
+from . import extraction, islands, kit, model, params, report, spice, switch, tables, well
 
 CODES = 16
 LEVELS = 4
@@ -101,7 +101,7 @@ class Operating:
 class Solver:
     """The stack, its tree of gates and the p-well load at one corner."""
 
-    def __init__(self, ladder, table, switch, corner, temperature, vdd, load):
+    def __init__(self, ladder, table, switch, corner, temperature, vdd, load, reverse=None):
         self.ladder = ladder.check()
         if table.flavour != ladder.flavour:
             raise LadderError(f"the table holds {table.flavour}, the ladder is {ladder.flavour}")
@@ -114,28 +114,49 @@ class Solver:
         self.currents = currents
         if vdd / ladder.devices > self.volts[-1]:
             raise LadderError(f"{vdd / ladder.devices * 1e3:.0f} mV a device is beyond the table's 100 mV")
+        # reverse current of the p-well islands at the unloaded taps, unless given
+        if reverse is None:
+            taps = vdd * np.arange(ladder.devices) / ladder.devices
+            try:
+                reverse = islands.tap_currents(ladder, corner, temperature, taps, vdd)
+            except well.WellError as problem:
+                raise LadderError(f"ladder islands: {problem}")
+        if len(reverse) != ladder.devices:
+            raise LadderError(f"{len(reverse)} island currents for {ladder.devices} devices")
+        self.islands = np.asarray(reverse, dtype=float)
 
     def voltage(self, current):
         """Voltage of one stack device at a current (inverse of the table)."""
-        if current > self.currents[-1]:
-            raise LadderError(f"{current:.3g} A is beyond the stack device's table")
-        return float(np.interp(current, self.currents, self.volts))
+        if np.max(current) > self.currents[-1]:
+            raise LadderError(f"{np.max(current):.3g} A is beyond the stack device's table")
+        return np.interp(current, self.currents, self.volts)
 
     def tap(self, code, load):
-        """Tap voltage and the current below it with a load drawn from the tap."""
+        """Tap voltage and the current from vdd into the stack with a load drawn from the tap; every
+        island's reverse current enters the stack at its own tap."""
         n = self.ladder.devices
-        if code == 0:
-            return 0.0, float(np.interp(self.vdd / n, self.volts, self.currents))
-        low, high = 0.0, float(np.interp(self.vdd / n, self.volts, self.currents))
+        # device k runs from tap k to tap k + 1 and carries the bottom device's current and what
+        # enters at the taps below it
+        entering = np.zeros(n)
+        entering[1:] = -self.islands[1:n]
+        if code > 0:
+            entering[code] += load
+        steps = np.cumsum(entering)
+        low, high = max(0.0, -steps.min()), float(np.interp(self.vdd / n, self.volts, self.currents)) + abs(steps).max()
         for _ in range(80):
-            below = 0.5 * (low + high)
-            total = code * self.voltage(below) + (n - code) * self.voltage(below + load)
-            low, high = (below, high) if total < self.vdd else (low, below)
-        return code * self.voltage(below), below
+            bottom = 0.5 * (low + high)
+            total = float(np.sum(self.voltage(bottom + steps)))
+            low, high = (bottom, high) if total < self.vdd else (low, bottom)
+        volts = self.voltage(bottom + steps)
+        return float(np.sum(volts[:code])), float(bottom + steps[-1])
 
     def path(self, vbulk):
         """Series resistance of the gates that are on."""
         return LEVELS / self.switch.conductance(self.corner, self.temperature, self.vdd, max(vbulk, 0.0))
+
+    def feed(self, operating, frequency, wiring=None):
+        return feed(self.switch, self.corner, self.temperature, self.vdd, operating.code, operating.vbulk, frequency,
+                    wiring, operating.load >= 0)
 
     def solve(self, code):
         if not 0 <= code < CODES:
@@ -148,8 +169,9 @@ class Solver:
             tap, _ = self.tap(code, load)
             low, high = (vbulk, high) if tap - load * self.path(vbulk) > vbulk else (low, vbulk)
         load = self.load(vbulk)
-        tap, below = self.tap(code, load)
-        supply = below + load + self.switch.logic_current(self.corner, self.temperature, self.vdd, code)
+        tap, top = self.tap(code, load)
+        supply = top + float(np.sum(self.islands)) + self.switch.logic_current(self.corner, self.temperature,
+                                                                              self.vdd, code)
         # thevenin: the tap's change for a picoampere more load, and the gates
         step = 1e-12
         thevenin = (tap - self.tap(code, load + step)[0]) / step + self.path(vbulk)
@@ -157,6 +179,42 @@ class Solver:
 
     def codes(self):
         return [self.solve(code) for code in range(CODES)]
+
+
+def feed(gates, corner, temperature, vdd, code, vbulk, frequency, wiring=None, toward_tap=True):
+    """Admittance of the ladder's output at a frequency: the code's four on gates in series down to
+    its tap, which the stack's capacitance holds, with an off gate's and the wiring's capacitance at
+    every node of the path. Every gate of the path has both ends at vbulk; the p-well's current
+    through them makes the tap's end the higher one, or vbulk's where toward_tap is false."""
+    if not 0 <= code < CODES:
+        raise LadderError(f"code {code} is outside 0 to {CODES - 1}")
+    channel = max(vbulk, 0.0)
+    try:
+        caps = gates.capacitances(corner, temperature, vdd, channel)
+        on = gates.conductance(corner, temperature, vdd, channel)
+    except tables.TableError as problem:
+        raise LadderError(f"code {code}: {problem}")
+    omega = 2 * math.pi * frequency
+    high, low = on + 1j * omega * caps["c_high"], on + 1j * omega * caps["c_low"]
+    low_from_high = -on + 1j * omega * caps["c_low_from_high"]
+    high_from_low = -on + 1j * omega * caps["c_high_from_low"]
+    # each gate as seen from its upper end, with its lower end loaded
+    if toward_tap:
+        upper, lower, across, back = low, high, low_from_high, high_from_low
+    else:
+        upper, lower, across, back = high, low, high_from_low, low_from_high
+    off = 1j * omega * caps["c_off"]
+    wiring = wiring or {}
+    y = upper
+    for net in reversed(path_nets(code)):
+        load = y + off + 1j * omega * wiring.get(net, 0.0)
+        y = upper - across * back / (lower + load)
+    return complex(y + off)
+
+
+def path_nets(code):
+    """The tree's nets between vbulk and the tap of a code, from vbulk down."""
+    return [f"x_ladder_m2[{code // 8}]", f"x_ladder_m1[{code // 4}]", f"x_ladder_m0[{code // 2}]"]
 
 
 def pwell_load(point, table, network=None, drawn=None, wires=None):
@@ -174,8 +232,10 @@ def pwell_load(point, table, network=None, drawn=None, wires=None):
     return load
 
 
-def code_table(ladder, point, table, switch, network=None, drawn=None, wires=None, target=BANDWIDTH_TARGET):
-    """vbulk, supply current and bandwidth at every code, and the trimmed code, at the point's corner."""
+def code_table(ladder, point, table, switch, network=None, drawn=None, wires=None, target=BANDWIDTH_TARGET,
+               wiring=None):
+    """vbulk, supply current and bandwidth at every code, and the trimmed code, at the point's corner;
+    wiring gives the capacitance of the tree's nets where a judged netlist is known."""
     load = pwell_load(point, table, network, drawn, wires)
     conditions = point.conditions
     solver = Solver(ladder, table, switch, conditions.corner, conditions.temperature, conditions.vdd, load)
@@ -183,7 +243,9 @@ def code_table(ladder, point, table, switch, network=None, drawn=None, wires=Non
     for operating in solver.codes():
         # the detector sees the ladder as a source behind its thevenin resistance
         source = operating.vbulk + operating.load * operating.thevenin
-        detector = model.Detector(point.at(vbulk=source, tap=operating.thevenin), table, network, drawn, wires)
+        feed = solver.feed(operating, conditions.carrier, wiring)
+        detector = model.Detector(point.at(vbulk=source, tap=operating.thevenin, feed=feed), table, network, drawn,
+                                  wires)
         prediction = detector.predict()
         rows.append((operating, prediction))
     code = pick_code([prediction.lower_bandwidth for _, prediction in rows], target)
@@ -193,8 +255,8 @@ def code_table(ladder, point, table, switch, network=None, drawn=None, wires=Non
 # the ladder and trim benches on a netlist, as signoff composes them
 
 BENCH_GMIN = 1e-15
-TOLERANCE = {"vbulk": 0.005, "supply": 0.20, "code": 1, "bandwidth": 0.15, "rin": 0.25, "cin": 0.10}
-TRIM_FIGURES = ("bw_max_hz", "code", "bw_trim_hz", "vbulk_trim_mv", "rin_kohm", "cin_pf")
+TOLERANCE = {"vbulk": 0.005, "supply": 0.20, "code": 1, "bandwidth": 0.15, "rin": 0.15, "cin": 0.10, "noise": 0.10}
+TRIM_FIGURES = ("bw_max_hz", "code", "bw_trim_hz", "vbulk_trim_mv", "rin_kohm", "cin_pf", "vnoise_uv")
 
 
 def bench_deck(bench, netlist, corner, vdd, temperature=27.0, carrier=109e6, cload=0.4e-12):
@@ -205,7 +267,7 @@ def bench_deck(bench, netlist, corner, vdd, temperature=27.0, carrier=109e6, clo
             f".param vdd={vdd:g} carrier={carrier:g} cload={cload:g}\n.include {Path(netlist).resolve()}\n{body}")
 
 
-def compare(rows, code, codes, trim):
+def compare(rows, code, codes, trim, admittance):
     """Model against the benches at one corner: (figure, model, ngspice, error, tolerance, held)."""
     out = []
     errors = [abs(operating.vbulk - measured[0]) for (operating, _), measured in zip(rows, codes)]
@@ -224,11 +286,15 @@ def compare(rows, code, codes, trim):
     share = abs(top / trim["bw_max_hz"] - 1)
     out.append(("bandwidth at code 15 (Hz)", top, trim["bw_max_hz"], share, TOLERANCE["bandwidth"],
                 share <= TOLERANCE["bandwidth"]))
-    # R_in and C_in at the bench's trimmed code, so a code apart does not count twice
+    # the bench's trimmed code, so a code apart does not count twice
     at = rows[min(max(measured, 0), CODES - 1)][1]
-    for name, value, reference, key in (("R_in at the trimmed code (kOhm)", at.rin / 1e3, trim["rin_kohm"], "rin"),
-                                        ("C_in at the trimmed code (pF)", at.cin * 1e12, trim["cin_pf"], "cin")):
-        share = abs(value / reference - 1)
+    top = rows[CODES - 1][1]
+    for name, value, reference, key in (
+            ("R_in at the trimmed code (kOhm)", at.rin / 1e3, trim["rin_kohm"], "rin"),
+            ("R_in at code 15 (kOhm)", top.rin / 1e3, admittance[CODES - 1][0] / 1e3, "rin"),
+            ("C_in at the trimmed code (pF)", at.cin * 1e12, trim["cin_pf"], "cin"),
+            ("noise at the trimmed code (uV)", at.noise * 1e6, trim["vnoise_uv"], "noise")):
+        share = abs(value / reference - 1) if reference else math.inf
         out.append((name, value, reference, share, TOLERANCE[key], share <= TOLERANCE[key]))
     return out
 
@@ -236,20 +302,21 @@ def compare(rows, code, codes, trim):
 def _corner(corner, sizes, base, table, gates, judged, extracted, work, benches):
     point = base.at(corner=corner, vdd=kit.SUPPLY[corner], gmin=BENCH_GMIN)
     if judged:
-        drawn, network, wires = judged
+        drawn, network, wires, wiring = judged
         point = point.at(instances=base.sizes.fingers)
     else:
-        drawn, network, wires = None, None, None
-    rows, code = code_table(sizes, point, table, gates, network, drawn, wires)
+        drawn, network, wires, wiring = None, None, None, None
+    rows, code = code_table(sizes, point, table, gates, network, drawn, wires, wiring=wiring)
     measured = None
     if benches:
         folder = Path(work) / corner
         logs = {}
-        for bench in ("ladder", "trim"):
+        for bench in ("ladder", "trim", "admittance"):
             deck = bench_deck(BENCHES / f"{bench}.sp", extracted, corner, kit.SUPPLY[corner])
             logs[bench] = spice.run(deck, folder, bench, timeout=1800)
         measured = (spice.code_lines(logs["ladder"], folder / "ladder.log", CODES),
-                    spice.printed(logs["trim"], folder / "trim.log", TRIM_FIGURES))
+                    spice.printed(logs["trim"], folder / "trim.log", TRIM_FIGURES),
+                    spice.code_lines(logs["admittance"], folder / "admittance.log", CODES, ("rin", "cin")))
     return corner, rows, code, measured
 
 
@@ -267,7 +334,7 @@ def run(command, params_file=params.DRAWN, tables_folder=tables.FOLDER, switch_t
     gates = switch.Switch(switch_table)
     judged = None
     if Path(extracted).is_file():
-        judged = extraction.judged(params_file, extracted)
+        judged = extraction.judged(params_file, extracted) + (extraction.tree_wiring(Path(extracted).read_text()),)
         print(f"ladder: the detector's load from the judged netlist {extracted}")
     elif benches:
         raise LadderError(f"{extracted}: judged netlist not found (make well builds it)")

@@ -62,6 +62,9 @@ class Conditions:
     # ohms from the bulk source to vbulk; None holds vbulk at every frequency
     tap: float = None
     tap_cap: float = 10e-15
+    # admittance (S) of the bulk ladder's output at the carrier, in place of the tap's 1/tap + jw tap_cap
+    # there; baseband keeps the tap
+    feed: complex = None
     carrier: float = 109e6
     cload: float = 0.4e-12
     # kit instances a device: 1 as the schematic draws it, one a finger as magic extracts it
@@ -75,6 +78,8 @@ class Conditions:
                 raise ModelError(f"{name} = {getattr(self, name)} must be positive")
         if self.cload < 0 or self.tap is not None and self.tap <= 0:
             raise ModelError("cload must not be negative and tap must be positive")
+        if self.feed is not None and (self.tap is None or not self.feed.real >= 0):
+            raise ModelError("a ladder's feed admittance needs a tap and must not be active")
 
 
 @dataclass(frozen=True)
@@ -198,8 +203,12 @@ class Detector:
 
     def carrier(self, g, c):
         """Node phasors for 1 V on rf, and the input admittance."""
-        omega = 2 * math.pi * self.point.conditions.carrier
+        conditions = self.point.conditions
+        omega = 2 * math.pi * conditions.carrier
         y = g + 1j * omega * c
+        if conditions.feed is not None:
+            k = self.topology.index["vbulk"]
+            y[k, k] += conditions.feed - (1 / conditions.tap + 1j * omega * conditions.tap_cap)
         size = len(self.topology.nodes)
         phasors = np.linalg.solve(y[:size, :size], -y[:size, size])
         current = y[size, size] + y[size, :size] @ phasors

@@ -204,12 +204,13 @@ def printed(log, path, names):
     return _require(_numbers(pairs, path), names, path)
 
 
-def code_lines(log, path, codes):
-    """vbulk and supply current of every code from lines "code K: vbulk V V, supply I A"."""
+def code_lines(log, path, codes, names=("vbulk", "supply")):
+    """Named figures of every code from lines "code K: NAME VALUE UNIT, NAME VALUE UNIT"."""
+    pattern = r"(?m)^code (\d+): " + ", ".join(rf"{name} (\S+) \S+" for name in names) + "$"
     found = {}
-    for code, vbulk, supply in re.findall(r"(?m)^code (\d+): vbulk (\S+) V, supply (\S+) A$", log):
+    for code, *values in re.findall(pattern, log):
         try:
-            found[int(code)] = (float(vbulk), float(supply))
+            found[int(code)] = tuple(float(value) for value in values)
         except ValueError:
             raise SpiceError(f"{path}: code {code} has an unreadable line")
     if sorted(found) != list(range(codes)):

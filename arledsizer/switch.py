@@ -1,4 +1,5 @@
 import argparse
+import math
 import json
 import os
 import sys
@@ -11,12 +12,13 @@ import numpy as np
 from . import kit, spice
 from .tables import FOLDER, TableError, _version
 
-FORMAT = 1
+FORMAT = 2
 PATH = FOLDER / "switch.npz"
 
-# the ladder's transmission gate and code inverter, as xschem/envdet_mux.sch and envdet_inv.sch draw them
-GATE_N = "sky130_fd_pr__nfet_01v8_lvt w=2 l=1"
-GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35"
+# the ladder's transmission gate and code inverter, as xschem/envdet_mux.sch and envdet_inv.sch draw them; the
+# gates' diffusions as layout/ladder.tcl draws them, whose junctions load the gate tree at the carrier
+GATE_N = "sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=1"
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=1"
 
@@ -24,6 +26,13 @@ INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=1"
 CHANNEL = np.round(np.arange(0.0, 0.2501, 0.01), 4)
 SUPPLIES = np.round(np.arange(0.30, 0.5001, 0.02), 4)
 STEP = 1e-3
+# capacitances are read at 1 MHz; BSIM4 is quasi-static here, so Y = G + jwC holds at the carrier
+PROBE_HZ = 1e6
+
+# the ladder's gates carry picoamperes, so their ends sit microvolts apart, and BSIM4's charges
+# follow which end is higher: the on gate's capacitances are tabulated for that orientation
+OFFSET = 1e-6
+AC_KEYS = ("c_high", "c_low_from_high", "c_high_from_low", "c_low", "c_off")
 
 
 def deck(corner, temperature):
@@ -60,6 +69,53 @@ def deck(corner, temperature):
     ]) + "\n"
 
 
+def ac_deck(corner, temperature):
+    """At every grid point, an on gate with one end a microvolt above the other, driven once at its
+    high end and once at its low end, and an off gate with both ends at the channel voltage, driven
+    at one end."""
+    lines = [f"switch admittance, {corner}, {temperature:g} C", f".lib {kit.library()} {corner}",
+             f".temp {temperature:g}"]
+    for i, supply in enumerate(SUPPLIES):
+        lines.append(f"vs{i} s{i} 0 {supply:g}")
+        for j, channel in enumerate(CHANNEL):
+            point = f"{i}_{j}"
+            high = channel + OFFSET
+            for side, (upper, lower) in (("h", ("ac 1", "ac 0")), ("l", ("ac 0", "ac 1"))):
+                lines += [f"vh{side}{point} h{side}{point} 0 dc {high:g} {upper}",
+                          f"vl{side}{point} l{side}{point} 0 dc {channel:g} {lower}",
+                          f"xn{side}{point} h{side}{point} s{i} l{side}{point} 0 {GATE_N}",
+                          f"xp{side}{point} h{side}{point} 0 l{side}{point} s{i} {GATE_P}"]
+            lines += [f"vo{point} o{point} 0 dc {channel:g} ac 1",
+                      f"vf{point} f{point} 0 dc {channel:g}",
+                      f"xon{point} o{point} 0 f{point} 0 {GATE_N}",
+                      f"xop{point} o{point} s{i} f{point} s{i} {GATE_P}"]
+    # write takes too many names on one line here, so it writes the whole plot
+    lines += [".option gmin=1e-15", ".control", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}", "write switch_ac.raw",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _parse_ac(path):
+    plots = spice.read_raw(path)
+    if len(plots) != 1:
+        raise TableError(f"{path}: {len(plots)} plots, 1 expected")
+    plot = plots[0][1]
+    omega = 2 * math.pi * PROBE_HZ
+    shape = (len(SUPPLIES), len(CHANNEL))
+    out = {key: np.zeros(shape) for key in AC_KEYS}
+    # source vXY: X the end it holds, Y the end driven
+    sources = {"c_high": "hh", "c_low_from_high": "lh", "c_high_from_low": "hl", "c_low": "ll", "c_off": "o"}
+    for i in range(shape[0]):
+        for j in range(shape[1]):
+            for key, kind in sources.items():
+                name = f"i(v{kind}{i}_{j})"
+                if name not in plot or len(plot[name]) != 1:
+                    raise TableError(f"{path}: no vector {name}")
+                # a source's current flows into its + node, so the gate draws -i
+                out[key][i, j] = -complex(np.asarray(plot[name])[0]).imag / omega
+    return out
+
+
 def _parse(path):
     plots = spice.read_raw(path)
     if len(plots) != 1:
@@ -89,10 +145,13 @@ def build(out=PATH, work="build/tables/switch", jobs=1, corners=kit.CORNERS, tem
     def one(run):
         corner, temperature = run
         folder = Path(work) / f"{corner}_{temperature:g}"
-        raw = folder / "switch.raw"
-        raw.unlink(missing_ok=True)
-        spice.run(deck(corner, temperature), folder, "switch", timeout=600)
-        return _parse(raw)
+        found = {}
+        for name, text, parse in (("switch", deck, _parse), ("switch_ac", ac_deck, _parse_ac)):
+            raw = folder / f"{name}.raw"
+            raw.unlink(missing_ok=True)
+            spice.run(text(corner, temperature), folder, name, timeout=600)
+            found.update(parse(raw))
+        return found
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, runs))
@@ -101,11 +160,16 @@ def build(out=PATH, work="build/tables/switch", jobs=1, corners=kit.CORNERS, tem
     meta = {"format": FORMAT, "generator": "arledsizer.switch", "command": "make tables", "kit": str(kit.library()),
             "ngspice": _version(), "corners": list(corners), "temperatures": list(temperatures),
             "gate": f"{GATE_N} and {GATE_P}", "inverter": f"{INVERTER_N} and {INVERTER_P}",
-            "units": "S for the on gate, A for the off gate across the channel voltage and for one inverter's supply"}
+            "units": "S for the on gate, A for the off gate across the channel voltage and for one inverter's supply, "
+                     "F for the on gate's capacitance matrix over its high and its low end and for the off gate's "
+                     "end"}
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(out, meta=np.array(json.dumps(meta)), channel=CHANNEL, supplies=SUPPLIES, **arrays)
     log(f"switch: wrote {out} in {time.monotonic() - started:.0f} s")
     return Path(out)
+
+
+KEYS = ("g_on", "i_off", "i_inverter_high", "i_inverter_low") + AC_KEYS
 
 
 class Switch:
@@ -119,7 +183,7 @@ class Switch:
             with np.load(path) as data:
                 meta = json.loads(str(data["meta"]))
                 self.channel, self.supplies = data["channel"], data["supplies"]
-                self.arrays = {key: data[key] for key in ("g_on", "i_off", "i_inverter_high", "i_inverter_low")}
+                self.arrays = {key: data[key] for key in KEYS}
         except (OSError, ValueError, KeyError, json.JSONDecodeError) as problem:
             raise TableError(f"{path}: not a switch table ({problem})")
         if meta.get("generator") != "arledsizer.switch" or meta.get("format") != FORMAT:
@@ -143,6 +207,15 @@ class Switch:
         plane = self._plane("g_on", corner, temperature, supply)
         # conductance falls about exponentially with the channel voltage
         return float(np.exp(np.interp(channel, self.channel, np.log(np.maximum(plane, 1e-30)))))
+
+    def capacitances(self, corner, temperature, supply, channel):
+        """The on gate's capacitance matrix over its high and low end (the current into each end for
+        a drive at one, over jw) and the off gate's capacitance at one end."""
+        if not self.channel[0] - 1e-9 <= channel <= self.channel[-1] + 1e-9:
+            raise TableError(f"channel {channel * 1e3:.0f} mV is outside the switch table's "
+                             f"{self.channel[0] * 1e3:.0f} to {self.channel[-1] * 1e3:.0f} mV")
+        return {key: float(np.interp(channel, self.channel, self._plane(key, corner, temperature, supply)))
+                for key in AC_KEYS}
 
     def logic_current(self, corner, temperature, supply, code, bits=4):
         """Supply current of the code inverters at a code: an input high leaks through its pfet."""

@@ -45,14 +45,15 @@ class Topology:
         for net, ohms in sorted(self.wires.items()):
             ends = ("vcm", "vcm_wire") if net == "vcm" else (self.plate[net], net)
             extra.append(well.Element(f"Rwire_{net}", "R", ends, ohms, "wiring"))
-        self.network = well.Network(network.elements + extra)
+        self.network = well.Network(network.elements + extra, network.plates)
 
         self.capacitors = []
         for polarity in ("up", "dn"):
             for stage in range(1, sizes.stages + 1):
                 left, right = well.chain_nets(polarity, stage, sizes.stages)
                 self.capacitors.append((f"cc_{polarity}{stage}", self.plate[left[1]], self.plate["rf"], sizes.cc))
-                self.capacitors.append((f"ch_{polarity}{stage}", self.plate[right[1]], "vss", sizes.ch))
+                self.capacitors.append((f"ch_{polarity}{stage}", self.plate[right[1]],
+                                        network.plates.get(right[1], "vss"), sizes.ch))
         self.capacitors += [("cload_p", self.plate["outp"], "0", conditions.cload),
                             ("cload_n", self.plate["outn"], "0", conditions.cload)]
 

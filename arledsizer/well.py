@@ -46,6 +46,11 @@ PWELL_MARGIN = 0.8
 
 GDS_LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)}
 
+# ladder islands: the kit generator's p-well around a guarded nfet reaches this far beyond the
+# gates' span and the finger (tap ring and its 0.18 um well surround on both sides), um
+ISLAND_EXTRA_X = 1.67
+ISLAND_EXTRA_Y = 1.79
+
 
 class WellError(Exception):
     """Refused input: the message names it."""
@@ -63,11 +68,20 @@ class Device:
 
 
 @dataclass
+class Island:
+    net: str
+    area: float
+    perimeter: float
+    box: tuple = None
+
+
+@dataclass
 class Drawn:
     devices: list
     pwell: tuple
     source: str
     stages: int = 0
+    islands: list = field(default_factory=list)
 
 
 @dataclass
@@ -82,6 +96,8 @@ class Element:
 @dataclass
 class Network:
     elements: list = field(default_factory=list)
+    # the node of each hold capacitor's lower plate by its chain net, where it is not vss itself
+    plates: dict = field(default_factory=dict)
 
     def by_name(self):
         return {element.name: element for element in self.elements}
@@ -215,12 +231,58 @@ def from_gds(path, cell="envdet"):
     if len(holding) != 1:
         raise WellError(f"{path}: expected one p-well inside a deep n-well holding every stage device, "
                         f"found {len(holding)}")
-    return Drawn(devices, um(holding[0].bbox()), str(path), count)
+    islands = _stack([(um(piece.bbox()), piece.area() * unit ** 2, piece.perimeter() * unit)
+                      for piece in pieces if piece is not holding[0]], path)
+    return Drawn(devices, um(holding[0].bbox()), str(path), count, islands)
+
+
+def _stack(pieces, path):
+    """Islands in the order of the ladder's stack: columns from the left, down the even ones and
+    up the odd ones, as layout/ladder.tcl places the devices."""
+    if not pieces:
+        raise WellError(f"{path}: no p-well island of the ladder inside a deep n-well")
+    columns = {}
+    for piece in pieces:
+        columns.setdefault(round(piece[0][0], 3), []).append(piece)
+    rows = max(len(column) for column in columns.values())
+    ordered, firsts = [], {}
+    for c, left in enumerate(sorted(columns)):
+        column = sorted(columns[left], key=lambda piece: piece[0][1], reverse=c % 2 == 0)
+        if len(column) != rows and c != len(columns) - 1:
+            raise WellError(f"{path}: ladder column {c} at x = {left:g} um holds {len(column)} islands "
+                            f"where the first holds {rows}")
+        top = round(column[0][0][1], 3)
+        if firsts.setdefault(c % 2, top) != top:
+            raise WellError(f"{path}: ladder column {c} at x = {left:g} um does not start where column "
+                            f"{c % 2} does, so the stack's order is unknown")
+        ordered += column
+    return [Island(tap_net(k), area, perimeter, box) for k, (box, area, perimeter) in enumerate(ordered)]
+
+
+def tap_net(k):
+    """The extraction's name of the net k devices above vss."""
+    return "vss" if k == 0 else f"x_ladder_t[{k}]"
+
+
+def ladder_islands(devices, width, length, fingers):
+    """The islands that layout/ladder.tcl draws for a stack of devices of width and length (um) in
+    fingers, lowest first."""
+    if devices < 1 or fingers < 1 or not width > 0 or not length > 0:
+        raise WellError(f"a ladder of {devices} devices of {width} um in {fingers} fingers of {length} um "
+                        f"has no islands")
+    finger = round(width / fingers / 0.005) * 0.005
+    across = fingers * (length + kit.GATE_SPACE) + ISLAND_EXTRA_X
+    up = finger + ISLAND_EXTRA_Y
+    return [Island(tap_net(k), across * up, 2 * (across + up)) for k in range(devices)]
 
 
 def from_params(path):
-    """The devices and the p-well that layout/envdet.tcl draws for a parameter file."""
-    return from_sizes(params.detector(path), path)
+    """The devices, the p-well and the ladder's islands that layout/envdet.tcl draws for a parameter file."""
+    drawn = from_sizes(params.detector(path), path)
+    sizes = params.ladder(path)
+    drawn.islands = ladder_islands(sizes["ladder_devices"], sizes["ladder_w"], sizes["ladder_l"],
+                                   sizes["ladder_fingers"])
+    return drawn
 
 
 def from_sizes(sizes, path="sizes"):
@@ -304,14 +366,24 @@ def network(drawn, reverse_bias=REVERSE_BIAS, corner=WORST_CORNER, per_finger=Fa
     return Network(elements)
 
 
+def island_elements(islands, corner=WORST_CORNER):
+    """One junction capacitor an island, from its net to vdd, at its tap's unloaded reverse bias at
+    the corner's supply."""
+    supply, count = kit.SUPPLY[corner], len(islands)
+    return [Element(f"Cisl_{k}", "C", (island.net, "vdd"),
+                    junction(island.area, island.perimeter, supply * (count - k) / count, corner), "ladder")
+            for k, island in enumerate(islands)]
+
+
 # netlist
 
 def _ladder(net):
     return net.startswith("x_ladder_") or re.fullmatch(r"code\[\d+\]", net) is not None
 
 
-def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
-    """The extracted netlist with every nfet's body on its device's node and the well network added."""
+def insert(text, drawn, name="netlist", cell="envdet", per_finger=False, islands=True):
+    """The extracted netlist with every nfet's body on its device's node, the well network and the
+    ladder's island junctions added."""
     lines = spice.logical_lines(text)
     try:
         start, end = spice.subcircuit(lines, cell, name)
@@ -368,18 +440,49 @@ def insert(text, drawn, name="netlist", cell="envdet", per_finger=False):
     end -= joined
     lines, parallel = spice.merge_fingers(lines, start, end, lambda net: _ladder(net) or net in ("vdd", "vss"))
     end -= parallel
+    junctions = []
+    if islands:
+        _tap_nets(lines[start:end], drawn, name, cell)
+        junctions = [f"{element.name} {element.nodes[0]} {element.nodes[1]} {element.value:.6g}"
+                     for element in island_elements(drawn.islands)]
     header = [f"* well network of arledsizer.well from {drawn.source}: {moved} nfet bodies moved, "
               f"{len(added)} elements" + (f", {dropped} resistors of vbulk dropped" if dropped else "")
               + (f", {joined} resistors and capacitors within ladder nets dropped" if joined else "")
               + (f", {parallel} ladder fingers merged into their devices" if parallel else "")]
-    lines = lines[:end] + header + added + lines[end:]
-    return "\n".join(lines) + "\n", moved, len(added)
+    if junctions:
+        # signoff refuses a diode here, which the schematic lacks, and a resistor, which joins the tap to vdd,
+        # so the islands' reverse current (about 50 fA in all at 27 C) stays out of the judged netlist
+        header.append(f"* {len(junctions)} ladder island junctions to the deep n-well on vdd, capacitance only")
+    lines = lines[:end] + header + added + junctions + lines[end:]
+    return "\n".join(lines) + "\n", moved, len(added) + len(junctions)
+
+
+def _tap_nets(lines, drawn, name, cell):
+    """Refuses a netlist whose stack taps are not exactly the nets of the drawn islands."""
+    if not drawn.islands:
+        raise WellError(f"{drawn.source}: no p-well island of the ladder to insert")
+    pattern = re.compile(r"(?<!\S)x_ladder_t\[(\d+)\](?!\S)")
+    found = {int(match.group(1)) for line in lines for match in pattern.finditer(line)}
+    wanted = set(range(1, len(drawn.islands)))
+    missing, extra = sorted(wanted - found), sorted(found - wanted)
+    if missing:
+        raise WellError(f"{name}: no net {tap_net(missing[0])} in .subckt {cell} for island {missing[0]} of "
+                        f"{len(drawn.islands)} in {drawn.source}")
+    if extra:
+        raise WellError(f"{name}: net {tap_net(extra[0])} has no island among the {len(drawn.islands)} "
+                        f"of {drawn.source}")
 
 
 def check(text, drawn, name="netlist", cell="envdet"):
-    """Refuses a judged netlist whose devices lack their body resistors."""
+    """Refuses a judged netlist whose devices lack their body resistors or whose islands lack their junctions."""
     lines = spice.logical_lines(text)
     resistors = {line.split()[0] for line in lines if line.startswith("Rpw_")}
+    junctions = {tuple(line.split()[:3]) for line in lines if line.startswith("Cisl_")}
+    bare = [island.net for k, island in enumerate(drawn.islands)
+            if (f"Cisl_{k}", island.net, "vdd") not in junctions]
+    if bare:
+        raise WellError(f"{name}: {len(junctions)} island junctions for {len(drawn.islands)} drawn islands; "
+                        f"none for {', '.join(bare[:3])}" + (" and more" if len(bare) > 3 else ""))
     missing = [device.name for device in drawn.devices if not any(r.startswith(f"Rpw_{device.name}") for r in resistors)]
     devices = [line.split() for line in lines if line[:1] in "Xx" and "sky130_fd_pr__nfet" in line]
     garbled = next((words for words in devices if len(words) < 6), None)
@@ -425,28 +528,37 @@ def main(argv=None):
     inserting = commands.add_parser("insert", help="add the network to an extracted netlist")
     inserting.add_argument("extracted")
     inserting.add_argument("--out", required=True)
-    checking = commands.add_parser("check", help="refuse a judged netlist that lacks body resistors")
+    checking = commands.add_parser("check", help="refuse a judged netlist that lacks body resistors or "
+                                                 "island junctions")
     checking.add_argument("judged")
     for command in (printing, inserting, checking):
         command.add_argument("--gds", help="the drawn block")
         command.add_argument("--params", help="the layout parameter file, in place of a GDS")
     for command in (printing, inserting):
         command.add_argument("--per-finger", action="store_true", help="one body node a finger")
+    for command in (inserting, checking):
+        command.add_argument("--no-islands", action="store_true", help="leave out the ladder's island junctions, "
+                             "for a netlist without the ladder")
     args = parser.parse_args(argv)
     try:
         drawn = _drawn(args)
         if args.command == "network":
-            print(table(network(drawn, per_finger=args.per_finger)))
+            elements = network(drawn, per_finger=args.per_finger).elements + island_elements(drawn.islands)
+            print(table(Network(elements)))
         elif args.command == "insert":
-            text, moved, added = insert(_netlist(args.extracted), drawn, args.extracted, per_finger=args.per_finger)
+            text, moved, added = insert(_netlist(args.extracted), drawn, args.extracted, per_finger=args.per_finger,
+                                        islands=not args.no_islands)
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(text)
             nodes = moved if args.per_finger else len(drawn.devices)
             print(f"well: {moved} nfet bodies moved onto {nodes} body nodes, {added} elements added, "
                   f"written to {args.out}")
         else:
+            if args.no_islands:
+                drawn.islands = []
             count = check(_netlist(args.judged), drawn, args.judged)
-            print(f"well: {args.judged} holds {count} body resistors for {len(drawn.devices)} devices")
+            print(f"well: {args.judged} holds {count} body resistors for {len(drawn.devices)} devices and "
+                  f"{len(drawn.islands)} island junctions")
     except (WellError, params.ParamsError) as problem:
         print(f"well: {problem}", file=sys.stderr)
         return 2

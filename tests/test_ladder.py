@@ -38,8 +38,8 @@ class Wire:
         return 1e-12
 
 
-def ohmic_solver(load):
-    return ladder.Solver(ladder.Ladder(34, 120.0, 0.5, 24), Ohmic(), Wire(), "tt", 27.0, 0.4, load)
+def ohmic_solver(load, reverse=np.zeros(34)):
+    return ladder.Solver(ladder.Ladder(34, 120.0, 0.5, 24), Ohmic(), Wire(), "tt", 27.0, 0.4, load, reverse)
 
 
 # pickers
@@ -107,6 +107,18 @@ def test_unloaded_resistor_stack_divides_evenly():
         assert operating.vbulk == pytest.approx(0.4 * code / 34, abs=1e-6)
     # 34 resistors of 1/24 GOhm: 0.4 V / 1.417 GOhm, and 1 pA of logic
     assert solver.solve(0).supply == pytest.approx(0.4 / (34 / 24 * 1e9) + 1e-12, rel=1e-3)
+
+
+def test_island_currents_enter_the_supply_and_lift_the_lower_taps():
+    """1 pA into every tap from vdd, on the stack of equal resistors: device k carries the bottom device's
+    current less k pA, and the voltages still add up to vdd, so the bottom device carries 16.5 pA more
+    (the mean of 0 to 33 pA) and the top one 16.5 pA less. The supply gains that and the 34 pA of the
+    islands, 17.5 pA, and tap 1 rises by 16.5 pA times one device's resistance."""
+    plain, islands = ohmic_solver(lambda vbulk: 0.0), ohmic_solver(lambda vbulk: 0.0, np.full(34, 1e-12))
+    assert islands.solve(0).supply - plain.solve(0).supply == pytest.approx(17.5e-12, rel=0.01)
+    assert islands.solve(1).vbulk - plain.solve(1).vbulk == pytest.approx(16.5e-12 * 1e9 / 24, rel=0.01)
+    with pytest.raises(ladder.LadderError, match="3 island currents for 34 devices"):
+        ohmic_solver(lambda vbulk: 0.0, np.zeros(3))
 
 
 def test_loaded_stack_droops_through_its_thevenin_resistance_and_the_gates():
@@ -261,8 +273,12 @@ def test_bench_logs_short_of_a_code_or_a_figure_are_refused(tmp_path):
 
 
 class Predicted:
-    def __init__(self, bandwidth, rin=1e6, cin=0.5e-12):
-        self.lower_bandwidth, self.rin, self.cin = bandwidth, rin, cin
+    def __init__(self, bandwidth, rin=1e6, cin=0.5e-12, noise=30e-6):
+        self.lower_bandwidth, self.rin, self.cin, self.noise = bandwidth, rin, cin, noise
+
+
+TRIM = {"code": 3, "bw_max_hz": 40.0, "rin_kohm": 1000.0, "cin_pf": 0.5, "vnoise_uv": 30.0}
+ADMITTANCE = [(1e6, 0.5e-12)] * 16
 
 
 def fake_rows(volts, supplies):
@@ -275,8 +291,7 @@ def test_comparison_names_the_worst_code_wherever_it_lies(worst):
     measured = [(v, 1e-11) for v in volts]
     measured[worst] = (volts[worst] + 0.006, 1e-11)
     measured[15 - worst] = (volts[15 - worst] + 0.003, 1.3e-11)
-    trim = {"code": 3, "bw_max_hz": 40.0, "rin_kohm": 1000.0, "cin_pf": 0.5}
-    lines = ladder.compare(fake_rows(volts, [1e-11] * 16), 3, measured, trim)
+    lines = ladder.compare(fake_rows(volts, [1e-11] * 16), 3, measured, TRIM, ADMITTANCE)
     by_name = {line[0].split(",")[0]: line for line in lines}
     assert by_name["vbulk"][0] == f"vbulk, worst code {worst} (mV)" and not by_name["vbulk"][-1]
     assert by_name["supply"][0] == f"supply, worst code {15 - worst} (pA)" and not by_name["supply"][-1]
@@ -286,6 +301,108 @@ def test_comparison_takes_a_code_one_apart_and_refuses_two():
     volts = [0.01 * code for code in range(16)]
     measured = [(v, 1e-11) for v in volts]
     for model_code, held in ((4, True), (5, False)):
-        trim = {"code": 3, "bw_max_hz": 40.0, "rin_kohm": 1000.0, "cin_pf": 0.5}
-        lines = ladder.compare(fake_rows(volts, [1e-11] * 16), model_code, measured, trim)
+        lines = ladder.compare(fake_rows(volts, [1e-11] * 16), model_code, measured, TRIM, ADMITTANCE)
         assert next(line for line in lines if line[0] == "trimmed code")[-1] is held
+
+
+@pytest.mark.parametrize("share, held", [(0.149, True), (0.151, False), (-0.149, True), (-0.151, False)])
+def test_comparison_holds_rin_at_code_15_within_its_tolerance(share, held):
+    volts = [0.01 * code for code in range(16)]
+    admittance = list(ADMITTANCE)
+    admittance[15] = (1e6 / (1 + share), 0.5e-12)
+    lines = ladder.compare(fake_rows(volts, [1e-11] * 16), 3, [(v, 1e-11) for v in volts], TRIM, admittance)
+    assert next(line for line in lines if line[0] == "R_in at code 15 (kOhm)")[-1] is held
+
+
+@pytest.mark.parametrize("noise, held", [(30e-6 * 1.099, True), (30e-6 * 1.101, False), (30e-6 * 0.901, True),
+                                         (30e-6 * 0.899, False)])
+def test_comparison_holds_the_noise_against_the_trim_bench(noise, held):
+    volts = [0.01 * code for code in range(16)]
+    rows = [(operating, Predicted(40.0, noise=noise)) for operating, _ in fake_rows(volts, [1e-11] * 16)]
+    lines = ladder.compare(rows, 3, [(v, 1e-11) for v in volts], TRIM, ADMITTANCE)
+    assert next(line for line in lines if line[0] == "noise at the trimmed code (uV)")[-1] is held
+
+
+def test_admittance_log_short_of_a_code_is_refused(tmp_path):
+    from arledsizer import spice
+    line = "code {}: rin 1.1e+06 Ohm, cin 5.2e-13 F"
+    assert spice.code_lines("\n".join(line.format(code) for code in range(16)), tmp_path / "a.log", 16,
+                            ("rin", "cin"))[3] == (1.1e6, 5.2e-13)
+    with pytest.raises(spice.SpiceError, match="15 of 16 codes"):
+        spice.code_lines("\n".join(line.format(code) for code in range(15)), tmp_path / "a.log", 16, ("rin", "cin"))
+    with pytest.raises(spice.SpiceError, match="0 of 16 codes"):
+        spice.code_lines("\n".join(line.format(code).replace(", cin", " cin") for code in range(16)),
+                         tmp_path / "a.log", 16, ("rin", "cin"))
+
+
+# the ladder's output admittance at the carrier
+
+def feed(gates, code, vbulk, frequency, wiring=None, corner="tt", toward_tap=True):
+    return ladder.feed(gates, corner, 27.0, kit.SUPPLY[corner], code, vbulk, frequency, wiring, toward_tap)
+
+
+def test_feed_at_baseband_is_four_on_gates_in_series(gates):
+    """Far below the carrier the path is its four channels in series."""
+    on = gates.conductance("tt", 27.0, 0.4, 0.1)
+    assert feed(gates, 5, 0.1, 1e3).real == pytest.approx(on / 4, rel=0.01)
+
+
+@pytest.mark.parametrize("toward_tap", [True, False])
+def test_feed_matches_a_hand_network_of_the_path(gates, toward_tap):
+    """Code 6 at 109 MHz: the nodal matrix of vbulk, m2, m1 and m0 solved by hand, each on gate its
+    conductance and capacitance matrix with its higher end toward the tap or toward vbulk, an off gate
+    and the wiring at every node, the tap held."""
+    omega = 2 * np.pi * 109e6
+    g = gates.conductance("tt", 27.0, 0.4, 0.08)
+    caps = gates.capacitances("tt", 27.0, 0.4, 0.08)
+    # rows and columns: the gate's high end, its low end
+    gate = np.array([[g + 1j * omega * caps["c_high"], -g + 1j * omega * caps["c_high_from_low"]],
+                     [-g + 1j * omega * caps["c_low_from_high"], g + 1j * omega * caps["c_low"]]])
+    wiring = {"x_ladder_m2[0]": 10e-15, "x_ladder_m1[1]": 8e-15, "x_ladder_m0[3]": 7e-15}
+    nodes = ["vbulk", "x_ladder_m2[0]", "x_ladder_m1[1]", "x_ladder_m0[3]", "tap"]
+    y = np.zeros((5, 5), complex)
+    for k in range(4):
+        y[k, k] += 1j * omega * (caps["c_off"] + wiring.get(nodes[k], 0.0))
+        high, low = (k + 1, k) if toward_tap else (k, k + 1)
+        for a, row in ((high, 0), (low, 1)):
+            for b, column in ((high, 0), (low, 1)):
+                y[a, b] += gate[row, column]
+    drive = np.linalg.solve(y[:4, :4], np.array([1, 0, 0, 0], complex))
+    hand = 1 / drive[0]
+    found = feed(gates, 6, 0.08, 109e6, wiring, toward_tap=toward_tap)
+    assert abs(found - hand) <= 0.05 * abs(hand)
+    assert found.real == pytest.approx(hand.real, rel=0.05)
+
+
+@pytest.mark.parametrize("toward_tap", [True, False])
+def test_feed_against_ngspice_on_the_kit_gates(gates, tmp_path, toward_tap):
+    """The path of code 0 in the kit's gates at tt near 100 mV, the tap held 4 uV above or below vbulk so
+    that a current runs through the path: ngspice's admittance at 109 MHz against the model's."""
+    from arledsizer import spice
+    nets = ["vbulk", "m2", "m1", "m0", "tap"]
+    tap = 0.1 + (4e-6 if toward_tap else -4e-6)
+    lines = [f"path\n.lib {kit.library()} tt\n.temp 27\n.option gmin=1e-15", "vs s 0 0.4",
+             "vdrive vbulk 0 dc 0.1 ac 1", f"vtap tap 0 {tap:.7f}", "vfar far 0 0.1"]
+    for k in range(4):
+        upper, lower = nets[k], nets[k + 1]
+        lines += [f"xn{k} {upper} s {lower} 0 {switch.GATE_N}", f"xp{k} {upper} 0 {lower} s {switch.GATE_P}",
+                  f"xoffn{k} {upper} 0 far 0 {switch.GATE_N}", f"xoffp{k} {upper} s far s {switch.GATE_P}"]
+    lines += [".control", "ac lin 1 109meg 109meg", "let y = -i(vdrive)", "let yr = real(y)", "let yi = imag(y)",
+              "print yr yi", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", tmp_path, "path")
+    found = spice.printed(log, tmp_path / "path.log", ("yr", "yi"))
+    reference = complex(found["yr"], found["yi"])
+    model_feed = feed(gates, 0, 0.1, 109e6, toward_tap=toward_tap)
+    assert abs(model_feed - reference) <= 0.05 * abs(reference)
+    assert model_feed.real == pytest.approx(reference.real, rel=0.05)
+
+
+def test_feed_refuses_a_code_or_a_channel_off_the_table(gates, tmp_path):
+    with pytest.raises(ladder.LadderError, match="code 16 is outside"):
+        feed(gates, 16, 0.1, 109e6)
+    with pytest.raises(ladder.LadderError, match="outside the switch table"):
+        feed(gates, 3, 0.3, 109e6)
+    switch.build(out=tmp_path / "switch.npz", work=tmp_path / "work", corners=("tt",), temperatures=(27.0,),
+                 log=lambda line: None)
+    with pytest.raises(ladder.LadderError, match="no ss"):
+        feed(switch.Switch(tmp_path / "switch.npz"), 3, 0.1, 109e6, corner="ss")

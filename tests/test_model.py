@@ -173,7 +173,7 @@ def test_check_command_on_the_drawn_core(tmp_path):
                              "--work", str(tmp_path)], capture_output=True, text=True, cwd=ROOT, timeout=300)
     assert result.returncode == 0, result.stderr
     rows = [line for line in result.stdout.splitlines() if line.startswith("schematic m2 tt 164mV held")]
-    assert len(rows) == 6
+    assert len(rows) == 7
     held = {line.split("  ")[1].strip().split(" (")[0]: line.rstrip().split()[-3] for line in rows}
     for figure in ("C_in", "R_in", "bandwidth outp", "bandwidth outn"):
         assert held[figure] == "held", result.stdout
@@ -186,7 +186,8 @@ def test_bench_figures_are_read():
     assert spice.echoed(log, "log", check.BENCH_FIGURES)["noise"] == pytest.approx(5.08613e-05)
 
 
-@pytest.mark.parametrize("name, words", [("bench_no_noise.txt", "no noise"), ("bench_garbled.txt", "cin")])
+@pytest.mark.parametrize("name, words", [("bench_no_noise.txt", "no noise"), ("bench_no_integral.txt", "no integral"),
+                                         ("bench_garbled.txt", "cin")])
 def test_a_missing_or_garbled_figure_fails(name, words):
     with pytest.raises(spice.SpiceError, match=words):
         spice.echoed((ROOT / "tests" / "cases" / name).read_text(), name, check.BENCH_FIGURES)

@@ -147,7 +147,7 @@ def test_missing_gds_is_refused(tmp_path):
 
 def test_insertion_moves_every_body_and_prints_the_count(small_gds, tmp_path):
     out = tmp_path / "judged.spice"
-    result = run("insert", CASES / "well_extracted.spice", "--gds", small_gds, "--out", out)
+    result = run("insert", CASES / "well_extracted.spice", "--gds", small_gds, "--out", out, "--no-islands")
     assert result.returncode == 0, result.stderr
     assert "8 nfet bodies moved onto 4 body nodes, 16 elements added" in result.stdout
     lines = out.read_text().splitlines()
@@ -160,23 +160,24 @@ def test_insertion_moves_every_body_and_prints_the_count(small_gds, tmp_path):
     assert all(name.startswith("pw_") and len(nets) == 1 for name, nets in bodies.items())
     assert sum(line.startswith(("Rpw_", "Cpw_", "Cpt_", "Rdnw_")) for line in lines) == 16
     assert lines[-1] == ".ends"
-    assert run("check", out, "--gds", small_gds).returncode == 0
+    assert run("check", out, "--gds", small_gds, "--no-islands").returncode == 0
 
 
 def test_insertion_leaves_the_ladder_nfets_alone(small_gds, tmp_path):
     out = tmp_path / "judged.spice"
-    result = run("insert", CASES / "well_ladder.spice", "--gds", small_gds, "--out", out)
+    result = run("insert", CASES / "well_ladder.spice", "--gds", small_gds, "--out", out, "--no-islands")
     assert result.returncode == 0, result.stderr
     assert "8 nfet bodies moved onto 4 body nodes" in result.stdout
     lines = out.read_text().splitlines()
     assert "X12 vdd vdd t1 t1 sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5" in lines
     assert "X13 t1 code3 vbulk vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1" in lines
-    assert run("check", out, "--gds", small_gds).returncode == 0
+    assert run("check", out, "--gds", small_gds, "--no-islands").returncode == 0
 
 
 def test_per_finger_insertion_gives_every_finger_a_node(tmp_path):
     out = tmp_path / "judged.spice"
-    result = run("insert", CASES / "well_extracted.spice", "--params", PARAMS, "--out", out, "--per-finger")
+    result = run("insert", CASES / "well_extracted.spice", "--params", PARAMS, "--out", out, "--per-finger",
+                 "--no-islands")
     assert result.returncode == 0, result.stderr
     assert "8 nfet bodies moved onto 8 body nodes" in result.stdout
 

@@ -10,9 +10,13 @@ Trim bench
 
 Both benches run with ngspice's gmin at 1e-15 S ([spice] options in signoff/envdet.toml). The default of 1 pS sits across each junction of every instance, and the judged netlist has one instance a finger, 216 in the detector. At 100 mV of forward bias that adds about 43 pA to the p-well load at ss, where the p-well itself draws about 13 pA (recorded at commit e429d2f), and the ladder's tap would sag under a current that no part draws.
 
-At each code that it visits, the bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance from 0.1 Hz to 3 kHz at 40 points a decade. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at 0.1 Hz. No output of the drawn block is slower than about 15 Hz at any code and corner, where 0.1 Hz lies within 0.001 dB of dc, and none is faster than about 260 Hz. Before the ladder was drawn the sweep ran from 1 mHz to 10 kHz. At ss on the judged netlist both sweeps give 38.186 Hz at code 15 and the same trimmed code, and the shorter one saves about a quarter of a run (recorded at commit 763d84d). The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block, recorded at commit 904da80). A differential reading would have passed 33.3 Hz there while outp missed it.
+The bench injects a 1 A ac current into outp and then into outn, and reads each output's impedance. The bandwidth of a code is the lower of the two outputs' -3 dB frequencies, where the impedance falls to 1/sqrt(2) of its value at the sweep's lowest frequency. The two halves are not symmetric: the injected junction current sets outp and outn at different levels, and outp is the slower output at every corner (28.8 Hz against 44.2 Hz at ss and 164 mV on the first drawn block, recorded at commit 904da80). A differential reading would have passed 33.3 Hz there while outp missed it.
 
-The bench first reads code 15. It then bisects for the lowest code whose bandwidth reaches 33.3 Hz, which takes four more codes and relies on the bandwidth rising with the code (the monotonic row guards that). Where code 15 misses, the trimmed code is 15. At the trimmed code the bench reads vbulk, the input admittance at {carrier} and the differential output noise from 0.1 Hz to 10 kHz.
+The bench first sweeps code 15 in full, each output from 0.1 Hz to 3 kHz at 40 points a decade. No output of the drawn block is slower than about 15 Hz at any code and corner, where 0.1 Hz lies within 0.001 dB of dc, and none is faster than about 260 Hz. Where code 15 misses 33.3 Hz, the trimmed code is 15. Otherwise the bench bisects codes 0 to 14 for the lowest code that meets, which takes four codes and relies on the bandwidth rising with the code (the monotonic row guards that). A code of the bisection is tested by two points an output instead of a sweep: it meets when \|Z\| at 33.3 Hz is at least 1/sqrt(2) of \|Z\| at 1 mHz at both outputs, and outn is not read once outp misses. That decides the code exactly while \|Z\| falls with frequency, which the full sweep at code 15 shows. ngspice's ``ac lin 2`` returns only its first point, so the test runs ``ac lin 3`` and leaves the middle point unused. The trimmed code is then swept in full for its printed bandwidth. At the trimmed code the bench reads vbulk, the input admittance at {carrier} and the differential output noise.
+
+The noise is the integral of 4kT·Re(Z_diff) from 0.1 Hz to 10 kHz at the circuit's temperature, where Z_diff is the differential output impedance from a 1 A ac current into outp and out of outn (benches/noise.ctl, shared with the prediction check). It is the thermal noise of the block's resistive parts, which sit within millivolts of equilibrium. ngspice's .noise is not used, because the kit's nfet cards (version 4.5) make BSIM4 floor Ids/Vdseff at 1 nS a finger in its channel noise and so read 0.04 to 0.17 of 4kT·Re(Z) in equilibrium (``make -C sim/noise corners``, Detector model). The integral runs on 20 points a decade with trapezoids, which reads an RC within 0.2 %. The noise figure is left unprinted, and the row fails, when the sweep did not make a new plot or did not run from 0.1 Hz to 10 kHz, because ngspice sweeps a default band on a bad ac line and an aborted sweep keeps the points that it reached.
+
+The bench runs under ``.options klu``, which ngspice refuses for .noise and which takes about a third off a run. At ss on the judged netlist the bench before these changes (.noise and a full sweep at every code of the bisection) and after them gave the same code in all 30 samples, and bw_max_hz, bw_trim_hz, vbulk_trim_mv, rin_kohm and cin_pf within 0.021 %. Five pairs of runs (``taskset -c 2,3 signoff sim signoff/envdet.toml trim --corner ss -j 1``, 30 samples, one run at a time) took 376.6 to 421.9 s before and 175.4 to 211.5 s after, 0.480 of the time on average and 0.421 to 0.534 pair by pair. The old bench's vnoise_uv read 26.9 to 27.6 uV at ss and the new one 108.2 to 108.3 uV. The old bench is that of commit 964f4a5, the new one that of commit 3232d88 before its noise block moved to benches/noise.ctl, both on the judged netlist before the ladder's island junctions (Well network, Ladder islands).
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +36,9 @@ The bench first reads code 15. It then bisects for the lowest code whose bandwid
    * - cin_pf
      - Im(Y_in)/(2 pi {carrier}) at the trimmed code
    * - vnoise_uv
-     - ngspice .noise of v(outp, outn), integrated from 0.1 Hz to 10 kHz
+     - square root of the integral of 4kT·Re(Z_diff) from 0.1 Hz to 10 kHz
 
-The deck's measurement lines are held against a hand calculation on ideal stand-in cells in tests/cases/ (tests/test_trim_bench.py). Each stand-in has an ideal ladder of 12 mV a code. The tests cover R_in, C_in, the bandwidth and the kT/C noise within 1 %, the lower output picked in either order, a bandwidth just under 33.3 Hz, and the bisection when every code meets, when none does and when the first code that meets is 7, with its vbulk of 84 mV.
+The deck's measurement lines are held against a hand calculation on ideal stand-in cells in tests/cases/ (tests/test_trim_bench.py). Each stand-in has an ideal ladder of 12 mV a code. The tests cover R_in, C_in, the bandwidth and the kT/C noise within 1 % (also at 85 °C and with resistances that .noise would take as noiseless), the lower output picked in either order, a bandwidth just under 33.3 Hz, and the bisection when every code meets, when none does and when the first code that meets is 7, with its vbulk of 84 mV. The search picks the code that a full sweep of every code would pick on every stand-in, picks code 11 over code 10 when they lie at 33.35 and 33.25 Hz on either output, and sweeps in full only twice. A reversed differential drive reads the same noise, and a sweep that fails, stops at 5 kHz or runs another band leaves vnoise_uv unprinted.
 
 Conversion bench
 ----------------
@@ -60,7 +64,12 @@ Ladder bench
 
 The measurement lines are held against ideal stand-in cells in tests/cases/ (tests/test_ladder_bench.py): an ideal ladder of 12 mV and 10 pA a code against the hand figures, the highest current and a falling step found with the order reversed, 200.1 mV and 1.001 nA read past their limits, and a missing cell, which fails.
 
+Admittance bench
+----------------
+
+``benches/admittance.sp`` is the ladder check's own deck, which signoff does not run. It steps code[3:0] from 0 to 15 as the ladder bench does and prints R_in and C_in at {carrier} at every code, with the p-well fed by the ladder (Bulk ladder, Model).
+
 Prediction check decks
 ----------------------
 
-benches/check.sp and benches/check_transient.sp are the templates of the prediction check, which ``arledsizer.check`` fills in for every point with its netlist, corner, supply and feed of vbulk. check.sp runs the operating point, the input admittance at the carrier, Z_out of each output and .noise. check_transient.sp drives the carrier at a thousandth of its frequency to read k_ED from the rectified outputs. signoff does not run them, and the Detector model reference describes the check and its tolerances.
+benches/check.sp and benches/check_transient.sp are the templates of the prediction check, which ``arledsizer.check`` fills in for every point with its netlist, corner, supply and feed of vbulk. check.sp runs the operating point, the input admittance at the carrier, Z_out of each output, the noise integral of benches/noise.ctl and .noise. check_transient.sp drives the carrier at a thousandth of its frequency to read k_ED from the rectified outputs. signoff does not run them, and the Detector model reference describes the check and its tolerances.

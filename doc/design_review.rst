@@ -26,8 +26,8 @@ Findings of the first review
      - Drawn junctions change every figure: p-well current, output offsets and C_in.
      - serious
      - Source and drain diffusions are shared between the fingers of every device, and each device has its own guard ring. The tables are built with the drawn areas (later part).
-     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them. The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection. The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap, once the model carries the extraction's wire resistance (Detector model, Network and Results). The trim bench measures R_in and C_in on the real codes at every corner and sample (README, Results). With the ladder feeding vbulk, the ladder check reads the model's R_in 1.30 and 1.48 times ngspice's at tt and ff at code 0 (Bulk ladder, Model), a listed miss of the prediction check. Earlier figures are kept under Earlier states.
-     - trim rows closed; R_in model listed
+     - layout/envdet.tcl draws shared diffusions, and signoff's LVS and extraction pass on them. The device tables are built with each finger's share of the drawn strips, and the model solves the operating point with the junction injection. The prediction check holds C_in and R_in on the schematic and judged netlists, held and through a 300 MOhm stand-in for the ladder tap, once the model carries the extraction's wire resistance (Detector model, Network and Results). The trim bench measures R_in and C_in on the real codes at every corner and sample (README, Results). With the ladder feeding vbulk, the ladder check read the model's R_in 1.30 and 1.48 times ngspice's at tt and ff at code 0 until the model carried the ladder's output admittance and the supplies' pieces (findings 21 and 22). It now holds R_in within 15 % at the trimmed code and at code 15 at every corner (Bulk ladder, Model). Earlier figures are kept under Earlier states.
+     - closed
    * - 3
      - A ladder on the substrate does not divide vdd evenly.
      - serious
@@ -73,8 +73,8 @@ Findings of the first review
    * - 10
      - ngspice .noise reads 0.83 to 0.85 of 4kT·Re(Z_out) at zero drain bias.
      - moderate
-     - The model is held to kT/C within 2 % and to .noise within 25 % with the ratio printed. On the drawn core .noise reads 0.25 to 0.77 of the model's 4kT·Re(Z_out), lowest at ss, not 0.83 to 0.85, so every .noise comparison misses. The model's Z_out agrees with ngspice's to the bandwidth within 3 %, and .noise on an RC stand-in reads within 1 % of kT/C, so the low reading is BSIM4's channel noise at zero drain bias in weak inversion (tnoimod 1). The noise integral misses kT/C by up to 6.6 % at ff, because the band stops at 10 kHz.
-     - prediction check (Detector model, Results); tests/test_model.py holds the integral to kT/C
+     - On the drawn core .noise read 0.25 to 0.77 of the model's 4kT·Re(Z_out), not 0.83 to 0.85. The cause is the kit's version 4.5 nfet cards, which send ngspice to its BSIM4v5 code: that code floors Ids/Vdseff at 1 nS a finger in the channel noise, and the chain's fingers sit at 0.05 to 0.23 nS, so .noise reads 0.036 (ss), 0.079 (tt) and 0.171 (ff) of 4kT·Re(Z) even in thermal equilibrium. A 500 um single finger, which clears the floor, reads 0.75, the holistic formula's own shortfall at Vds = 0. The trim bench's noise row and the prediction check now take the integral of 4kT·Re(Z) of the differential output from an .ac, and the check keeps .noise beside it with the ratio.
+     - ``make -C sim/noise corners`` and tests/test_noise_sim.py; the trim bench's noise on the RC stand-ins within 1 % of kT/C (tests/test_trim_bench.py); the prediction check holds the model against the benches' integral within 10 % (0.997 to 1.000) and the ladder check within 10 % at the trimmed code of every corner
      - listed miss (.noise ratio 0.25 to 0.77; kT/C by up to 6.6 %)
    * - 11
      - The coil Q depends on the gain convention.
@@ -92,7 +92,7 @@ Findings of the first review
      - The CI budget holds only if runs spread over the cores.
      - moderate
      - The code search bisects, and a whole signoff run is timed on two cores.
-     - the trim bench bisects (code 15, then four codes) in place of a full scan; a whole signoff run is timed on two cores (README, Results)
+     - the trim bench bisects (code 15, then four codes), tests a code of the bisection by two points an output, sweeps in full only the printed bandwidths and runs under KLU, which took a trim run to 0.48 of its time on average (Benches, Trim bench); a whole signoff run is timed on two cores before and after (README, Results)
      - open until every bench is in
 
 Cases of the second review
@@ -182,6 +182,38 @@ Review of the well change
      - None yet. Three extractions of the same GDS (``signoff extract`` at commit 830cb0e) gave 52,024, 52,034 and another count of lines. The resistors of every net add up to the same values and every device keeps its nets and sizes, but the pieces connect differently. On two of the judged netlists the trim bench at ss without mismatch reads R_in 1206.8 and 1188.4 kOhm with the ladder feeding vbulk (1.5 %), and 496.9 and 494.5 kOhm with vbulk held at 80 mV (0.5 %). The other figures agree within 0.02 %. The cause has not been found. The rin row keeps 58 % of margin at ss and 16 % at ff, so the spread does not decide it.
      - a figure compared before and after a change is taken on one judged netlist; ``make well`` on the same extraction gives a byte-identical netlist
      - open
+
+Review of the ladder feed and the noise figure
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 21
+     - At the carrier the ladder loads vbulk through its first gate, not through its Thevenin resistance, so the model read R_in 1.30 times ngspice's at tt and 1.48 times at ff at code 0.
+     - serious
+     - The model feeds vbulk at the carrier through the ladder's output admittance: four on gates in series down to the tap, which the stack's capacitance holds, with an off gate and the tree's wiring at every node (Bulk ladder, Model). BSIM4's charges of an on gate at Vds = 0 depend on which end is higher (5.8 fF at the high end and 1.9 fF at the low end at tt and 100 mV), so the switch table holds the capacitance matrix with one end a microvolt above the other, and the model orients the gates by the p-well's current. The gates' diffusions are drawn as in the layout.
+     - tests/test_ladder.py: four gates in series at baseband against a hand figure, the admittance against a hand nodal solution and against ngspice on the kit's gates within 5 % in both orientations, a code or a channel off the table refused; ``make -C sim/feed typical``; the ladder check's R_in at the trimmed code and code 15
+     - fixed
+   * - 22
+     - The model held vdd and vss ideal, while vbulk's swing drives vdd pieces through about 170 fF of wiring and the Ch plates drive vss pieces, which sit up to hundreds of ohms from their ports. R_in of the floating p-well read 1.128 times ngspice's at tt and 100 mV (sim/feed's script on the model of commit 964f4a5).
+     - serious
+     - The model keeps every piece of vdd and vss that holds a capacitor to one of its nets or a Ch plate as a node, joined by the extraction's mesh of that supply reduced onto them (Detector model, Network).
+     - ``make -C sim/feed typical`` (floating R_in with the ladder's last gates off, model against ngspice); the ladder check
+     - fixed
+   * - 23
+     - The ladder's p-well islands' junctions to the deep n-well are in neither the schematic nor the extraction.
+     - moderate
+     - ``make well`` adds one capacitor an island at ss and its least reverse bias. signoff refuses a diode or a resistor in the judged netlist that the schematic lacks, so the islands' reverse current (about 51 fA at 27 °C, 15 pA at 70 °C) stays in the ladder model only (Bulk ladder, Operation). With the capacitors the worst bw_max_hz at ss fell from 37.51 to 36.90 Hz over 30 samples.
+     - tests/test_islands.py and tests/test_well.py: the islands from the GDS against the sizes, one junction against a hand figure, refused input, the reverse current against ngspice; ``make well`` fails on a judged netlist without them
+     - fixed (current listed)
 
 Earlier states
 --------------

@@ -41,9 +41,9 @@ The gates pass 0 to 140 mV with their gates at vdd, so only the nfet conducts. I
 
 The inverters are standard-Vt devices of L = 1 um, which leak under 0.6 pA together at ff. At 0.36 V their pfets are deep in weak inversion, so they switch slowly, which a static code allows.
 
-Each p-well island forms a junction with the deep n-well on vdd, reverse biased by vdd less its tap's voltage. Neither the schematic nor Magic's extraction holds these junctions, so their leakage into the taps is not simulated.
+Each p-well island forms a junction with the deep n-well on vdd, reverse biased by vdd less its tap's voltage. Each of the 34 islands is 20.63 by 6.79 um (140.1 um² and 54.84 um of edge), about 80 fF at the reverse bias of its tap. Neither the schematic nor Magic's extraction holds these junctions, so ``make well`` adds one capacitor an island from its tap net to vdd, at ss and the tap's unloaded reverse bias at 0.36 V, as the detector's network takes its own junction at its largest (Well network). The islands' reverse current is about 51 fA in all at 27 °C, under 0.1 % of the stack current at any corner, and about 15 pA at 70 °C. signoff refuses a diode or a resistor in the judged netlist that the schematic lacks, so the benches leave that current out, and the ladder model adds it at every tap from the kit's pw2dn saturation currents (``arledsizer.islands``). An island's current returns through the stack below its tap, so about (34 - k)/34 of island k's current reaches the supply.
 
-The figures of this section were recorded at commit e429d2f.
+The figures of this section were recorded at commit e429d2f, except those of the islands, which ``python -m arledsizer.well network --gds build/gds/envdet.gds`` and ``arledsizer.islands.tap_currents`` gave at commit 3232d88 (50.5 fA at tt, 50.1 fA at ss and 50.9 fA at ff at 27 °C, 15.1 pA at tt and 70 °C).
 
 Sizing with the detector
 ------------------------
@@ -119,9 +119,11 @@ The current is far below 1 nA at every size, so area, not the current row, binds
 Model
 -----
 
-``arledsizer.ladder`` predicts vbulk and the supply current at every code and corner. Each stack device is the table's unit of nfet_01v8_lvt at the ladder's L and finger width with its body on its source, times the finger count (tests/test_ladder.py holds one device against the kit within 3 %). The detector's p-well current against vbulk comes from the detector model's operating point with vbulk held, at the corner's supply. For each code the model solves the stack with that load drawn from the selected tap, and the four gates in series between the tap and vbulk. The gates' on conductance and the inverters' supply current come from a switch table (data/tables/switch.npz, built by ``python -m arledsizer.switch`` as part of ``make tables``) over channel voltage and supply at every corner and temperature. The bandwidth at each code then comes from the detector model with vbulk fed through the ladder's Thevenin resistance at that code, and the trimmed code is the lowest code whose bandwidth reaches 33.3 Hz, or 15 where none does.
+``arledsizer.ladder`` predicts vbulk and the supply current at every code and corner. Each stack device is the table's unit of nfet_01v8_lvt at the ladder's L and finger width with its body on its source, times the finger count (tests/test_ladder.py holds one device against the kit within 3 %). The detector's p-well current against vbulk comes from the detector model's operating point with vbulk held, at the corner's supply. For each code the model solves the stack with that load drawn from the selected tap and each island's reverse current entering at its own tap, and the four gates in series between the tap and vbulk. The gates' on conductance and the inverters' supply current come from a switch table (data/tables/switch.npz, built by ``python -m arledsizer.switch`` as part of ``make tables``) over channel voltage and supply at every corner and temperature. The bandwidth at each code then comes from the detector model with vbulk fed through the ladder's Thevenin resistance at that code, and the trimmed code is the lowest code whose bandwidth reaches 33.3 Hz, or 15 where none does.
 
-``python -m arledsizer ladder`` prints the code table, the trimmed code and the ladder rows a corner. On a judged netlist it carries that netlist's wiring capacitance and wire resistance, as the prediction check does, with one instance a finger and ngspice's gmin at 1e-15 S as in the benches. ``--check`` runs the ladder and trim benches on the judged netlist at each corner with the nominal devices and compares:
+At the carrier the ladder's output is not its Thevenin resistance. The stack's own capacitance holds the selected tap, and the path to it is four on gates in series, each with its channel capacitance, and the node between two gates also carries the junctions of an off gate and the tree's wiring (7 to 11 fF a net on the drawn block). Each gate's admittance is tens of kOhm of reactance against several hundred kOhm of channel at tt and code 0, so vbulk sees mostly the first gate's channel into a grounded node: about 2.3 uS at tt and code 0, where the Thevenin resistance of 1.8 MOhm gives 0.56 uS. The model therefore feeds vbulk at the carrier through the ladder's output admittance (``ladder.feed``), which it builds from the switch table's capacitance matrix of an on gate, the off gate's capacitance at one end and the tree's wiring from the judged netlist. BSIM4's charges at Vds = 0 are far from symmetric: at tt and 100 mV an on gate presents 5.8 fF at its higher end and 1.9 fF at its lower end. The p-well's current makes the tap's end of every gate the higher one, so the switch table holds the matrix with one end a microvolt above the other, and the model orients each gate by the sign of the p-well's load. The gates' diffusions are drawn as the layout draws them, because their junctions give about 40 % of the ladder's capacitance at vbulk at code 15.
+
+``python -m arledsizer ladder`` prints the code table, the trimmed code and the ladder rows a corner. On a judged netlist it carries that netlist's wiring capacitance, wire resistance and supply pieces, as the prediction check does, with one instance a finger and ngspice's gmin at 1e-15 S as in the benches. ``--check`` runs the ladder and trim benches and benches/admittance.sp, which reads R_in and C_in at every code, on the judged netlist at each corner with the nominal devices and compares:
 
 .. list-table::
    :header-rows: 1
@@ -136,10 +138,48 @@ Model
      - one code
    * - bandwidth at code 15
      - 15 %
-   * - R_in and C_in at the bench's trimmed code
-     - 25 % and 10 %
+   * - R_in at the bench's trimmed code and at code 15
+     - 15 %
+   * - C_in at the bench's trimmed code
+     - 10 %
+   * - output noise at the bench's trimmed code, the integral of 4kT·Re(Z)
+     - 10 %
 
-``make ladder`` runs it on all three corners and writes doc/ladder_check.rst. At commit f9e7216 vbulk, the current, the code and the bandwidth hold at every corner: vbulk within 1.7 mV, the current within 2 %, the code exactly. R_in holds at ss (1.12 times ngspice's at code 11) and misses at tt and ff, where the trimmed code is 0: the model reads 1.30 and 1.48 times ngspice's. At ff and code 1 (13 mV) it still reads 1.33 times, so the 0 V point, where every device sits on the table's step, is not the whole gap. The p-well's swing at the carrier agrees within 2 % (0.214 of the rf amplitude at ff and code 0 in ngspice, 0.211 in the model, recorded at commit d90c195). Cutting the ladder's four gates from vbulk raises ngspice's R_in at tt and code 0 from 1112 to 1254 kOhm (recorded at commit 763d84d), so part of the gap is the gates' load on vbulk at the carrier, which the model leaves out, and part lies in the supplies' wires, which it takes as ideal (Detector model, Limits). The miss is listed in signoff/pending under the prediction check.
+``make ladder`` runs it on all three corners and writes doc/ladder_check.rst.
+
+At commit 3232d88 every comparison holds at every corner. The model's R_in reads 1.075 (tt), 1.035 (ss) and 1.071 (ff) times ngspice's at the bench's trimmed code, and 1.042, 1.035 and 1.047 times at code 15. Before the model carried the ladder's output admittance and the supplies' pieces, it read 1.30, 1.12 and 1.48 times at the trimmed code (doc/ladder_check.rst at commit f9e7216), and 1.13, 1.12 and 1.19 times at code 15 (the model of commit 964f4a5 against an .ac at the carrier of the judged netlist of that commit at code 15). At code 15 and tt that model fed vbulk with 0.35 nS at the carrier, the inverse of the Thevenin resistance, where ngspice's ladder gives 93 nS (sim/feed's script run on that commit). The trimmed code at ss is 12 on the bench and 11 in the model, because the island junctions lower the bench's bandwidth at ss by about 0.6 Hz and the model's ladder has no capacitance at its taps. The noise at the trimmed code agrees within 0.1 %, because the outputs' noise is close to kT/C of the outputs at every corner.
+
+``make -C sim/feed typical`` (``corners`` for all three) compares the ladder's output admittance at codes 7 and 15 with ngspice's, read as the change in vbulk's admittance when the ladder's last two gates are taken off vbulk, and the model's R_in of the floating p-well with those gates off. At tt it gives:
+
+.. list-table:: ``make -C sim/feed corners`` at commit 84a568f
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - feed at code 7, real part, model over ngspice
+     - 1.041
+     - 0.952
+     - 1.075
+   * - feed at code 15, real part, model over ngspice
+     - 0.961
+     - 0.712
+     - 1.031
+   * - feed at code 15, imaginary part, model over ngspice
+     - 1.013
+     - 1.117
+     - 1.119
+   * - held R_in at 100 mV, model over ngspice
+     - 1.018
+     - 1.014
+     - 1.025
+   * - floating R_in at 100 mV with the gates off, model over ngspice
+     - 1.042
+     - 1.035
+     - 1.051
+
+The feed at code 15 at ss is 24 nS in ngspice, so the model's 17 nS moves R_in by under 0.1 %. The floating p-well multiplies the held R_in's error by about two, which is most of what is left of the ladder check's R_in error. At code 0 vbulk sits within microvolts of the tap and no current orients the gates, so the feed depends on which end of each gate ngspice takes as its drain, and sim/feed does not compare code 0.
 
 Judged netlist
 --------------

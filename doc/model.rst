@@ -8,9 +8,11 @@ Network
 
 Every diode-connected device is a three-terminal element (drain and gate, source, body). Its currents and small-signal admittances come from the device table, scaled by its finger count, and its body reaches the well network through BSIM4's own body resistance (rbpb in parallel with rbpd + rbdb and rbps + rbsb, 25 Ohm with the kit's 50 Ohm values), divided by the number of kit instances. The schematic draws one instance a device and Magic's extraction one a finger.
 
-The well network is the one that ``make well`` inserts into the judged netlist (Well network, Network): for each device a lateral p-well resistance to vbulk, the junction inside its guard ring, the junction of the rest of its p-well column and its share of the deep n-well resistance to vdd. Cc runs from each middle node to rf, Ch from each stage output to vss, and each output carries the 0.4 pF load. vbulk is either held by an ideal source or fed through a resistive stand-in for the ladder tap (300 MOhm) with 10 fF to ground, so that the p-well floats at the carrier and at baseband.
+The well network is the one that ``make well`` inserts into the judged netlist (Well network, Network): for each device a lateral p-well resistance to vbulk, the junction inside its guard ring, the junction of the rest of its p-well column and its share of the deep n-well resistance to vdd. Cc runs from each middle node to rf, Ch from each stage output to vss, and each output carries the 0.4 pF load. vbulk is either held by an ideal source or fed through a resistive stand-in for the ladder tap (300 MOhm) with 10 fF to ground, so that the p-well floats at the carrier and at baseband. The ladder model feeds vbulk through the code's Thevenin resistance at baseband and through the ladder's own output admittance at the carrier (Bulk ladder, Model).
 
 On a judged netlist the model also carries the extraction's wiring capacitance between nets, with each net's pieces joined, and a wire resistance on each chain net, rf and vcm. The carrier current reaches the devices through these wires, and a few ohms in series with 0.5 pF lower R_in markedly. The wire resistance of a chain net or vcm is the power-weighted resistance of the extraction's wires from the net's capacitor plates, and from its port where it is one of the block's ports (outp, outn, vcm), to its device terminals, with each drain, gate and source terminal of a finger drawing an equal share. For rf it runs from the port to the plates. The piece of an inner net that bears the net's bare name is where Magic put the label, not a source, so it is not held. A candidate of the sizing sweep has no extraction, so the sizing tool must estimate this resistance from its floor plan.
+
+The supplies are not ideal at the carrier either. vbulk has about 43 fF of wiring to each of four pieces of vdd that sit 27 to 680 Ohm from the vdd port, and each Ch has its bottom plate on a piece of vss of its own, chained to the port through about 1 Ohm a plate. The model therefore keeps every piece of vdd and vss that holds a capacitor to one of its nets or a Ch plate as a node of its own, and joins these nodes to each other and to the port with the extraction's resistor mesh of that supply, reduced onto them (``extraction.supply_network``). On the drawn block this gives 10 nodes and 16 resistors. At tt and 100 mV, with the ladder's last two gates taken off vbulk so that the p-well floats at the carrier, the model reads R_in 1243 kOhm against ngspice's 1193 kOhm (``make -C sim/feed typical`` at commit 84a568f). The same script on the model of commit 964f4a5, which held the supplies ideal, reads 1346 kOhm, 1.128 times ngspice's.
 
 On the drawn block at commit 830cb0e, ``python -m arledsizer check --netlist extracted --corner tt --vbulk 0.14`` reads 68 wiring capacitors of 2511 fF in all and wire resistances of 0.60 to 17.48 Ohm on 14 nets. Split by net, the same function gives 17.5 Ohm on the middle nets, 16.5 Ohm on the stage nets, 9.2 Ohm on outn, 4.7 Ohm on outp, 4.6 Ohm on vcm and 0.6 Ohm on rf.
 
@@ -72,7 +74,7 @@ Between grid points, currents and conductances are cubic Hermite with the tabula
 Prediction check
 ----------------
 
-``make check`` runs ``python -m arledsizer check --ked`` on the drawn core. ``arledsizer.check`` fills the deck templates benches/check.sp (operating point, input admittance at the carrier, Z_out of each output and .noise) and benches/check_transient.sp (k_ED) for each point.
+``make check`` runs ``python -m arledsizer check --ked`` on the drawn core. ``arledsizer.check`` fills the deck templates benches/check.sp (operating point, input admittance at the carrier, Z_out of each output, the integral of 4kT·Re(Z) of the differential output as the trim bench takes it, and .noise) and benches/check_transient.sp (k_ED) for each point.
 
 * Schematic netlist: at tt, ss and ff with their supplies, at vbulk 100, 140 and 180 mV, at Cc = Ch = 1, 2 and 8 times the node capacitance, with vbulk held and through the tap stand-in. At commit 830cb0e the check prints a node capacitance of 221.0 fF at tt and 164 mV, and ``make -C sim/node typical`` gives 220.7 fF. The check writes the netlist with the kit's devices and cap_mim_m3_1 and attaches the same well network as the model, at the point's corner and reverse bias.
 * Judged netlist (build/well/envdet.spice): at every corner and bias with vbulk held, at the drawn capacitors. The block's ladder drives vbulk through its gates, so the check sets code 0 and holds vbulk with an ideal source, which overrides it. The ladder-fed block, where the p-well floats at the carrier, is compared by the ladder check (Bulk ladder, Model). The model carries the judged netlist's own well network, wiring capacitance and wire resistance.
@@ -98,6 +100,9 @@ Prediction check
      - 2 %
      - kT/C of the outputs, the model's own hand figure
    * - noise
+     - 10 %
+     - the integral of 4kT·Re(Z) of ngspice's differential output impedance, from 0.1 Hz to 10 kHz
+   * - noise
      - 25 %
      - ngspice .noise, ratio printed
    * - k_ED
@@ -107,7 +112,7 @@ Prediction check
 Results
 ~~~~~~~
 
-``python -m arledsizer check --jobs 5 --rst doc/model_check.rst`` at commit 64b8dc1 ran 63 points in 1 min 32 s on 5 cores. Every ratio is the model's figure over ngspice's.
+``python -m arledsizer check --jobs 6 --rst doc/model_check.rst`` at commit e7f837d ran 63 points in 92 s on 6 cores. Every ratio is the model's figure over ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +131,7 @@ Results
    * - R_in
      - 25 %
      - 0.979 to 1.076
-     - 1.017 to 1.029
+     - 1.015 to 1.026
      - all
    * - bandwidth, each output
      - 15 %
@@ -138,6 +143,11 @@ Results
      - 0.934 to 0.996
      - 0.939 to 0.993
      - 36 of 63
+   * - noise against 4kT·Re(Z)
+     - 10 %
+     - 0.997 to 1.000
+     - 0.999
+     - all
    * - noise against .noise
      - 25 %
      - 1.306 to 3.752
@@ -148,7 +158,7 @@ The k_ED transients were not run on the drawn block, because one transient on th
 
 The two noise comparisons miss for these reasons.
 
-* **Noise against .noise.** ngspice's .noise reads 0.25 to 0.77 of the model's 4kT·Re(Z), lowest at ss and highest at ff. The model's integral follows ngspice's own Z_out, whose bandwidth agrees as the table shows, and .noise on an RC stand-in of the outputs reads 112.2 uV against 112.9 uV of kT/C (recorded at commit 1ce1d0c). The low readings therefore come from BSIM4's channel noise at zero drain bias (tnoimod 1), which falls short of 4kT·g in weak inversion, the more so at ss. The trim bench's noise row reads low for the same reason.
+* **Noise against .noise.** ngspice's .noise reads 0.25 to 0.77 of the model's 4kT·Re(Z), lowest at ss and highest at ff, while the integral of ngspice's own 4kT·Re(Z) agrees with the model within 0.3 %. The kit's nfet cards carry version 4.5, which sends ngspice to its BSIM4v5 code, and that code floors Ids/Vdseff at 1 nS a finger before it divides by it in the holistic channel noise. The chain's 5 um fingers sit at 0.05 (ss) to 0.23 nS (ff), so the channel noise is cut by that ratio. ``make -C sim/noise corners`` shows it on one diode-connected finger in thermal equilibrium: .noise reads 0.0357 (ss), 0.0787 (tt) and 0.1709 (ff) of 4kT·Re(Z), and a single finger of 500 um, whose Ids/Vdseff clears the floor, reads 0.750 to 0.752, the holistic formula's own shortfall at Vds = 0. In equilibrium the physical noise is 4kT·Re(Z), so .noise is not a reference for these devices, and the benches take the integral instead (Benches, Trim bench).
 * **Noise against kT/C.** The band stops at 10 kHz, and the chain's faster sections put up to 6.6 % of the rms noise above it, most at ff. The integral to 100 kHz agrees with kT/C within 0.2 % at tt and 164 mV (recorded at commit 1ce1d0c).
 
 The bandwidth ceiling of the design review (finding 1: N = 5, multiple 8, ss, 164 mV held) is held by tests/test_model.py at 50 and 200 um. The model gives 7.0 and 7.8 Hz and ngspice 7.1 and 8.1 Hz. The bandwidth rises with W instead of staying flat, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise is a listed miss.
@@ -160,7 +170,7 @@ The full table, with the command and the commit that made it:
 Limits
 ~~~~~~
 
-The model holds vdd and vss ideal and leaves out their wires. Through the tap, vbulk's swing drives 29 uA into vdd through its 172 fF of wiring and the deep n-well, and Ch's bottom plates drive 105 uA into vss. With the wires of vdd and vss divided by 100, ngspice reads 1288 kOhm at 100 mV, and the model's 1341 kOhm is 1.04 times that. Held, the same wires take 5 nS. These figures come from ngspice runs on edited copies of the judged netlist through a 35 MOhm tap with the ladder's four gates taken off vbulk, at tt, 0.4 V and gmin 1e-15, and were recorded at commit 8034abd. The ladder check's R_in miss at tt and ff has part of its cause here (Bulk ladder, Model).
+Without the supply pieces of the Network section, the model read the floating p-well's R_in about 13 % high, because vbulk's swing drives about 29 uA into vdd through its wiring and Ch's bottom plates drive about 105 uA into vss (recorded at commit 8034abd). With them, the floating p-well's R_in at 100 mV reads 1.035 to 1.051 times ngspice's (``make -C sim/feed corners`` at commit 84a568f), and what is left comes from the held R_in, which reads 1.014 to 1.025 times ngspice's there and enters a floating p-well's R_in about twice.
 
 At vbulk 0 V no junction current flows and every chain node sits at 0 V, so every device sits on the tables' step at 0 V, and ngspice puts each finger on the side that Magic's naming of its drain and source gives. Between the judged netlist and the same netlist with a body node a finger (``python -m arledsizer.well insert --per-finger``), ngspice's R_in moves by 4 % and C_in by 2.4 % at 0 V, against 0.2 % and 0 at 100 mV. On the schematic netlist through the tap the model reads 3456 kOhm on the 0 V side of the step and 2039 kOhm on the 1 uV side, against ngspice's 2430 kOhm. At vbulk 1 mV the schematic netlist holds at 0.97 held and 1.03 through the tap. These figures were recorded at commit 8034abd. Points should be taken at 1 mV and above.
 

@@ -53,6 +53,13 @@ The two outer columns have more p-well edge and area, so their Cpt is 29.81 fF a
 
 One body node a finger makes transients about 15 times slower (Design review, finding 14), which is why the fingers of a device share one. The shared node also spreads the body current evenly over the diffusion, as the drawn device does, whereas Magic hands two fingers of each device a second half of a shared diffusion (as = 1.45 um² against 0.725 um²), so that per finger those two carry more body current through resistors of equal value. ``python -m arledsizer.well insert --per-finger`` writes the per-finger netlist for comparison. The two were compared on the 60 um block only (Design review, Earlier states), and not on the drawn block.
 
+Ladder islands
+--------------
+
+Each device of the bulk ladder's stack sits in a p-well island of its own with its body on its source, inside one deep n-well on vdd (Bulk ladder). The network adds one capacitor ``Cisl_k`` an island, from island k's net (vss for k = 0, x_ladder_t[k] above it) to vdd, with the same junction formula at ss and the island's least reverse bias, which is its unloaded tap at the ss supply, 0.36·(34 - k)/34 V. The islands come from the GDS as the deep n-well pieces less the n-well outside the detector's p-well, ordered as layout/ladder.tcl places the stack (columns from the left, down and up in turn), or from the ladder's sizes in the parameter file, each (fingers·(L + 0.29) + 1.67) um by (W/fingers + 1.79) um. Both give 34 islands of 140.1 um² and 54.84 um of edge on the drawn block, and 77.2 to 89.2 fF, 2.81 pF in all. A layout whose columns break that order, a netlist that lacks a tap net or has a tap with no island, and a judged netlist without every ``Cisl_k`` are refused. ``--no-islands`` serves a netlist without the ladder.
+
+The islands' reverse current is not in the judged netlist. signoff refuses the kit's pw2dn diode without rs there, because the schematic has no such device, and a resistor, because it joins the taps to vdd. The current is about 51 fA in all at 27 °C, and ``arledsizer.islands`` gives it to the ladder model from the kit's saturation currents.
+
 Commands
 --------
 

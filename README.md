@@ -72,12 +72,13 @@ Every row of the specification that has a bench holds at every corner and sample
 | arledsizer/params.py | the layout parameter file, read as the layout script reads it, the one source of the drawn sizes |
 | arledsizer/kit.py | kit data: flavours, corners and their supplies, model bins, junction strips and the MiM capacitor |
 | arledsizer/tables.py | device tables (`make tables`) |
-| arledsizer/switch.py | the switch table of the ladder's gates and inverters |
+| arledsizer/switch.py | the switch table of the ladder's gates and inverters, with the gates' capacitances |
 | arledsizer/topology.py | the chain's devices, nets and nodes |
 | arledsizer/assembly.py | the dc system and the small-signal matrices |
 | arledsizer/model.py | the point (sizes apart from bench conditions), the prediction and the analyses |
-| arledsizer/well.py | the well network and its command (`python -m arledsizer.well` with `network`, `insert` or `check`) |
-| arledsizer/extraction.py | what the model takes from a judged netlist: its wiring capacitance and its wire resistance |
+| arledsizer/well.py | the well network and the ladder's island junctions, and its command (`python -m arledsizer.well` with `network`, `insert` or `check`) |
+| arledsizer/islands.py | the reverse current of the ladder's p-well islands, which the judged netlist cannot hold |
+| arledsizer/extraction.py | what the model takes from a judged netlist: its wiring capacitance, its wire resistance, the supplies' pieces and the wiring of the ladder's gate tree |
 | arledsizer/check.py | the prediction check (`python -m arledsizer check`) |
 | arledsizer/ladder.py | the ladder model and the ladder check (`python -m arledsizer ladder`) |
 | arledsizer/report.py | the reStructuredText tables and the commit line of generated documents |
@@ -87,11 +88,13 @@ Every row of the specification that has a bench holds at every corner and sample
 | xschem/ | schematics |
 | layout/ | the Magic scripts (detector and ladder) and their parameter file |
 | signoff/ | envdet.toml, the locked limits, pending |
-| benches/ | every ngspice deck: trim.sp and ladder.sp, which signoff runs, and check.sp and check_transient.sp, the prediction check's templates (the code levels are set in one place) |
+| benches/ | every ngspice deck: trim.sp and ladder.sp, which signoff runs, admittance.sp, which the ladder check runs, and check.sp and check_transient.sp, the prediction check's templates; codes.ctl sets the code levels and noise.ctl takes the noise integral for all of them |
+| sim/feed | the ladder's output admittance and the floating p-well's R_in at the carrier, model against ngspice (targets `typical` and `corners`) |
 | sim/fingers | finger width at W = 60 um (targets `typical`, `sweep` and `table`) |
 | sim/ladder | the ladder's size (targets `typical` and `sweep`) |
 | sim/model | the model's speed against ngspice (targets `typical` and `speed`) |
 | sim/node | capacitance of a middle node (target `typical` only) |
+| sim/noise | ngspice's .noise against 4kT·Re(Z) of one finger in thermal equilibrium (targets `typical` and `corners`) |
 | sim/pw2dn | the kit's p-well to deep n-well diode (targets `typical` and `cause`) |
 | sim/well | R_in against a body resistance on every finger (targets `typical` and `spread`) |
 | tests/ | pytest, cases/, faults/ |

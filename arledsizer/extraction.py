@@ -72,16 +72,7 @@ def supply_network(text, pieces):
         kept = sorted(piece for piece in pieces if spice.base_net(piece) == net)
         if not kept:
             continue
-        resistors = meshes.get(net, [])
-        names = sorted({name for a, b, _ in resistors for name in (a, b)} | set(kept) | {net})
-        index = {name: k for k, name in enumerate(names)}
-        laplacian = np.zeros((len(names), len(names)))
-        for a, b, ohms in resistors:
-            i, j = index[a], index[b]
-            conductance = 1 / max(ohms, 1e-6)
-            laplacian[[i, j], [i, j]] += conductance
-            laplacian[i, j] -= conductance
-            laplacian[j, i] -= conductance
+        names, index, laplacian = _mesh(meshes.get(net, []), set(kept) | {net})
         keep = [index[piece] for piece in kept]
         rest = [k for k in range(len(names)) if k not in keep and k != index[net]]
         inner = laplacian[np.ix_(rest, rest)]
@@ -176,8 +167,9 @@ def wire_resistance(text):
     return found
 
 
-def _spread(net, resistors, sources, sinks):
-    names = sorted({piece for a, b, _ in resistors for piece in (a, b)} | set(sources) | set(sinks))
+def _mesh(resistors, pieces):
+    """Names, their index and the conductance Laplacian of a net's resistors and of further pieces."""
+    names = sorted({piece for a, b, _ in resistors for piece in (a, b)} | set(pieces))
     index = {name: k for k, name in enumerate(names)}
     laplacian = np.zeros((len(names), len(names)))
     for a, b, ohms in resistors:
@@ -186,6 +178,11 @@ def _spread(net, resistors, sources, sinks):
         laplacian[[i, j], [i, j]] += conductance
         laplacian[i, j] -= conductance
         laplacian[j, i] -= conductance
+    return names, index, laplacian
+
+
+def _spread(net, resistors, sources, sinks):
+    names, index, laplacian = _mesh(resistors, set(sources) | set(sinks))
     # sources joined into one, held at 0 V
     held = sorted({index[name] for name in sources})
     free = [k for k in range(len(names)) if k not in held]

@@ -70,3 +70,14 @@ def run_bench(bench, case, folder, params):
     if result.returncode or re.search(r"(?mi)^\s*error|singular matrix|failed", log):
         raise RuntimeError(log[-3000:])
     return log
+
+
+def refused(result, *words):
+    """A command that ended with status 2 and one line on stderr naming every word."""
+    lines = result.stderr.strip().splitlines()
+    return result.returncode == 2 and len(lines) == 1 and all(word in lines[0] for word in words)
+
+
+def well_command(*args):
+    return subprocess.run([sys.executable, "-m", "arledsizer.well", *map(str, args)], capture_output=True,
+                          text=True, cwd=ROOT, timeout=120)

@@ -1,26 +1,15 @@
 import subprocess
-import sys
 
 import klayout.db as db
 import numpy as np
 import pytest
 
 from arledsizer import islands, kit, ladder, tables, well
-from conftest import CASES, ROOT, draw
+from conftest import CASES, ROOT, draw, refused, well_command
 
 PARAMS = CASES / "well_params.tcl"
 EXTRACTED = CASES / "islands_extracted.spice"
 MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
-
-
-def run(*args):
-    return subprocess.run([sys.executable, "-m", "arledsizer.well", *map(str, args)], capture_output=True,
-                          text=True, cwd=ROOT, timeout=120)
-
-
-def refused(result, *words):
-    lines = result.stderr.strip().splitlines()
-    return result.returncode == 2 and len(lines) == 1 and all(word in lines[0] for word in words)
 
 
 def ladder_islands():
@@ -89,7 +78,7 @@ def test_gds_with_no_islands_is_refused(small_gds, tmp_path):
     layout.write(str(filled))
     with pytest.raises(well.WellError, match="no p-well island of the ladder"):
         well.from_gds(filled)
-    result = run("insert", EXTRACTED, "--gds", filled, "--out", tmp_path / "judged.spice")
+    result = well_command("insert", EXTRACTED, "--gds", filled, "--out", tmp_path / "judged.spice")
     assert refused(result, str(filled), "no p-well island of the ladder")
 
 
@@ -110,7 +99,7 @@ def test_stack_out_of_order_is_refused():
 
 def test_insertion_adds_one_junction_an_island(tmp_path):
     out = tmp_path / "judged.spice"
-    result = run("insert", EXTRACTED, "--params", PARAMS, "--out", out)
+    result = well_command("insert", EXTRACTED, "--params", PARAMS, "--out", out)
     assert result.returncode == 0, result.stderr
     assert "8 nfet bodies moved onto 4 body nodes, 32 elements added" in result.stdout
     junctions = {line.split()[0]: line.split() for line in out.read_text().splitlines() if line.startswith("Cisl_")}
@@ -121,13 +110,13 @@ def test_insertion_adds_one_junction_an_island(tmp_path):
     # 4.631e-16 * 75.71 * 1.4212^-0.33982 + 4.5329e-16 * 35.88 * 1.4628^-0.23357
     hand = 3.1113e-14 + 1.4882e-14
     assert float(junctions["Cisl_5"][3]) == pytest.approx(hand, rel=0.05)
-    assert run("check", out, "--params", PARAMS).returncode == 0
+    assert well_command("check", out, "--params", PARAMS).returncode == 0
 
 
 def test_gds_insertion_matches_the_parameter_file(small_gds, tmp_path):
     from_gds, from_params = tmp_path / "gds.spice", tmp_path / "params.spice"
-    assert run("insert", EXTRACTED, "--gds", small_gds, "--out", from_gds).returncode == 0
-    assert run("insert", EXTRACTED, "--params", PARAMS, "--out", from_params).returncode == 0
+    assert well_command("insert", EXTRACTED, "--gds", small_gds, "--out", from_gds).returncode == 0
+    assert well_command("insert", EXTRACTED, "--params", PARAMS, "--out", from_params).returncode == 0
 
     def values(path):
         return {line.split()[0]: float(line.split()[3]) for line in path.read_text().splitlines()
@@ -143,7 +132,7 @@ def test_netlist_without_a_tap_net_is_refused(tmp_path):
     cut = tmp_path / "cut.spice"
     cut.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines()
                              if "x_ladder_t[7]" not in line) + "\n")
-    result = run("insert", cut, "--params", PARAMS, "--out", tmp_path / "judged.spice")
+    result = well_command("insert", cut, "--params", PARAMS, "--out", tmp_path / "judged.spice")
     assert refused(result, "cut.spice", "no net x_ladder_t[7]", "island 7 of 16")
     assert not (tmp_path / "judged.spice").exists()
     with pytest.raises(well.WellError, match=r"no net x_ladder_t\[7\]"):
@@ -154,16 +143,16 @@ def test_netlist_with_a_tap_beyond_the_islands_is_refused(tmp_path):
     extra = tmp_path / "extra.spice"
     extra.write_text(EXTRACTED.read_text().replace("X27 vdd vdd x_ladder_t[15]",
                                                    "X27 vdd vdd x_ladder_t[16]"))
-    result = run("insert", extra, "--params", PARAMS, "--out", tmp_path / "judged.spice")
+    result = well_command("insert", extra, "--params", PARAMS, "--out", tmp_path / "judged.spice")
     assert refused(result, "net x_ladder_t[16] has no island among the 16")
 
 
 def test_judged_netlist_short_of_a_junction_fails(tmp_path):
     out = tmp_path / "judged.spice"
-    assert run("insert", EXTRACTED, "--params", PARAMS, "--out", out).returncode == 0
+    assert well_command("insert", EXTRACTED, "--params", PARAMS, "--out", out).returncode == 0
     cut = tmp_path / "cut.spice"
     cut.write_text("\n".join(line for line in out.read_text().splitlines() if not line.startswith("Cisl_3 ")) + "\n")
-    result = run("check", cut, "--params", PARAMS)
+    result = well_command("check", cut, "--params", PARAMS)
     assert refused(result, "15 island junctions for 16 drawn islands", "none for x_ladder_t[3]")
 
 

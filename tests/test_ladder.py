@@ -349,9 +349,9 @@ def test_feed_at_baseband_is_four_on_gates_in_series(gates):
 
 @pytest.mark.parametrize("toward_tap", [True, False])
 def test_feed_matches_a_hand_network_of_the_path(gates, toward_tap):
-    """Code 6 at 109 MHz: the nodal matrix of vbulk, m2, m1 and m0 solved by hand, each on gate its
-    conductance and capacitance matrix with its higher end toward the tap or toward vbulk, an off gate
-    and the wiring at every node, the tap held."""
+    """Code 6 at 109 MHz: the nodal matrix of vbulk, m2, m1 and m0 written out node by node and solved,
+    each on gate its conductance and capacitance matrix with its higher end toward the tap or toward
+    vbulk, an off gate and the wiring at every node, the tap held."""
     omega = 2 * np.pi * 109e6
     g = gates.conductance("tt", 27.0, 0.4, 0.08)
     caps = gates.capacitances("tt", 27.0, 0.4, 0.08)

@@ -1,24 +1,11 @@
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
 from arledsizer import well
 from arledsizer.params import ParamsError
-from conftest import CASES, ROOT, draw
+from conftest import CASES, ROOT, draw, refused, well_command
 
 PARAMS = CASES / "well_params.tcl"
-
-
-def run(*args):
-    return subprocess.run([sys.executable, "-m", "arledsizer.well", *map(str, args)], capture_output=True,
-                          text=True, cwd=ROOT, timeout=120)
-
-
-def refused(result, *words):
-    lines = result.stderr.strip().splitlines()
-    return result.returncode == 2 and len(lines) == 1 and all(word in lines[0] for word in words)
 
 
 # junction
@@ -88,7 +75,7 @@ def test_garbled_parameter_file_is_refused(tmp_path, lines, words):
 
 
 def test_missing_parameter_file_is_refused(tmp_path):
-    result = run("network", "--params", tmp_path / "absent.tcl")
+    result = well_command("network", "--params", tmp_path / "absent.tcl")
     assert refused(result, "absent.tcl", "not found")
 
 
@@ -133,13 +120,13 @@ def without_layer(gds, target, number, datatype):
 @pytest.mark.parametrize("layer, number, datatype", [("dnwell", 64, 18), ("tap", 65, 44)])
 def test_gds_without_a_layer_is_refused(small_gds, tmp_path, layer, number, datatype):
     gds = without_layer(small_gds, tmp_path / "cut.gds", number, datatype)
-    result = run("insert", CASES / "well_extracted.spice", "--gds", gds, "--out", tmp_path / "judged.spice")
+    result = well_command("insert", CASES / "well_extracted.spice", "--gds", gds, "--out", tmp_path / "judged.spice")
     assert refused(result, str(gds), f"layer {layer} ({number}/{datatype}) is missing")
     assert not (tmp_path / "judged.spice").exists()
 
 
 def test_missing_gds_is_refused(tmp_path):
-    result = run("network", "--gds", tmp_path / "absent.gds")
+    result = well_command("network", "--gds", tmp_path / "absent.gds")
     assert refused(result, "absent.gds", "no such GDS")
 
 
@@ -147,7 +134,7 @@ def test_missing_gds_is_refused(tmp_path):
 
 def test_insertion_moves_every_body_and_prints_the_count(small_gds, tmp_path):
     out = tmp_path / "judged.spice"
-    result = run("insert", CASES / "well_extracted.spice", "--gds", small_gds, "--out", out, "--no-islands")
+    result = well_command("insert", CASES / "well_extracted.spice", "--gds", small_gds, "--out", out, "--no-islands")
     assert result.returncode == 0, result.stderr
     assert "8 nfet bodies moved onto 4 body nodes, 16 elements added" in result.stdout
     lines = out.read_text().splitlines()
@@ -160,23 +147,23 @@ def test_insertion_moves_every_body_and_prints_the_count(small_gds, tmp_path):
     assert all(name.startswith("pw_") and len(nets) == 1 for name, nets in bodies.items())
     assert sum(line.startswith(("Rpw_", "Cpw_", "Cpt_", "Rdnw_")) for line in lines) == 16
     assert lines[-1] == ".ends"
-    assert run("check", out, "--gds", small_gds, "--no-islands").returncode == 0
+    assert well_command("check", out, "--gds", small_gds, "--no-islands").returncode == 0
 
 
 def test_insertion_leaves_the_ladder_nfets_alone(small_gds, tmp_path):
     out = tmp_path / "judged.spice"
-    result = run("insert", CASES / "well_ladder.spice", "--gds", small_gds, "--out", out, "--no-islands")
+    result = well_command("insert", CASES / "well_ladder.spice", "--gds", small_gds, "--out", out, "--no-islands")
     assert result.returncode == 0, result.stderr
     assert "8 nfet bodies moved onto 4 body nodes" in result.stdout
     lines = out.read_text().splitlines()
     assert "X12 vdd vdd t1 t1 sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5" in lines
     assert "X13 t1 code3 vbulk vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1" in lines
-    assert run("check", out, "--gds", small_gds, "--no-islands").returncode == 0
+    assert well_command("check", out, "--gds", small_gds, "--no-islands").returncode == 0
 
 
 def test_per_finger_insertion_gives_every_finger_a_node(tmp_path):
     out = tmp_path / "judged.spice"
-    result = run("insert", CASES / "well_extracted.spice", "--params", PARAMS, "--out", out, "--per-finger",
+    result = well_command("insert", CASES / "well_extracted.spice", "--params", PARAMS, "--out", out, "--per-finger",
                  "--no-islands")
     assert result.returncode == 0, result.stderr
     assert "8 nfet bodies moved onto 8 body nodes" in result.stdout
@@ -189,7 +176,7 @@ def test_per_finger_insertion_gives_every_finger_a_node(tmp_path):
     ("absent.spice", ["absent.spice", "no such netlist"]),
 ])
 def test_bad_netlist_is_refused(tmp_path, case, words):
-    result = run("insert", CASES / case, "--params", PARAMS, "--out", tmp_path / "judged.spice")
+    result = well_command("insert", CASES / case, "--params", PARAMS, "--out", tmp_path / "judged.spice")
     assert refused(result, *words), result.stderr
     assert not (tmp_path / "judged.spice").exists()
 
@@ -198,7 +185,7 @@ def test_netlist_with_a_finger_less_than_drawn_is_refused(tmp_path):
     path = tmp_path / "short.spice"
     path.write_text("\n".join(line for line in (CASES / "well_extracted.spice").read_text().splitlines()
                               if not line.startswith("X5 ")) + "\n")
-    result = run("insert", path, "--params", PARAMS, "--out", tmp_path / "judged.spice")
+    result = well_command("insert", path, "--params", PARAMS, "--out", tmp_path / "judged.spice")
     assert refused(result, "envdet_dn1_left has 1 fingers in the netlist, 2 drawn")
 
 
@@ -207,7 +194,7 @@ def test_netlist_with_a_finger_less_than_drawn_is_refused(tmp_path):
 def test_build_writes_a_body_resistor_for_every_device(built):
     judged = (built / "build" / "well" / "envdet.spice").read_text()
     assert sum(line.startswith("Rpw_") for line in judged.splitlines()) == 12
-    result = run("check", built / "build" / "well" / "envdet.spice", "--gds", built / "build" / "gds" / "envdet.gds")
+    result = well_command("check", built / "build" / "well" / "envdet.spice", "--gds", built / "build" / "gds" / "envdet.gds")
     assert result.returncode == 0, result.stderr
     assert "12 body resistors for 12 devices" in result.stdout
 
@@ -217,7 +204,7 @@ def test_judged_netlist_short_of_a_body_resistor_fails(built, tmp_path, drop):
     text = (built / "build" / "well" / "envdet.spice").read_text()
     cut = tmp_path / "cut.spice"
     cut.write_text("\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n")
-    result = run("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
+    result = well_command("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
     assert refused(result, "11 body resistors for 12 drawn devices", drop.strip()[4:])
 
 
@@ -229,7 +216,7 @@ def test_judged_netlist_with_a_body_off_the_network_fails(built, tmp_path):
     lines[first] = " ".join(words)
     cut = tmp_path / "cut.spice"
     cut.write_text("\n".join(lines) + "\n")
-    result = run("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
+    result = well_command("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
     assert refused(result, "1 nfets with their body off the well network")
 
 
@@ -239,5 +226,5 @@ def test_judged_netlist_with_a_garbled_device_line_fails(built, tmp_path):
     lines[first] = " ".join(lines[first].split()[:2] + ["sky130_fd_pr__nfet_01v8_lvt"])
     cut = tmp_path / "cut.spice"
     cut.write_text("\n".join(lines) + "\n")
-    result = run("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
+    result = well_command("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
     assert refused(result, "cut.spice", "garbled device line")

@@ -92,7 +92,7 @@ Findings of the first review
      - The CI budget holds only if runs spread over the cores.
      - moderate
      - The code search bisects, and a whole signoff run is timed on two cores.
-     - the trim bench bisects (code 15, then four codes), tests a code of the bisection by two points an output, sweeps in full only the printed bandwidths and runs under KLU, which took a trim run to 0.48 of its time on average (Benches, Trim bench); a whole signoff run is timed on two cores before and after (README, Results)
+     - the trim bench bisects (code 15, then four codes), tests a code of the bisection by two points an output, sweeps in full only the printed bandwidths and runs under KLU, which took a trim run to 0.48 of its time on average (Benches, Trim bench); a whole signoff run on two cores went from 2173 s at commit 964f4a5 to 1280 s at commit 3232d88 (README, Results), which leaves room in the 60 minutes of CI for the conversion bench, which the Design review of the envdet plan budgets at about 14 minutes on two cores
      - open until every bench is in
 
 Cases of the second review

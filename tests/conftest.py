@@ -49,6 +49,15 @@ def tree(tmp_path):
 
 
 @pytest.fixture(scope="session")
+def small_gds(tmp_path_factory):
+    """The layout of tests/cases/well_params.tcl, a one-stage detector with a small ladder."""
+    out = tmp_path_factory.mktemp("small")
+    result = draw(CASES / "well_params.tcl", out)
+    assert result.returncode == 0, result.stderr[-2000:]
+    return out / "envdet.gds"
+
+
+@pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """A tree with the schematic netlist, the layout and the judged netlist built from source."""
     copy = copy_tree(tmp_path_factory.mktemp("built"))

@@ -17,14 +17,6 @@ def ladder_islands():
     return well.ladder_islands(drawn.devices, drawn.width, drawn.length, drawn.fingers)
 
 
-@pytest.fixture(scope="module")
-def small_gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("small")
-    result = draw(PARAMS, out)
-    assert result.returncode == 0, result.stderr[-2000:]
-    return out / "envdet.gds"
-
-
 # geometry
 
 @pytest.mark.parametrize("lines", [

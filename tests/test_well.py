@@ -100,14 +100,6 @@ def test_gds_and_parameter_file_give_the_same_network(params, tmp_path, lines):
         assert element.value == pytest.approx(planned[name].value, rel=0.05), name
 
 
-@pytest.fixture(scope="module")
-def small_gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("small")
-    result = draw(PARAMS, out)
-    assert result.returncode == 0, result.stderr[-2000:]
-    return out / "envdet.gds"
-
-
 def without_layer(gds, target, number, datatype):
     layout = db.Layout()
     layout.read(str(gds))

@@ -56,7 +56,8 @@ def test_nyquist_figure_matches_the_operating_point(typical):
     # the op's gbd holds ngspice's 1 pS gmin, which is also inside Re(Z)
     conductance = figures["narrow_gds"] + figures["narrow_gm"] + figures["narrow_gbd"]
     hand = 4 * BOLTZMANN * (figures["temperature"] + 273.15) / conductance
-    assert figures["narrow_nyquist"] == pytest.approx(hand, rel=0.02)
+    # the drain junction is 1.3 % of the node's conductance at tt, so the bound tells whether it was counted
+    assert figures["narrow_nyquist"] == pytest.approx(hand, rel=0.005)
 
 
 def test_missing_or_garbled_figure_fails(typical, tmp_path):

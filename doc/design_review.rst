@@ -199,7 +199,7 @@ Review of the ladder feed and the noise figure
    * - 21
      - At the carrier the ladder loads vbulk through its first gate, not through its Thevenin resistance, so the model read R_in 1.30 times ngspice's at tt and 1.48 times at ff at code 0.
      - serious
-     - The model feeds vbulk at the carrier through the ladder's output admittance: four on gates in series down to the tap, which the stack's capacitance holds, with an off gate and the tree's wiring at every node (Bulk ladder, Model). BSIM4's charges of an on gate at Vds = 0 depend on which end is higher (5.8 fF at the high end and 1.9 fF at the low end at tt and 100 mV), so the switch table holds the capacitance matrix with one end a microvolt above the other, and the model orients the gates by the p-well's current. The gates' diffusions are drawn as in the layout.
+     - The model feeds vbulk at the carrier through the ladder's output admittance: four on gates in series down to the tap, which the stack's capacitance holds, with an off gate and the tree's wiring at every node (Bulk ladder, Model). BSIM4's charges of an on gate at Vds = 0 depend on which end is higher (6.9 fF at the high end and 3.0 fF at the low end at tt and 100 mV, in the switch table of commit 3232d88), so the switch table holds the capacitance matrix with one end a microvolt above the other, and the model orients the gates by the p-well's current. The gates' diffusions are drawn as in the layout.
      - tests/test_ladder.py: four gates in series at baseband against a hand figure, the admittance against a hand nodal solution and against ngspice on the kit's gates within 5 % in both orientations, a code or a channel off the table refused; ``make -C sim/feed typical``; the ladder check's R_in at the trimmed code and code 15
      - fixed
    * - 22

@@ -121,7 +121,7 @@ Model
 
 ``arledsizer.ladder`` predicts vbulk and the supply current at every code and corner. Each stack device is the table's unit of nfet_01v8_lvt at the ladder's L and finger width with its body on its source, times the finger count (tests/test_ladder.py holds one device against the kit within 3 %). The detector's p-well current against vbulk comes from the detector model's operating point with vbulk held, at the corner's supply. For each code the model solves the stack with that load drawn from the selected tap and each island's reverse current entering at its own tap, and the four gates in series between the tap and vbulk. The gates' on conductance and the inverters' supply current come from a switch table (data/tables/switch.npz, built by ``python -m arledsizer.switch`` as part of ``make tables``) over channel voltage and supply at every corner and temperature. The bandwidth at each code then comes from the detector model with vbulk fed through the ladder's Thevenin resistance at that code, and the trimmed code is the lowest code whose bandwidth reaches 33.3 Hz, or 15 where none does.
 
-At the carrier the ladder's output is not its Thevenin resistance. The stack's own capacitance holds the selected tap, and the path to it is four on gates in series, each with its channel capacitance, and the node between two gates also carries the junctions of an off gate and the tree's wiring (7 to 11 fF a net on the drawn block). Each gate's admittance is tens of kOhm of reactance against several hundred kOhm of channel at tt and code 0, so vbulk sees mostly the first gate's channel into a grounded node: about 2.3 uS at tt and code 0, where the Thevenin resistance of 1.8 MOhm gives 0.56 uS. The model therefore feeds vbulk at the carrier through the ladder's output admittance (``ladder.feed``), which it builds from the switch table's capacitance matrix of an on gate, the off gate's capacitance at one end and the tree's wiring from the judged netlist. BSIM4's charges at Vds = 0 are far from symmetric: at tt and 100 mV an on gate presents 5.8 fF at its higher end and 1.9 fF at its lower end. The p-well's current makes the tap's end of every gate the higher one, so the switch table holds the matrix with one end a microvolt above the other, and the model orients each gate by the sign of the p-well's load. The gates' diffusions are drawn as the layout draws them, because their junctions give about 40 % of the ladder's capacitance at vbulk at code 15.
+At the carrier the ladder's output is not its Thevenin resistance. The stack's own capacitance holds the selected tap, and the path to it is four on gates in series, each with its channel capacitance, and the node between two gates also carries the junctions of an off gate and the tree's wiring (7 to 11 fF a net on the drawn block). Each gate's admittance is tens of kOhm of reactance against several hundred kOhm of channel at tt and code 0, so vbulk sees mostly the first gate's channel into a grounded node: about 2.3 uS at tt and code 0, where the Thevenin resistance of 1.8 MOhm gives 0.56 uS. The model therefore feeds vbulk at the carrier through the ladder's output admittance (``ladder.feed``), which it builds from the switch table's capacitance matrix of an on gate, the off gate's capacitance at one end and the tree's wiring from the judged netlist. BSIM4's charges at Vds = 0 are far from symmetric: at tt and 100 mV an on gate presents 6.9 fF at its higher end and 3.0 fF at its lower end (the switch table of commit 3232d88). The p-well's current makes the tap's end of every gate the higher one, so the switch table holds the matrix with one end a microvolt above the other, and the model orients each gate by the sign of the p-well's load. The gates' diffusions are drawn as the layout draws them, because their junctions give about 40 % of the ladder's capacitance at vbulk at code 15.
 
 ``python -m arledsizer ladder`` prints the code table, the trimmed code and the ladder rows a corner. On a judged netlist it carries that netlist's wiring capacitance, wire resistance and supply pieces, as the prediction check does, with one instance a finger and ngspice's gmin at 1e-15 S as in the benches. ``--check`` runs the ladder and trim benches and benches/admittance.sp, which reads R_in and C_in at every code, on the judged netlist at each corner with the nominal devices and compares:
 

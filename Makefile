@@ -8,7 +8,7 @@ PARAMS = layout/envdet_params.tcl
 JOBS ?= $(shell nproc)
 FINGERS ?= 12
 
-.PHONY: all netlist layout well signoff tables check ladder test setup clean
+.PHONY: all netlist layout well signoff tables check ladder knobs test setup clean
 
 all: netlist layout well
 
@@ -58,6 +58,10 @@ check: netlist layout well | $(VENV)/bin/python
 # the ladder model against the ladder and trim benches on the judged netlist
 ladder: netlist layout well | $(VENV)/bin/python
 	$(VENV)/bin/python -m arledsizer ladder --check --jobs $(JOBS) --rst doc/ladder_check.rst
+
+# the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob
+knobs: netlist layout well | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer knobs --jobs $(JOBS) --rst doc/knobs.rst
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

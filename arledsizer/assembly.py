@@ -40,16 +40,24 @@ class Assembly:
     def state(self, x):
         """Every device's table entry and its drain and source junctions at a dc vector."""
         drain, source = self.topology.terminals(x)
-        vbulk = self.vbulk(x)
-        unit = self.unit.evaluate(drain - source, vbulk - source)
-        return unit, self.junction(vbulk - drain, "d"), self.junction(vbulk - source, "s")
+        return self.state_at(drain, source, self.vbulk(x))
+
+    def state_at(self, drain, source, body):
+        """The same at given terminal voltages, of any shape that broadcasts over the devices."""
+        drain, source, body = np.broadcast_arrays(drain, source, body)
+        unit = self.unit.evaluate(drain - source, body - source)
+        return unit, self.junction(body - drain, "d"), self.junction(body - source, "s")
 
     # dc
 
     def device_currents(self, x):
         """Terminal currents (into d, s, body) and their Jacobian entries for every device."""
         drain, source = self.topology.terminals(x)
-        vbulk = self.vbulk(x)
+        return self.currents(drain, source, self.vbulk(x))
+
+    def currents(self, drain, source, vbulk):
+        """The same at given terminal voltages, of any shape that broadcasts over the devices."""
+        drain, source, vbulk = np.broadcast_arrays(drain, source, vbulk)
         v, u = drain - source, vbulk - source
         unit = self.unit.evaluate(v, u)
         n = self.fingers
@@ -67,11 +75,12 @@ class Assembly:
         jac["s"] = -(jac["d"] + jac["b"])
         return {"d": i_d, "s": i_s, "b": i_b}, jac, (v, u)
 
-    def dc_system(self, x):
-        """KCL residual and Jacobian of the dc nodes, and the dc node index."""
+    def dc_system(self, x, found=None):
+        """KCL residual and Jacobian of the dc nodes, and the dc node index; found gives the devices'
+        currents and Jacobian entries in place of those at x."""
         topology, conditions = self.topology, self.conditions
         where = {net: k for k, net in enumerate(topology.dc_nodes)}
-        currents, jac, _ = self.device_currents(x)
+        currents, jac, _ = found or self.device_currents(x)
         residual = np.zeros(len(where))
         matrix = np.zeros((len(where), len(where)))
         for k, (_, drain, source) in enumerate(topology.devices):
@@ -90,8 +99,9 @@ class Assembly:
 
     # small signal
 
-    def matrices(self, x):
-        """G and C over the small-signal nodes and rf, which is the last row and column."""
+    def matrices(self, x, state=None):
+        """G and C over the small-signal nodes and rf, which is the last row and column; state gives
+        the devices' table entries and junctions in place of those at x."""
         topology, conditions = self.topology, self.conditions
         size = len(topology.nodes)
         g, c = np.zeros((size + 1, size + 1)), np.zeros((size + 1, size + 1))
@@ -103,7 +113,7 @@ class Assembly:
                     matrix[index[p], index[q]] += sign * value
 
         n = self.fingers
-        unit, jd, js = self.state(x)
+        unit, jd, js = state or self.state(x)
         for k, (name, d, s) in enumerate(topology.devices):
             body = f"bi_{name}"
             d, s = topology.terminal[d], topology.terminal[s]

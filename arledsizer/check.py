@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import extraction, kit, model, params, report, spice, tables, well
+from . import block, drive, extraction, kit, model, params, report, spice, switch, tables, well
 
 # model against ngspice, relative
 TOLERANCE = {"cin": 0.10, "rin": 0.25, "bandwidth": 0.15, "ktc": 0.02, "integral": 0.10, "noise": 0.25,
@@ -132,6 +132,20 @@ def simulate_ked(point, folder, dut, seconds):
             "ked_settle": fine["ked"] / fine["ked_earlier"] - 1}
 
 
+BLOCK_CAPTION = ("The drawn block through its ladder at the trimmed code, the model alone, driven at the peak that "
+                 f"{drive.POWER_DBM:g} dBm at the matched port gives through A_V at tt (Q = {drive.COIL_Q:g}); the "
+                 "ratio is 1 + smaller / larger branch and the objective A_V^2 k_ED / noise x 1e-9:")
+BLOCK_HEADER = ("corner", "code", "vbulk (mV)", "R_in (kOhm)", "C_in (pF)", "A_V (dB)", "peak (mV)", "branches (/V)",
+                "ratio", "k_ED (/V)", "noise (uV)", "objective")
+
+
+def block_cells(corner):
+    p, b = corner.prediction, corner.prediction.branches
+    return (corner.corner, str(corner.code), f"{1e3 * corner.vbulk:.1f}", f"{p.rin / 1e3:.0f}", f"{p.cin * 1e12:.4f}",
+            f"{drive.decibels(p.av):.2f}", f"{1e3 * b.peak:.3f}", f"{b.upper:.3f} / {b.lower:.3f}", f"{b.ratio:.3f}",
+            f"{b.ked:.3f}", f"{p.noise * 1e6:.1f}", f"{p.objective:.4g}")
+
+
 def rows(prediction, figures):
     """(figure, model, ngspice, tolerance, held) for one point."""
     out = [("C_in (pF)", prediction.cin * 1e12, figures["cin"] * 1e12, TOLERANCE["cin"]),
@@ -167,7 +181,7 @@ def points(base, table, corners, biases, multiples, feeds):
                 for feed in feeds:
                     point = base.sized(cc=kit.mim(side, side), ch=kit.mim(side, side)).at(
                         corner=corner, vbulk=bias, tap=None if feed == "held" else TAP_RESISTANCE,
-                        vdd=kit.SUPPLY[corner])
+                        vdd=kit.SUPPLY[corner], peak=TRANSIENT_PEAK)
                     found.append((f"schematic m{multiple:g} {corner} {1e3 * bias:.0f}mV {feed}", point))
     return found, unit
 
@@ -200,7 +214,7 @@ def cases(base, table, params_file, extracted, netlists, corners, biases, multip
         for corner in corners:
             for bias in biases:
                 for feed in feeds:
-                    point = base.at(corner=corner, vbulk=bias, vdd=kit.SUPPLY[corner],
+                    point = base.at(corner=corner, vbulk=bias, vdd=kit.SUPPLY[corner], peak=TRANSIENT_PEAK,
                                     tap=None if feed == "held" else TAP_RESISTANCE, instances=base.sizes.fingers)
                     # one transient on the judged netlist: it runs about 30 times slower
                     found.append(Case(f"extracted {corner} {1e3 * bias:.0f}mV {feed}", point, drawn, network,
@@ -227,7 +241,8 @@ def evaluate(case, table, work, ked):
 
 def run(command, params_file=params.DRAWN, tables_folder=tables.FOLDER, extracted="build/well/envdet.spice",
         netlists=("schematic", "extracted"), corners=kit.CORNERS, biases=(0.10, 0.14, 0.18),
-        multiples=(1.0, 2.0, 8.0), feeds=("held", "tap"), ked=False, jobs=1, work="build/check", rst=None):
+        multiples=(1.0, 2.0, 8.0), feeds=("held", "tap"), ked=False, jobs=1, work="build/check", rst=None,
+        switch_table=switch.PATH):
     if not Path(params_file).is_file():
         raise params.ParamsError(f"{params_file}: parameter file not found")
     if "extracted" in netlists and not Path(extracted).is_file():
@@ -236,6 +251,9 @@ def run(command, params_file=params.DRAWN, tables_folder=tables.FOLDER, extracte
     commit = report.commit()
     base = model.Point(sizes=model.Sizes.from_params(params_file))
     table = tables.Table(base.sizes.flavour, tables_folder)
+    drawn = block.evaluate(params_file, tables_folder, switch_table, extracted, corners)
+    for line in block.lines(drawn):
+        print(f"check: the drawn block at {line}")
     found = cases(base, table, params_file, extracted, netlists, corners, biases, multiples, list(feeds))
     print(f"check: {len(found)} points on {jobs} jobs")
     results, done = [], 0
@@ -268,6 +286,7 @@ def run(command, params_file=params.DRAWN, tables_folder=tables.FOLDER, extracte
         sections = [(None, ("point", "figure", "model", "ngspice", "ratio", "tolerance", "result"),
                      [(label, name, f"{value:.4g}", f"{reference:.4g}", f"{ratio:.3f}", f"{100 * tolerance:g} %",
                        "held" if held else "miss") for label, name, value, reference, ratio, tolerance, held in lines])]
+        sections.append((BLOCK_CAPTION, BLOCK_HEADER, [block_cells(corner) for corner in drawn]))
         if transients:
             sections.append(("The k_ED transients, at the finer of two steps:",
                              ("point", "k_ED (1/V)", "change when the step halves", "change over the last fifth"),

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import check, kit, ladder, model, params, spice, switch, tables, well
+from . import check, kit, knobs, ladder, model, params, spice, switch, tables, well
 
 REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError,
            ladder.LadderError, params.ParamsError)
@@ -14,6 +14,7 @@ def main(argv=None):
     command = commands.add_parser("check", help="hold the model against ngspice on the drawn core")
     command.add_argument("--params", default=str(params.DRAWN))
     command.add_argument("--tables", default=str(tables.FOLDER))
+    command.add_argument("--switch", default=str(switch.PATH))
     command.add_argument("--extracted", default="build/well/envdet.spice")
     command.add_argument("--netlist", nargs="+", choices=("schematic", "extracted"), default=["schematic", "extracted"])
     command.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
@@ -36,13 +37,23 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     command.add_argument("--work", default="build/ladder")
     command.add_argument("--rst", help="write the comparison as a reStructuredText table")
+    command = commands.add_parser("knobs", help="the gain ratio at ss, the bias that ss needs, C_in and k_ED against "
+                                                 "each sizing knob")
+    command.add_argument("--params", default=str(params.DRAWN))
+    command.add_argument("--tables", default=str(tables.FOLDER))
+    command.add_argument("--switch", default=str(switch.PATH))
+    command.add_argument("--extracted", default="build/well/envdet.spice")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--rst", help="write the table as reStructuredText")
     args = parser.parse_args(argv)
 
     line = "python -m arledsizer " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
         if args.command == "check":
             return check.run(line, args.params, args.tables, args.extracted, args.netlist, args.corner, args.vbulk,
-                             args.multiple, args.feed, args.ked, args.jobs, args.work, args.rst)
+                             args.multiple, args.feed, args.ked, args.jobs, args.work, args.rst, args.switch)
+        if args.command == "knobs":
+            return knobs.run(line, args.params, args.tables, args.switch, args.extracted, args.jobs, args.rst)
         return ladder.run(line, args.params, args.tables, args.switch, args.extracted, args.corner, args.check,
                           args.jobs, args.work, args.rst)
     except REFUSED as problem:

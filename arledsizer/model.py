@@ -3,9 +3,9 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from . import kit, params, well
+from . import branches, drive, kit, params, well
 from .assembly import Assembly
-from .topology import GROUNDS, ModelError, Topology
+from .topology import ModelError, Topology
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -71,11 +71,18 @@ class Conditions:
     instances: int = 1
     # ngspice's gmin across each junction of every instance; signoff's benches set 1e-15
     gmin: float = kit.GMIN
+    # the carrier's peak on rf for the branch gains (V); None takes the port power through this
+    # point's own A_V, where a block's bench takes tt's for every corner
+    peak: float = None
+    power: float = drive.POWER_DBM
+    q: float = drive.COIL_Q
 
     def check(self):
-        for name in ("vdd", "carrier"):
+        for name in ("vdd", "carrier", "q"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} = {getattr(self, name)} must be positive")
+        if self.peak is not None and not self.peak > 0:
+            raise ModelError(f"peak = {self.peak} must be positive")
         if self.cload < 0 or self.tap is not None and self.tap <= 0:
             raise ModelError("cload must not be negative and tap must be positive")
         if self.feed is not None and (self.tap is None or not self.feed.real >= 0):
@@ -110,8 +117,9 @@ class Prediction:
     zout: dict
     noise: float
     ktc: float
-    ked: float
-    ked_single: dict
+    # A_V at the port, and the branch gains at the peak that they were taken at
+    av: float
+    branches: branches.Branches
     swing: float
     node_capacitance: float = 0.0
     iterations: int = 0
@@ -119,6 +127,18 @@ class Prediction:
     @property
     def lower_bandwidth(self):
         return lowest(self.bandwidth)
+
+    @property
+    def ked(self):
+        return self.branches.ked
+
+    @property
+    def ratio(self):
+        return self.branches.ratio
+
+    @property
+    def objective(self):
+        return drive.objective(self.av, self.ked, self.noise)
 
 
 def lowest(values):
@@ -146,7 +166,8 @@ def kt_over_c(capacitance, temperature=27.0):
 
 
 class Detector:
-    """The analyses of one point: operating point, carrier admittance, output impedance, noise and k_ED."""
+    """The analyses of one point: operating point, carrier admittance, output impedance, noise and the
+    branch gains."""
 
     def __init__(self, point, table, network=None, drawn=None, wires=None):
         point.check()
@@ -292,42 +313,6 @@ class Detector:
             groups.append(roots.setdefault(find(k), len(roots)))
         return groups
 
-    def ked(self, phasors):
-        """Second-order dc shift of every node for 1 V peak on rf: each device's curvature times its
-        carrier swing, carried through the dc network."""
-        topology, assembly = self.topology, self.assembly
-        n = self.point.sizes.fingers
-
-        def value(net):
-            net = topology.terminal[net]
-            return 0.0 if net in GROUNDS else (1.0 if net == "rf" else phasors[topology.index[net]])
-
-        vd = np.array([value(d) for d in topology.drains])
-        vs = np.array([value(s) for s in topology.sources])
-        vb = np.array([phasors[topology.index[f"bi_{name}"]] for name in topology.names])
-        unit, jd, js = assembly.state(self.op)
-        x = np.stack([vd - vs, vb - vs])
-
-        def rectified(prefix):
-            h = np.array([[unit[f"{prefix}d_v"], unit[f"{prefix}d_u"]], [unit[f"{prefix}b_v"], unit[f"{prefix}b_u"]]])
-            h = (h + h.transpose(1, 0, 2)) / 2
-            return 0.25 * np.real(np.einsum("ik,ijk,jk->k", np.conj(x), h, x))
-
-        delta_d = n * rectified("g_d")
-        delta_b = n * rectified("g_b")
-        shift_d = 0.25 * jd["g_v"] * np.abs(vb - vd) ** 2
-        shift_s = 0.25 * js["g_v"] * np.abs(vb - vs) ** 2
-        into = {"d": delta_d - shift_d, "b": delta_b + shift_d + shift_s}
-        into["s"] = -(delta_d + delta_b) - shift_s
-        _, matrix, where = assembly.dc_system(self.op)
-        forcing = np.zeros(len(where))
-        for k, (_, d, s) in enumerate(topology.devices):
-            for role, net in (("d", d), ("s", s), ("b", "vbulk")):
-                if net in where:
-                    forcing[where[net]] += into[role][k]
-        shift = np.linalg.solve(matrix, -forcing)
-        return {net: shift[k] for net, k in where.items()}
-
     def node_capacitance(self):
         """Capacitance of a middle node at its operating point: one device's source and the next
         one's drain, with their junctions, everything else held."""
@@ -358,13 +343,16 @@ class Detector:
         phasors, current = self.carrier(g, c)
         bandwidth, low = self.bandwidths(g, c)
         noise, ktc = self.noise(g, c)
-        shift = self.ked(phasors)
+        rin, cin = 1 / current.real, current.imag / omega
+        if not rin > 0:
+            raise ModelError(f"R_in = {rin:.4g} Ohm at the carrier: the network is active")
+        av = drive.passive_gain(rin, cin, conditions.carrier, conditions.q)
+        peak = conditions.peak or av * drive.port_peak(conditions.power)
+        found = branches.solve(self, peak)
         swing = abs(phasors[self.topology.index["vbulk"]]) if not self.topology.held else 0.0
         return Prediction(point=self.point, nodes=volts, vbulk=vbulk, pwell_current=self.pwell_current(),
-                          rin=1 / current.real, cin=current.imag / omega, bandwidth=bandwidth, zout=low,
-                          noise=noise, ktc=ktc, ked=shift["outp"] - shift["outn"],
-                          ked_single={"outp": shift["outp"], "outn": shift["outn"]}, swing=swing,
-                          node_capacitance=self.node_capacitance(), iterations=count)
+                          rin=rin, cin=cin, bandwidth=bandwidth, zout=low, noise=noise, ktc=ktc, av=av,
+                          branches=found, swing=swing, node_capacitance=self.node_capacitance(), iterations=count)
 
 
 def predict(point, table, network=None, drawn=None):

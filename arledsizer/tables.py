@@ -18,7 +18,10 @@ TABLE_FREQUENCY = 1e6
 
 # diode voltage, body above source, junction forward voltage, well reverse bias (V)
 # BSIM4 swaps source and drain at 0 V, where the capacitances step; 1 uV holds the far side
-VOLTAGES = np.concatenate([np.round(np.arange(-0.1, 0.0001, 0.01), 4), [1e-6], np.round(np.arange(0.01, 0.1001, 0.01), 4)])
+# the points within 10 mV of 0 V hold the curvature on each side of the step over a carrier's swing
+NEAR = (0.001, 0.002, 0.004, 0.007)
+VOLTAGES = np.concatenate([np.round(np.arange(-0.1, -0.0099, 0.01), 4), [-value for value in NEAR[::-1]], [-0.0, 1e-6],
+                           NEAR, np.round(np.arange(0.01, 0.1001, 0.01), 4)])
 BODIES = np.round(np.arange(-0.05, 0.2501, 0.025), 4)
 JUNCTIONS = np.round(np.arange(-0.3, 0.3001, 0.025), 4)
 REVERSE = np.round(np.arange(-0.1, 0.5001, 0.05), 4)
@@ -382,6 +385,14 @@ class Unit:
                 [np.gradient(values[key][:, :split], voltages[:split], axis=1),
                  np.gradient(values[key][:, split:], voltages[split:], axis=1)], axis=1)
             self.slopes[key + "_u"] = np.gradient(values[key], bodies, axis=0)
+        # the body slopes' own slope along the diode voltage is continuous at 0 V, where only the
+        # curvature along the diode voltage steps; one-sided slopes there would put a kink into the
+        # current between body rows, which rectifies in proportion to the swing
+        for key in ("g_db", "g_bb"):
+            cross = self.slopes[key + "_v"].copy()
+            across = (values[key][:, split + 1] - values[key][:, split - 2]) / (voltages[split + 1] - voltages[split - 2])
+            cross[:, split - 1] = cross[:, split] = across
+            self.slopes[key + "_cross"] = cross
 
     def inside(self, volts, body):
         return (self.voltages[0] - 1e-9 <= np.min(volts) and np.max(volts) <= self.voltages[-1] + 1e-9
@@ -399,20 +410,25 @@ class Unit:
             return ((1 - tu) * ((1 - tv) * grid[ku, kv] + tv * grid[ku, kv + 1])
                     + tu * ((1 - tv) * grid[ku + 1, kv] + tv * grid[ku + 1, kv + 1]))
 
-        def cubic(grid, along_v, along_u):
+        def cubic(grid, along_v, along_u, cross=None):
             """Hermite along the diode voltage on the two body rows, then along the body with the
-            body slopes taken linearly in the diode voltage."""
+            body slopes taken along the diode voltage by Hermite where their cross slopes are
+            given, linearly where not."""
             low = _hermite_rows(grid, along_v, ku, kv, tv, hv)
             high = _hermite_rows(grid, along_v, ku + 1, kv, tv, hv)
-            slope_low = (1 - tv) * along_u[ku, kv] + tv * along_u[ku, kv + 1]
-            slope_high = (1 - tv) * along_u[ku + 1, kv] + tv * along_u[ku + 1, kv + 1]
+            if cross is None:
+                slope_low = (1 - tv) * along_u[ku, kv] + tv * along_u[ku, kv + 1]
+                slope_high = (1 - tv) * along_u[ku + 1, kv] + tv * along_u[ku + 1, kv + 1]
+            else:
+                slope_low = _hermite_rows(along_u, cross, ku, kv, tv, hv)
+                slope_high = _hermite_rows(along_u, cross, ku + 1, kv, tv, hv)
             t2, t3 = tu * tu, tu * tu * tu
             return ((2 * t3 - 3 * t2 + 1) * low + (t3 - 2 * t2 + tu) * hu * slope_low
                     + (-2 * t3 + 3 * t2) * high + (t3 - t2) * hu * slope_high)
 
         values, slopes = self.values, self.slopes
-        out = {"i_d": cubic(values["i_d"], values["g_dd"], values["g_db"]),
-               "i_b": cubic(values["i_b"], values["g_bd"], values["g_bb"])}
+        out = {"i_d": cubic(values["i_d"], values["g_dd"], values["g_db"], slopes["g_db_cross"]),
+               "i_b": cubic(values["i_b"], values["g_bd"], values["g_bb"], slopes["g_bb_cross"])}
         for key in ("g_dd", "g_db", "g_bd", "g_bb"):
             out[key] = cubic(values[key], slopes[key + "_v"], slopes[key + "_u"])
         for key in ("c_dd", "c_db", "c_bd", "c_bb"):

@@ -33,6 +33,8 @@ PHP = 0.5348
 # which holds the p-well hardest and so gives the most loss
 WORST_CORNER = "ss"
 REVERSE_BIAS = 0.18
+# ohms of a body tied straight to vbulk
+HELD = 1e-3
 
 # kit generator and layout script, um
 RING_EXTRA_X = 0.97
@@ -364,6 +366,12 @@ def network(drawn, reverse_bias=REVERSE_BIAS, corner=WORST_CORNER, per_finger=Fa
                                 junction(column - inside, edge, reverse_bias, corner), device.name))
         elements.append(Element(f"Rdnw_{device.name}", "R", (well, "vdd"), dnwell * whole / column, device.name))
     return Network(elements)
+
+
+def held(drawn):
+    """Each body straight on vbulk, as a schematic netlist without the well network has it."""
+    return Network([Element(f"Rpw_{device.name}", "R", (f"pw_{device.name}", "vbulk"), HELD, device.name)
+                    for device in drawn.devices])
 
 
 def island_elements(islands, corner=WORST_CORNER):

@@ -9,10 +9,12 @@ import numpy as np
 from .topology import GROUNDS, ModelError
 
 # phases a cycle; a phase that crosses the capacitances' step at 0 V moves the swing by a step of
-# about 1/SAMPLES of theirs, so the iteration settles to within that
-SAMPLES = 128
+# about 1/SAMPLES of theirs, which can leave the iteration hopping between two states that close
+SAMPLES = 1024
 ITERATIONS = 40
-SETTLED = 1e-4
+SETTLED = 1e-5
+# two states at most this far apart are taken at their mean
+HOPPING = 1e-3
 
 
 @dataclass
@@ -91,13 +93,19 @@ def solve(detector, peak, samples=SAMPLES, iterations=ITERATIONS):
     topology, assembly = detector.topology, detector.assembly
     theta, weights = phases(samples)
     phasors, _ = detector.carrier(*detector.matrices())
+    earlier = None
     for count in range(1, iterations + 1):
         state = averaged_state(detector, phasors, peak, theta, weights)
         found, _ = detector.carrier(*assembly.matrices(detector.op, state))
-        change = np.max(np.abs(found - phasors)) / np.max(np.abs(found))
-        phasors = found
+        scale = np.max(np.abs(found))
+        change = np.max(np.abs(found - phasors)) / scale
         if change < SETTLED:
+            phasors = found
             break
+        if earlier is not None and change < HOPPING and np.max(np.abs(found - earlier)) / scale < SETTLED:
+            phasors = (found + phasors) / 2
+            break
+        earlier, phasors = phasors, found
     else:
         raise ModelError(f"the carrier's swing did not settle in {iterations} iterations at {1e3 * peak:g} mV")
 

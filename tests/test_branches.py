@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from arledsizer import branches, kit, model, tables, well
+from arledsizer import branches, check, kit, model, tables, well
 from arledsizer.topology import ModelError
 from conftest import ROOT
 
@@ -192,3 +192,31 @@ def test_the_ratio_against_the_probes_at_the_letters_drive(drawn_branches):
     for row in probe_points():
         if row["peak"] == "0.0016":
             assert drawn_branches[row["point"]].ratio == pytest.approx(float(row["ratio"]), abs=0.02)
+
+
+# the swing's iteration
+
+@pytest.fixture(scope="module")
+def hopping():
+    """A point of the prediction check whose swing hops between two states at 128 phases a cycle."""
+    table = tables.Table("nfet_01v8_lvt", ROOT / "data" / "tables")
+    sizes = model.Sizes()
+    unit = check.node_capacitance(model.Point(sizes), table)
+    side = kit.mim_side(unit)
+    point = model.Point(sizes.__class__(cc=kit.mim(side, side), ch=kit.mim(side, side)),
+                        model.Conditions(vbulk=0.1, tap=None))
+    drawn = well.from_sizes(point.sizes.layout())
+    network = well.network(drawn, reverse_bias=0.3, corner="tt")
+    return lambda: model.Detector(point, table, network, drawn)
+
+
+def test_a_swing_hopping_between_two_states_takes_their_mean(hopping):
+    coarse = branches.solve(hopping(), 5e-3, samples=128)
+    fine = branches.solve(hopping(), 5e-3)
+    assert coarse.upper == pytest.approx(fine.upper, rel=2e-3)
+    assert coarse.lower == pytest.approx(fine.lower, rel=2e-3)
+
+
+def test_a_swing_that_does_not_settle_is_refused(hopping):
+    with pytest.raises(ModelError, match="did not settle"):
+        branches.solve(hopping(), 5e-3, iterations=2)

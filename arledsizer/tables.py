@@ -14,7 +14,9 @@ from . import kit, spice
 
 FORMAT = 1
 FOLDER = Path(__file__).resolve().parents[1] / "data" / "tables"
-TABLE_FREQUENCY = 1e6
+# at 1 MHz a 5 um finger's admittance has 2.5e-14 S more real part than its dc slope, which bends the
+# cubic between points 1 mV apart by up to 17 % in curvature; at 1 kHz the two agree
+TABLE_FREQUENCY = 1e3
 
 # diode voltage, body above source, junction forward voltage, well reverse bias (V)
 # BSIM4 swaps source and drain at 0 V, where the capacitances step; 1 uV holds the far side

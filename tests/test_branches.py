@@ -172,9 +172,7 @@ def drawn_branches():
     return found
 
 
-PROBE_MISSES = {
-    ("ss85", "upper"): "listed miss: 3.922 against 4.029 /V, -2.7 %; at ss the model's operating point sits 2.6 % "
-                       "above ngspice's, so the upper diodes sit further below 0 V"}
+PROBE_MISSES = {}
 
 
 @pytest.mark.parametrize("point, figure", [

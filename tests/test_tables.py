@@ -131,3 +131,41 @@ def test_table_rebuilds_from_source(tmp_path):
         for key in fresh.files:
             if key.startswith(("unit_", "gate_", "junction_", "well_")):
                 assert np.allclose(fresh[key][0, 0], kept[key][corner, temperature], rtol=1e-5, atol=1e-30), key
+
+
+def _sweep(folder, corner, body):
+    """The table's unit of 5 um at L = 0.35 um on a grid of 50 uV around 0 V and its body voltage."""
+    area_d, area_s, edge_d, edge_s = tables.share(5.0, tables.FINGERS)
+    deck = (f"fine sweep\n.lib {kit.library()} {corner}\n.temp 27\n"
+            f"x1 d d 0 b sky130_fd_pr__{LVT} l=0.35 w=5 nf=1 ad={area_d:g} as={area_s:g} pd={edge_d:g} ps={edge_s:g}\n"
+            f"vd d 0 dc 0\nvb b 0 dc {body}\n.option reltol=1e-9 abstol=1e-20\n.control\nset filetype=binary\n"
+            f"dc vd -0.003 0.003 5e-5 vb {body - 0.001:g} {body + 0.001:g} 5e-5\nwrite sweep.raw\n.endc\n.end\n")
+    spice.run(deck, folder, "sweep")
+    (_, vectors), = spice.read_raw(folder / "sweep.raw")
+    volts = np.round(np.arange(-0.003, 0.003 + 1e-9, 5e-5), 7)
+    bodies = body + np.round(np.arange(-0.001, 0.001 + 1e-9, 5e-5), 7)
+    return volts, bodies, -vectors["i(vd)"].real.reshape(len(bodies), len(volts))
+
+
+def _bilinear(volts, bodies, grid, v, u):
+    i = np.clip(np.searchsorted(bodies, u) - 1, 0, len(bodies) - 2)
+    k = np.clip(np.searchsorted(volts, v) - 1, 0, len(volts) - 2)
+    s, t = (u - bodies[i]) / (bodies[i + 1] - bodies[i]), (v - volts[k]) / (volts[k + 1] - volts[k])
+    return ((1 - s) * ((1 - t) * grid[i, k] + t * grid[i, k + 1])
+            + s * ((1 - t) * grid[i + 1, k] + t * grid[i + 1, k + 1]))
+
+
+@pytest.mark.parametrize("corner, body", [("tt", 0.08), ("ss", 0.0775)])
+def test_rectified_current_against_a_fine_sweep(tmp_path, corner, body):
+    """The mean of the unit's current over a 0.75 mV swing, less its value at the centre, against a
+    sweep 50 uV apart, between body rows, for the diode whose drain swings and the one whose source
+    does, on both sides of the step at 0 V and across it."""
+    volts, bodies, grid = _sweep(tmp_path, corner, body)
+    unit = tables.Table(LVT, TABLES).unit(corner, 27.0, 0.35, 5.0)
+    theta = 2 * np.pi * np.arange(256) / 256
+    swing = 0.75e-3 * np.cos(theta)
+    for centre in (-2e-3, -1e-3, -3e-4, 0.0, 3e-4, 1e-3, 2e-3):
+        for v, u in ((centre + swing, body + 0 * swing), (centre - swing, body - swing)):
+            swept = _bilinear(volts, bodies, grid, v, u).mean() - _bilinear(volts, bodies, grid, centre, body)
+            tabled = unit.evaluate(v, u)["i_d"].mean() - unit.evaluate(centre, body)["i_d"][0]
+            assert tabled == pytest.approx(swept, rel=0.02), (centre, "source" if u[0] != body else "drain")

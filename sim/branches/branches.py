@@ -18,8 +18,8 @@ PROBES = params.ROOT / "tests" / "fixtures" / "probe_branches.csv"
 CARRIER = 109e6
 DIVISOR = 1000
 CYCLE_POINTS = 100
-# settling runs: time constants of the slower output
-SETTLING = 6
+# time constants of the slower output: e^-8 of the change is left
+SETTLING = 8
 NETLISTS = ("schematic", "fingers")
 
 
@@ -66,8 +66,6 @@ def deck(sizes, corner, vbulk, peak, dut, seconds):
               "vbulk": f"{vbulk:g}", "peak": f"{peak:g}", "frequency": f"{frequency:g}",
               "cload": f"{model.Conditions().cload:g}", "step": f"{1 / frequency / CYCLE_POINTS:g}",
               "seconds": f"{seconds:g}"}
-    for name, share in (("first", 0.6), ("second", 0.8)):
-        fields[f"{name}_from"], fields[f"{name}_to"] = f"{share * seconds - window:g}", f"{share * seconds:g}"
     fields["last_from"] = f"{seconds - window:g}"
     return (HERE / "conversion.sp").read_text().format(**fields)
 
@@ -85,10 +83,10 @@ def transient(sizes, case, kind, table):
     found = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "figure" and words[1] in ("outp", "outn"):
-            found[words[1]] = float(words[3])
+        if len(words) == 3 and words[0] == "figure" and words[1] in ("outp", "outn"):
+            found[words[1]] = float(words[2])
     if set(found) != {"outp", "outn"}:
-        raise SystemExit(f"branches: {folder / 'conversion.log'} lacks a settled output")
+        raise SystemExit(f"branches: {folder / 'conversion.log'} lacks an output's change")
     return {"upper": found["outp"] / peak ** 2, "lower": -found["outn"] / peak ** 2}
 
 

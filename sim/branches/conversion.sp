@@ -18,16 +18,14 @@ cn outn 0 {cload}
 set num_threads=1
 set numdgt=8
 tran {step} {seconds} 0 {step}
-* ten-cycle means ending at 3/5, 4/5 and all of the run, extrapolated geometrically to settling
+* the mean of the last ten cycles; a geometric extrapolation from three such means amplified the
+* solver's noise by a few percent, so the run is long enough to need none
 foreach net outp outn
   let trace = v($net)
   let start = trace[0]
-  meas tran w0 avg trace from = {first_from} to = {first_to}
-  meas tran w1 avg trace from = {second_from} to = {second_to}
-  meas tran w2 avg trace from = {last_from} to = {seconds}
-  let change = w2 - start
-  let settled = w2 - (w2 - w1) * (w2 - w1) / ((w2 - w1) - (w1 - w0)) - start
-  echo "figure $net $&change $&settled"
+  meas tran settled avg trace from = {last_from} to = {seconds}
+  let change = settled - start
+  echo "figure $net $&change"
 end
 .endc
 .end

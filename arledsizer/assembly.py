@@ -5,6 +5,10 @@ import numpy as np
 from . import kit, tables
 
 
+SMALL_SIGNAL = ("g_dd", "g_db", "g_bd", "g_bb", "c_dd", "c_db", "c_bd", "c_bb")
+LARGE_SIGNAL = ("i_d", "i_b", "g_dd", "g_db", "g_bd", "g_bb")
+
+
 def body_resistance(flavour):
     """BSIM4's body network (rbodymod 1) seen from the channel: rbpb parallel to rbpd + rbdb and
     rbps + rbsb."""
@@ -45,7 +49,7 @@ class Assembly:
     def state_at(self, drain, source, body):
         """The same at given terminal voltages, of any shape that broadcasts over the devices."""
         drain, source, body = np.broadcast_arrays(drain, source, body)
-        unit = self.unit.evaluate(drain - source, body - source)
+        unit = self.unit.evaluate(drain - source, body - source, SMALL_SIGNAL)
         return unit, self.junction(body - drain, "d"), self.junction(body - source, "s")
 
     # dc
@@ -59,7 +63,7 @@ class Assembly:
         """The same at given terminal voltages, of any shape that broadcasts over the devices."""
         drain, source, vbulk = np.broadcast_arrays(drain, source, vbulk)
         v, u = drain - source, vbulk - source
-        unit = self.unit.evaluate(v, u)
+        unit = self.unit.evaluate(v, u, LARGE_SIGNAL)
         n = self.fingers
         i_d, i_b = n * unit["i_d"], n * unit["i_b"]
         # d(current)/d(Vd, Vs, Vb)

@@ -10,7 +10,7 @@ from .topology import GROUNDS, ModelError
 
 # phases a cycle; a phase that crosses the capacitances' step at 0 V moves the swing by a step of
 # about 1/SAMPLES of theirs, which can leave the iteration hopping between two states that close
-SAMPLES = 1024
+SAMPLES = 256
 ITERATIONS = 40
 SETTLED = 1e-5
 # two states at most this far apart are taken at their mean

@@ -400,7 +400,9 @@ class Unit:
         return (self.voltages[0] - 1e-9 <= np.min(volts) and np.max(volts) <= self.voltages[-1] + 1e-9
                 and self.bodies[0] - 1e-9 <= np.min(body) and np.max(body) <= self.bodies[-1] + 1e-9)
 
-    def evaluate(self, volts, body):
+    def evaluate(self, volts, body, keys=QUANTITIES):
+        """The unit's currents, conductances and capacitances named in keys at diode voltages and
+        body voltages."""
         volts, body = np.broadcast_arrays(np.atleast_1d(np.asarray(volts, dtype=float)),
                                           np.atleast_1d(np.asarray(body, dtype=float)))
         shape = volts.shape
@@ -429,15 +431,18 @@ class Unit:
                     + (-2 * t3 + 3 * t2) * high + (t3 - t2) * hu * slope_high)
 
         values, slopes = self.values, self.slopes
-        out = {"i_d": cubic(values["i_d"], values["g_dd"], values["g_db"], slopes["g_db_cross"]),
-               "i_b": cubic(values["i_b"], values["g_bd"], values["g_bb"], slopes["g_bb_cross"])}
-        for key in ("g_dd", "g_db", "g_bd", "g_bb"):
-            out[key] = cubic(values[key], slopes[key + "_v"], slopes[key + "_u"])
-        for key in ("c_dd", "c_db", "c_bd", "c_bb"):
-            out[key] = bilinear(values[key])
-        for key in ("g_dd", "g_db", "g_bd", "g_bb"):
-            out[key + "_v"] = bilinear(slopes[key + "_v"])
-            out[key + "_u"] = bilinear(slopes[key + "_u"])
+        out = {}
+        for key in keys:
+            if key == "i_d":
+                out[key] = cubic(values["i_d"], values["g_dd"], values["g_db"], slopes["g_db_cross"])
+            elif key == "i_b":
+                out[key] = cubic(values["i_b"], values["g_bd"], values["g_bb"], slopes["g_bb_cross"])
+            elif key.startswith("g_"):
+                out[key] = cubic(values[key], slopes[key + "_v"], slopes[key + "_u"])
+            elif key.startswith("c_"):
+                out[key] = bilinear(values[key])
+            else:
+                raise TableError(f"no quantity {key} in a unit")
         return {key: value.reshape(shape) for key, value in out.items()}
 
 

@@ -11,40 +11,33 @@ REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arledsizer", description="Size passive pseudo-balun envelope detectors.")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("check", help="hold the model against ngspice on the drawn core")
-    command.add_argument("--params", default=str(params.DRAWN))
-    command.add_argument("--tables", default=str(tables.FOLDER))
-    command.add_argument("--switch", default=str(switch.PATH))
-    command.add_argument("--extracted", default="build/well/envdet.spice")
-    command.add_argument("--netlist", nargs="+", choices=("schematic", "extracted"), default=["schematic", "extracted"])
-    command.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
-    command.add_argument("--vbulk", nargs="+", type=float, default=[0.10, 0.14, 0.18])
-    command.add_argument("--multiple", nargs="+", type=float, default=[1.0, 2.0, 8.0])
-    command.add_argument("--feed", nargs="+", choices=("held", "tap"), default=["held", "tap"])
-    command.add_argument("--ked", action="store_true",
-                         help="also run the k_ED transients at tt with vbulk held (the judged netlist at the middle bias)")
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    command.add_argument("--work", default="build/check")
-    command.add_argument("--rst", help="write the comparison as a reStructuredText table")
-    command = commands.add_parser("ladder", help="the ladder's vbulk, current and code a corner; --check holds them "
-                                                  "against the ladder and trim benches")
-    command.add_argument("--params", default=str(params.DRAWN))
-    command.add_argument("--tables", default=str(tables.FOLDER))
-    command.add_argument("--switch", default=str(switch.PATH))
-    command.add_argument("--extracted", default="build/well/envdet.spice")
-    command.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
-    command.add_argument("--check", action="store_true", help="run the ladder and trim benches on the judged netlist")
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    command.add_argument("--work", default="build/ladder")
-    command.add_argument("--rst", help="write the comparison as a reStructuredText table")
-    command = commands.add_parser("knobs", help="the gain ratio at ss, the bias that ss needs, C_in and k_ED against "
-                                                 "each sizing knob")
-    command.add_argument("--params", default=str(params.DRAWN))
-    command.add_argument("--tables", default=str(tables.FOLDER))
-    command.add_argument("--switch", default=str(switch.PATH))
-    command.add_argument("--extracted", default="build/well/envdet.spice")
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    command.add_argument("--rst", help="write the table as reStructuredText")
+
+    def command(name, help, rst):
+        """A command on the drawn block's sources, with jobs and a reStructuredText output."""
+        found = commands.add_parser(name, help=help)
+        found.add_argument("--params", default=str(params.DRAWN))
+        found.add_argument("--tables", default=str(tables.FOLDER))
+        found.add_argument("--switch", default=str(switch.PATH))
+        found.add_argument("--extracted", default="build/well/envdet.spice")
+        found.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+        found.add_argument("--rst", help=f"write {rst} in reStructuredText")
+        return found
+
+    found = command("check", "hold the model against ngspice on the drawn core", "the comparison")
+    found.add_argument("--netlist", nargs="+", choices=("schematic", "extracted"), default=["schematic", "extracted"])
+    found.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
+    found.add_argument("--vbulk", nargs="+", type=float, default=[0.10, 0.14, 0.18])
+    found.add_argument("--multiple", nargs="+", type=float, default=[1.0, 2.0, 8.0])
+    found.add_argument("--feed", nargs="+", choices=("held", "tap"), default=["held", "tap"])
+    found.add_argument("--ked", action="store_true",
+                       help="also run the k_ED transients at tt with vbulk held (the judged netlist at the middle bias)")
+    found.add_argument("--work", default="build/check")
+    found = command("ladder", "the ladder's vbulk, current and code a corner; --check holds them against the ladder "
+                              "and trim benches", "the comparison")
+    found.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
+    found.add_argument("--check", action="store_true", help="run the ladder and trim benches on the judged netlist")
+    found.add_argument("--work", default="build/ladder")
+    command("knobs", "the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob", "the table")
     args = parser.parse_args(argv)
 
     line = "python -m arledsizer " + " ".join(sys.argv[1:] if argv is None else argv)

@@ -79,9 +79,9 @@ Findings of the first review
    * - 11
      - The coil Q depends on the gain convention.
      - moderate
-     - A_V is referred to the matched 50 Ohm port, with Q = 60 by default.
-     - A_V unit test (later part)
-     - open
+     - A_V is referred to the matched 50 Ohm port, with Q = 60 by default (Detector model, Front end).
+     - tests/test_drive.py: A_V at the letter's point against a hand calculation (30.63 dB), the EMF convention 6.02 dB lower and needing Q of about 320, refused input
+     - fixed
    * - 12
      - The k_ED probe figure included the injection offset.
      - moderate
@@ -214,6 +214,52 @@ Review of the ladder feed and the noise figure
      - ``make well`` adds one capacitor an island at ss and its least reverse bias. signoff refuses a diode or a resistor in the judged netlist that the schematic lacks, so the islands' reverse current (about 51 fA at 27 °C, 15 pA at 70 °C) stays in the ladder model only (Bulk ladder, Operation). With the capacitors the worst bw_max_hz at ss fell from 37.51 to 36.90 Hz over 30 samples.
      - tests/test_islands.py and tests/test_well.py: the islands from the GDS against the sizes, one junction against a hand figure, refused input, the reverse current against ngspice; ``make well`` fails on a judged netlist without them
      - fixed (current listed)
+
+Review of the balance of the branches
+-------------------------------------
+
+These rows take up findings 17, 18, 22, 25 and 26 of the plan's own design review (Review of the noise, gain-ratio and conversion-method change, and Review of the balance change), as far as the model carries them. The conversion bench and the sweep take up the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 24
+     - The model's branch gains, taken from the curvature at the operating point, misread the gain ratio (plan finding 17): 1.79 where the transient gives 1.96 at tt.
+     - serious
+     - Branch gains from every device's currents averaged over a carrier cycle, with the swing taken from the capacitances averaged over it (Detector model, Branch gains). The device tables gained points within 10 mV of 0 V and are taken at 1 kHz, and their body slopes are cubic along the diode voltage, because the rectified current of a 0.75 mV swing is a difference of currents that agree to a few parts in 10,000.
+     - tests/test_branches.py: each branch against a hand calculation on a stand-in diode whose curvature steps by 2.8 at 0 V, at 0 V and at offsets inside and outside the swing, and the model against the probes' branch gains within 2 %; tests/test_tables.py: the rectified current against a fine sweep; ``make -C sim/branches all``
+     - fixed
+   * - 25
+     - The branch imbalance is first order in the drive, so the ratio moves with the drive level (plan finding 18).
+     - serious
+     - The drive is the peak that -80.5 dBm at the matched port gives through A_V at tt, and the model takes every corner at that peak (Detector model, Front end). The cause, the curvature step at 0 V against the diodes' offsets, is in the model; the single-device run in sim/ belongs to the conversion bench.
+     - tests/test_drive.py, tests/test_knobs.py (every corner at tt's drive); the probe points at 1.6, 3.2 and 4 mV in ``make -C sim/branches all``
+     - fixed in the model; bench open
+   * - 26
+     - The forward bias that sets the ss bandwidth breaks the gain ratio at ss (plan finding 22): 1.479 on the schematic netlist at 80 mV.
+     - serious
+     - The model predicts it: 1.476 at 80 mV held, and 1.469 for the drawn block through its ladder at its ss code. The knob table (Detector model, What the balance leaves) names the knobs that move the ss ratio; the drawn block is re-sized once the sweep finds a point that holds it.
+     - ``python -m arledsizer knobs``; signoff/pending row gain_ratio
+     - open: the drawn block misses the row at ss
+   * - 27
+     - Code, ratio and branch tolerances contradict each other (plan finding 25).
+     - moderate
+     - The model takes the ratio at any code's vbulk, so the sweep can hold the change over one code; the bench's comparison at its own code belongs to the conversion bench.
+     - the sweep and the conversion bench (later parts)
+     - open
+   * - 28
+     - A separate bias for each half does not help on its own (plan finding 26).
+     - moderate
+     - Confirmed by the knob table: with a bias each at equal sizes, outp needs 78.0 mV and outn 76.3 mV at ss and the ratio moves from 1.477 to 1.476. It is kept only with halves of unequal size, where a weaker lower half (W = 180 um against 90 um) lifts the ratio to 1.856.
+     - ``python -m arledsizer knobs`` (doc/knobs.rst)
+     - closed as a knob on its own
 
 Earlier states
 --------------

@@ -1,7 +1,7 @@
 Detector model
 ==============
 
-The sizing tool predicts the detector's figures from device tables instead of simulating every candidate. ``arledsizer.topology`` lays out the 2N-stage chain's devices, nets and nodes, ``arledsizer.assembly`` builds the dc system and the small-signal matrices of the chain with its p-well and deep n-well network and the element that feeds vbulk, and ``arledsizer.model`` solves them with numpy for a point. A point holds the sizes, apart from the bench conditions (corner, gmin, instances). The prediction check, ``python -m arledsizer check``, writes the netlist of a point, runs ngspice on it and prints the model and ngspice side by side.
+The sizing tool predicts the detector's figures from device tables instead of simulating every candidate. ``arledsizer.topology`` lays out the 2N-stage chain's devices, nets and nodes, ``arledsizer.assembly`` builds the dc system and the small-signal matrices of the chain with its p-well and deep n-well network and the element that feeds vbulk, and ``arledsizer.model`` solves them with numpy for a point. ``arledsizer.branches`` takes each branch's conversion gain at a given drive, and ``arledsizer.drive`` holds the front end: A_V, the drive level and the objective. A point holds the sizes, apart from the bench conditions (corner, gmin, instances, the drive). The prediction check, ``python -m arledsizer check``, writes the netlist of a point, runs ngspice on it and prints the model and ngspice side by side.
 
 Network
 -------
@@ -34,13 +34,114 @@ The model gives these figures.
      - square root of the integral of 4kT·Re(Z) between outp and outn from 0.1 Hz to 10 kHz
    * - kT/C
      - kT times the differential elastance of the outputs, with the well and body resistances shorted and every other resistance open, the hand figure the noise integral is held to
-   * - k_ED
-     - each device's second derivatives at its operating point against the phasors of its diode and body voltages for 1 V peak on rf, ¼·Re(xᴴHx), carried through the dc network to the outputs; the differential shift over the square of the peak input
+   * - branch gains, k_ED, gain ratio
+     - each output's rectified change over the square of the peak on rf at a given drive, from every device's currents averaged over a carrier cycle, with the swing taken from the capacitances averaged over it (Branch gains); k_ED is their sum and the ratio 1 + smaller / larger
+   * - A_V, drive, objective
+     - A_V at the matched port from R_in and C_in, the peak on rf for a port power, and A_V²·k_ED over the noise (Front end)
+
+Branch gains
+------------
+
+The gain_ratio row divides the differential conversion gain by the larger single-branch reference's. Each reference reproduces one branch of the detector within 1 % (the conversion probe beside the plan), so the model takes the ratio as 1 + smaller / larger branch gain, where a branch gain is its output's rectified change over the square of the peak on rf, with the operating point subtracted and the sign of outn turned. The ratio cannot exceed 2, and its margin over 1.8 is set by how unequal the two branches are.
+
+The kit's BSIM4 cards swap source and drain at Vds = 0. The diode current and its slope are continuous there, but its second derivative steps: a 5 um lvt finger at tt and 0 V of body bias reads 0.95 nS/V below 0 V and 2.60 nS/V above it in the device tables. The p-well's junction current returns to vcm through the chain's diodes, against the upper ones and along the lower ones, so the upper diodes sit below 0 V and the lower ones above. At ss and 80 mV held the model puts the innermost diodes 2.2 mV from 0 V and the outermost 0.2 mV, against carrier swings of 0.6 to 0.8 mV at 1.6 mV on rf. A diode whose swing crosses 0 V rectifies with both curvatures, and one that stays on its side with that side's alone, so the curvature at the operating point misreads both branches (1.79 for the ratio where the transient gives 1.96 at tt, the plan's design review, finding 17). The device capacitances step at 0 V as well. The capacitance to the source falls from 2.46 to 0.98 fF a finger (balance probe), and with the capacitances taken at the operating point the model put the hold nodes' swing 13 to 14 % above a transient's at ff and 0 V.
+
+``arledsizer.branches`` therefore works over a whole carrier cycle of 256 phases.
+
+1. From the carrier phasors at the operating point, each device's drain, source and body voltages over the cycle give its conductance and capacitance matrices at every phase. These are averaged with the weight 2·sin²θ, the share that the fundamental takes (the describing function), and the phasors are solved again with the averaged matrices, until they change by less than 1e-5 of the largest (three or four passes). A phase that crosses the step moves the averaged capacitances by about 1/256 of the step, which can leave the passes hopping between two states. Where two successive states differ by less than 1e-3 and a state matches the one two passes back within 1e-5, the model takes the mean of the two.
+2. Each device's terminal currents, with its junction strips, are averaged over the cycle at the settled swing, less their values at the operating point. These rectified currents drive the dc network, whose devices' conductances are themselves averaged over the cycle, and the shift of every node follows.
+
+The rectified current of a 0.75 mV swing is a difference of currents that agree to a few parts in 10,000, so the tables' cubic along the diode voltage must hold the curvature on each side of the step. Three properties of the tables of commit c54a8b5 spoiled it. They were mended in this order, and each figure below was taken after the mends above it.
+
+* Between body rows the body slopes were linear in the diode voltage, with one-sided slopes at 0 V, which put a kink of 0.26 % of the slope into the current at 80 mV of body bias. A kink rectifies in proportion to the swing, and this one added 25 % at 0.75 mV on a 5 um finger at tt. The body slopes are now cubic along the diode voltage with their own slopes, which are continuous at 0 V and taken across it.
+* With points 10 mV apart, the model read the upper branch 3.6 % low and the lower 1.5 % high against the balance probe at tt, and the common shift of the outputs 1.49 uV against 1.01 uV. The tables now hold 1, 2, 4 and 7 mV on either side of 0 V.
+* At 1 MHz a 5 um finger's admittance has 2.5e-14 S more real part than the slope of its dc current, 0.035 %. The cubic between points 1 mV apart takes the dc currents and the slopes together, and that offset bent its curvature by up to 17 % below 0 V. The model then read the branches 1.1 % low at tt and the upper one 2.7 % low at ss and 85 mV. The small-signal runs are now at 1 kHz, where the two agree, and the cubic's curvature holds within 2.1 % of a sweep 50 uV apart from -3.5 to 3 mV at ss and 75 mV of body bias.
+
+tests/test_tables.py holds a unit's rectified current over a 0.75 mV swing against a sweep 50 uV apart within 2 %, between body rows at tt and ss, for the diode whose drain swings and the one whose source swings, on both sides of the step and across it. tests/test_branches.py holds each branch against a hand calculation on a stand-in diode whose curvature steps by 2.8 at 0 V, at 0 V and at offsets inside and outside the swing.
+
+Results
+~~~~~~~
+
+``make -C sim/branches all`` runs sim/branches/branches.py on every probe point: it writes the drawn detector's schematic netlist with each body on vbulk, as the probes had it, runs sim/branches/conversion.sp on it (the carrier at 109 kHz, 100 points a cycle, eight time constants of the slower output, the change of the last ten cycles' mean) and prints the model beside the probes' figures and the transient. The transient runs twice: on the schematic netlist, whose devices are one instance of 18 fingers each, and on the same netlist with one instance of 5 um a finger, as the judged netlist and the tables have them. ngspice bins the first by its total width of 90 um and the second by the finger's 5 um. At ss and 2 mV the two differ by 3.4 % in current (under 0.01 % at tt), but by under 1 % in the branch gains. The model runs at the probes' 109 kHz. At 109 MHz it reads the branches within 0.3 % of its figures at 109 kHz.
+
+.. include:: branches.rst
+
+Every branch and k_ED holds within 0.4 % of the probes and within 1.0 % of both transients, and tests/test_branches.py holds them within 2 % of the probes. The probes take the ratio against doubled references, which convert up to 0.8 % less than their branch, so the model's ratio reads up to 0.015 under the probes'. It lies within 0.006 of the transients'.
+
+Front end
+---------
+
+``arledsizer.drive`` refers the detector to the receiver's port.
+
+* A_V is the detector input voltage over the voltage at the matched 50 Ohm port, for a lossless match onto R_in in parallel with the coil's loss Q/(2π·f·C_in), Q = 60 by default: A_V = sqrt(R/50 Ohm) with R = R_in || Q/(2π·f·C_in). At the letter's point (750 kOhm, 1.4 pF, 109 MHz) this gives 30.63 dB, the letter's 30.6 dB. Referred to the source's EMF, twice the port voltage, the same match reads 6.02 dB lower, and 30.6 dB would then need Q of about 320 (the plan's design review, finding 11).
+* The drive is the peak at the detector input for a power at the port: sqrt(2·50 Ohm·P)·A_V, with 29.85 uV at the port for the letter's -80.5 dBm.
+* The objective is the letter's normalised detector SNR: A_V²·k_ED over the integrated noise, times 1e-9, in 1/V².
+
+A point's prediction carries its A_V, and its branch gains at the peak that its conditions set, or else at the port power through its own A_V. The conversion bench drives every corner at the peak that tt gives, so ``arledsizer.block`` trims the block through its ladder model at tt first, takes A_V there, and drives ss and ff at that peak, each at its own trimmed code. ``python -m arledsizer check`` prints these figures for the drawn block before its comparisons and writes them as the last table of doc/model_check.rst.
+
+At commit 1ba694e, ``python -m arledsizer check --jobs 2 --rst doc/model_check.rst`` gives these figures for the drawn block on its judged netlist's network, each corner at its own trimmed code. They come from the model alone; the conversion bench has not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 14 14 20 10 10
+
+   * - corner
+     - code
+     - vbulk
+     - A_V
+     - peak
+     - branches
+     - ratio
+     - objective
+   * - tt
+     - 0
+     - 0.0 mV
+     - 34.6 dB
+     - 1.608 mV
+     - 6.810 / 6.817 /V
+     - 1.999
+     - 0.364
+   * - ss
+     - 11
+     - 80.8 mV
+     - 34.7 dB
+     - 1.608 mV
+     - 3.727 / 7.953 /V
+     - 1.469
+     - 0.317
+   * - ff
+     - 0
+     - 0.0 mV
+     - 34.5 dB
+     - 1.608 mV
+     - 6.912 / 6.926 /V
+     - 1.998
+     - 0.363
+
+The drawn block misses the gain ratio at ss, as the balance probe found. At tt and 0 V the model reads each branch at 7.58 /V on the schematic netlist with the p-well held, 5.99 /V on the judged netlist's network held, whose wiring capacitance divides the middle nodes' swing, and 6.81 /V with the judged network fed by the ladder, where the p-well floats at the carrier (``arledsizer.branches.solve`` at commit 3e2261d on the three networks, a run that no script keeps).
+
+What the balance leaves
+-----------------------
+
+``python -m arledsizer knobs`` (``make knobs``) moves one knob at a time from the drawn block and holds the p-well at the bias that brings the slower output to 33.3 Hz, at ss and at tt, with the well network and without the ladder. Each variant is driven at the drawn block's drive at tt. For halves of unequal width with a bias each, each half is a detector of its own width at its own output's bias, which holds because each output's Z_out depends only on its own half, and C_in is the mean of the two. A separate bias for each half at equal sizes is the first row of that group.
+
+.. include:: knobs.rst
+
+The table tells the sweep which knobs matter.
+
+* The ss ratio follows the bias that ss needs, because the bias sets the diodes' offsets from 0 V against their swing. Only the variants that trim ss within about 15 mV come near 1.8: N = 1 needs no bias and reads 1.998, N = 2 needs 14.3 mV and reads 1.813, and W = 270 um with the drawn capacitors needs 6.8 mV and reads 1.757. Every variant that needs 30 mV or more at ss reads 1.43 to 1.58.
+* The swing counts as well as the offset. Larger capacitors raise the bias that ss needs, but they raise each diode's swing more, and the ratio rises slightly with them (1.444 at 0.38 node capacitances to 1.575 at 3.03), together with k_ED (6.2 to 41.8 /V) and C_in (0.35 to 0.89 pF).
+* W with the capacitors as drawn lowers the ss bias steeply (135.8 mV at 45 um to 6.8 mV at 270 um), but each diode's own capacitance divides its swing, so k_ED falls from 27.5 to 3.3 /V. With the capacitors scaled with W the bias moves less (110.4 to 59.3 mV from 45 to 180 um) and the ratio stays near 1.49.
+* A longer L costs k_ED and lowers the ss bias only at 0.5 um. L = 0.25 um needs 122.8 mV. The finger width moves the ratio by under 0.03.
+* nfet_01v8 at L = 0.15 um reaches only 18.4 Hz at ss at 200 mV. nfet_03v3_nvt conducts at 0 V, its bandwidth lies above 10 kHz, and it rectifies 0.01 /V.
+* Halves of unequal width with a bias each: a wider lower half weakens the stronger branch and balances the two, 1.729 at 135 um and 1.931 at 180 um against the upper half's 90 um, with k_ED 12.2 and 10.7 /V and C_in 0.58 and 0.61 pF. A wider upper half does the opposite (1.306 and 1.230). At equal widths a bias each moves the ratio from 1.472 to 1.470 (the plan's design review, finding 26).
+
+The knobs that move the ss ratio most are the stage count, the lower half's width with a bias of its own, and W where it brings the ss trim near 0 V. The capacitor multiple moves it a little and trades k_ED against C_in. L, the finger width and a bias each at equal widths do not help. At N = 3 only the unequal halves pass 1.8 here, at the cost of a second bias and ladder and of about 30 % of k_ED. The table holds one knob at a time at the held bias, so the sweep must still search them together, with the ladder's droop and its code steps.
 
 Device tables
 -------------
 
-``make tables`` runs ngspice once for every flavour, corner (tt, ss, ff) and temperature (0, 27 and 70 °C), 27 runs in all, and writes ``data/tables/<flavour>.npz``. Each run instances one finger for every length and finger width of the grid and every body voltage, hung from one diode drive and one body drive through ammeters, and steps the diode voltage in a loop of ``op`` and two one-point ``.ac`` runs at 1 MHz. Instancing costs far more than solving, so the loop keeps the instances and changes two sources a step.
+``make tables`` runs ngspice once for every flavour, corner (tt, ss, ff) and temperature (0, 27 and 70 °C), 27 runs in all, and writes ``data/tables/<flavour>.npz``. Each run instances one finger for every length and finger width of the grid and every body voltage, hung from one diode drive and one body drive through ammeters, and steps the diode voltage in a loop of ``op`` and two one-point ``.ac`` runs at 1 kHz. Instancing costs far more than solving, so the loop keeps the instances and changes two sources a step.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +150,7 @@ Device tables
    * - axis
      - values
    * - diode voltage
-     - -100 to 100 mV in 10 mV steps, with 1 uV beside 0 V
+     - -100 to 100 mV in 10 mV steps, with 1, 2, 4 and 7 mV on either side of 0 V and 1 uV beside 0 V
    * - body above source
      - -50 to 250 mV in 25 mV steps
    * - L (um)
@@ -61,7 +162,7 @@ Device tables
    * - p-well to deep n-well reverse bias
      - -100 to 500 mV in 50 mV steps, per um² and per um (the kit's pw2dn diode)
 
-Each table holds the drain and body currents, the 2 x 2 conductance and capacitance matrices over drain and body with the source as reference, and the gate capacitances cgg, cgd, cgs and cgb at 0 V. The metadata names the generator, the command, the kit, the ngspice version and the finger count whose strips the units draw. All 27 runs took 3 min 22 s on 8 cores (22 min of CPU) with ``python -m arledsizer.tables --jobs 8``, the command behind ``make tables``, which made the tables committed in commit c54a8b5. The three tables take 11 MB.
+Each table holds the drain and body currents, the 2 x 2 conductance and capacitance matrices over drain and body with the source as reference, and the gate capacitances cgg, cgd, cgs and cgb at 0 V. The metadata names the generator, the command, the kit, the ngspice version and the finger count whose strips the units draw. All 27 runs took 7 min 0 s on 6 cores with ``taskset -c 2-7 python -m arledsizer.tables --jobs 6 --fingers 12``, the command behind ``make tables``, which made the tables committed in commit 7636c90. The three tables take 14.8 MB. The tables of commit c54a8b5, without the points within 10 mV of 0 V, took 3 min 22 s on 8 cores and 11 MB.
 
 Three properties of the kit's BSIM4 models set how the tables are built. The figures in this list were read from the tables of commit c54a8b5.
 
@@ -69,7 +170,7 @@ Three properties of the kit's BSIM4 models set how the tables are built. The fig
 * ngspice puts its gmin (1 pS by default) across each junction of every instance. Twelve units carry twelve, the schematic's one device one, and the extracted netlist one a finger, so the model adds instances·gmin and removes the units' fingers·1 pS, with gmin that of the bench (1 pS in the prediction check, 1e-15 S in signoff's benches). At 164 mV the default term is 1.8 pA of a device's 2.6 pA drain junction current. The term is ngspice's option, not the models' gbmin: ``.option gmin=1e-15`` removes it (tests/test_ladder.py holds the model's body current against ngspice with that option within 5 %).
 * Source and drain swap at 0 V, where the body capacitances step (c_bd of a 5 um finger from -4.5 to -6.4 fF at 164 mV). The grid has 0 V and 1 uV, and no slope is taken across the step. The chain's devices sit a few mV from it, the upper half below and the lower half above.
 
-Between grid points, currents and conductances are cubic Hermite with the tabulated conductances and their slopes, capacitances bilinear, L and W a finger log-linear on the quantities per um of width, and temperature linear. Twelve units of 5 um, corrected for gmin, agree with the kit's device of 12 fingers within 2 % in drain current and admittance at -20, 0 and 20 mV (tests/test_tables.py).
+Between grid points, currents and conductances are cubic Hermite with the tabulated conductances and their slopes, capacitances bilinear, L and W a finger log-linear on the quantities per um of width, and temperature linear. Between body rows the body slopes of the currents are themselves cubic Hermite along the diode voltage, with their own slopes taken across 0 V, where they are continuous (Branch gains). Twelve units of 5 um, corrected for gmin, agree with the kit's device of 12 fingers within 2 % in drain current and admittance at -20, 0 and 20 mV (tests/test_tables.py).
 
 Prediction check
 ----------------
@@ -112,7 +213,7 @@ Prediction check
 Results
 ~~~~~~~
 
-``python -m arledsizer check --jobs 6 --rst doc/model_check.rst`` at commit e7f837d ran 63 points in 92 s on 6 cores. Every ratio is the model's figure over ngspice's.
+``python -m arledsizer check --jobs 2 --rst doc/model_check.rst`` at commit 1ba694e ran 63 points in 262 s on 2 cores, after the drawn block's figures of the Front end section. Every ratio is the model's figure over ngspice's. Against the same check at commit e7f837d, before the tables gained their points near 0 V and moved to 1 kHz, no ratio moved by more than 0.007 (the bandwidth at ss and 100 mV) but those of .noise.
 
 .. list-table::
    :header-rows: 1
@@ -125,18 +226,18 @@ Results
      - held
    * - C_in
      - 10 %
-     - 1.000 to 1.003
-     - 1.000 to 1.001
+     - 0.999 to 1.001
+     - 1.000
      - all
    * - R_in
      - 25 %
-     - 0.979 to 1.076
+     - 0.980 to 1.075
      - 1.015 to 1.026
      - all
    * - bandwidth, each output
      - 15 %
-     - 0.967 to 1.033
-     - 0.998 to 1.006
+     - 0.963 to 1.031
+     - 0.996 to 1.000
      - all
    * - noise against kT/C
      - 2 %
@@ -150,11 +251,11 @@ Results
      - all
    * - noise against .noise
      - 25 %
-     - 1.306 to 3.752
-     - 1.306 to 4.056
+     - 1.306 to 3.753
+     - 1.306 to 4.057
      - none
 
-The k_ED transients were not run on the drawn block, because one transient on the judged netlist with the ladder ran past 45 min of CPU at 100 points a cycle (recorded at commit ec1ff3f). The k_ED figures of the 60 um block are kept in the design review (Earlier states).
+The check's k_ED transients (``--ked``) were not run on the drawn block, because one transient on the judged netlist with the ladder ran past 45 min of CPU at 100 points a cycle (recorded at commit ec1ff3f). The branch gains and k_ED of the drawn detector are held against transients on its schematic netlist instead (Branch gains, Results). The k_ED figures of the 60 um block are kept in the design review (Earlier states).
 
 The two noise comparisons miss for these reasons.
 
@@ -177,7 +278,7 @@ At vbulk 0 V no junction current flows and every chain node sits at 0 V, so ever
 Speed
 -----
 
-sim/model/speed.py (``make -C sim/model typical``) times the model pinned to one core with taskset, at the drawn sizes and tt. The figures below are from commit 6ad9abb. Before the package was split into topology, assembly and analyses, the speed script of commit 830cb0e, whose one point is the earlier 60 um block, ran on the same machine just before in 77.6 ms a point and 80.9 s for 1,000 points.
+sim/model/speed.py (``make -C sim/model typical``) times the model pinned to one core with taskset, at the drawn sizes and tt. The figures below are from commit 1ba694e, with the branch gains at 256 phases a cycle. With 1024 phases (commit 0446d65) a point took 181.0 ms, and before the branch gains (commit 6ad9abb, the curvature at the operating point) 77.9 ms.
 
 .. list-table::
    :header-rows: 1
@@ -185,16 +286,17 @@ sim/model/speed.py (``make -C sim/model typical``) times the model pinned to one
 
    * - run
      - time
-   * - model, one point (operating point, carrier, both Z_out, noise, k_ED)
-     - 77.9 ms (median of 20)
+   * - model, one point (operating point, carrier, both Z_out, noise, branch gains)
+     - 106.2 ms (median of 20)
    * - model, 1,000 points (ten biases, widths and capacitor sides)
-     - 81.6 s
+     - 114.1 s
    * - ngspice, one point (op, .ac at the carrier, two Z_out sweeps, .noise)
-     - 7.16 s (median of 3)
+     - 7.38 s (median of 3)
    * - ratio, one point
-     - 92
+     - 70
 
-A point spends about half its time in batched complex solves of the network (48 nodes, 49 with the tap) over 71 + 2 x 64 frequencies for the bandwidths and 201 for the noise, and about a third in setting up: interpolating the table and building the well network.
+The branch gains take about 38 % of a point, most of it in evaluating the table at every phase of every device, and the batched solves for Z_out and the noise about as much. Before the branch gains, a point spent about half its time in batched complex solves of the network (48 nodes, 49 with the tap) over 71 + 2 x 64 frequencies for the bandwidths and 201 for the noise, and about a third in setting up: interpolating the table and building the well network.
+
 
 Commands
 --------

@@ -56,7 +56,7 @@ def stand_in(injection):
 
 
 def rectified(v0, swing):
-    """Mean of the stand-in's current over v0 + swing cos(theta), less its value at v0, by hand."""
+    """Mean of the stand-in's current over v0 + swing cos(theta), less its value at v0, in closed form."""
     swing = abs(swing)
     if abs(v0) >= swing:
         return curvature(np.array(v0)) * swing ** 2 / 4
@@ -70,7 +70,7 @@ def rectified(v0, swing):
 
 
 def slope(v0, swing):
-    """Mean of the stand-in's conductance over the same cycle, by hand."""
+    """Mean of the stand-in's conductance over the same cycle, in closed form."""
     swing = abs(swing)
     if abs(v0) >= swing:
         return G0 + curvature(np.array(v0)) * v0
@@ -172,13 +172,8 @@ def drawn_branches():
     return found
 
 
-PROBE_MISSES = {}
-
-
-@pytest.mark.parametrize("point, figure", [
-    pytest.param(row["point"], figure, marks=pytest.mark.xfail(strict=False, reason=PROBE_MISSES[(row["point"], figure)])
-                 if (row["point"], figure) in PROBE_MISSES else ())
-    for row in probe_points() for figure in ("upper", "lower", "ked")])
+@pytest.mark.parametrize("point, figure", [(row["point"], figure) for row in probe_points()
+                                           for figure in ("upper", "lower", "ked")])
 def test_branches_against_the_probes(drawn_branches, point, figure):
     row = next(row for row in probe_points() if row["point"] == point)
     found = drawn_branches[point]

@@ -2,7 +2,7 @@
 
 arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one p-well inside a deep n-well, and the p-well (vbulk) is forward biased to set the output bandwidth. A bulk ladder sets vbulk from code[3:0]. It is a stack of diode-connected devices from vss to vdd, each in a p-well of its own with its body on its source, and a 4-bit tree of transmission gates selects one of its taps 0 to 15. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply. The drawn sizes, set in layout/envdet_params.tcl, are N = 3 with nfet_01v8_lvt at L = 0.35 um and W = 90 um in 18 fingers of 5 um, Cc = Ch = 9 um x 9 um cap_mim_m3_1 (about 170 fF), and a ladder of 34 nfet_01v8_lvt devices of W = 120 um in 24 fingers at L = 0.5 um.
 
-The sizing tool predicts R_in, C_in, the bandwidth of each output, the output noise and k_ED from device tables, and its checks hold the prediction against ngspice on the drawn block. At the carrier the wells are not ground, and Magic's extraction leaves out their resistance and the p-well to deep n-well junction. `make well` therefore adds that network to the extraction, and signoff judges the result with the p-well floating at the carrier behind the ladder. Each part has a reference manual in doc/, listed under Repository.
+The sizing tool predicts R_in, C_in, the bandwidth of each output, the output noise, each branch's conversion gain and so the gain ratio at the letter's drive, A_V and the letter's objective from device tables, and its checks hold the prediction against ngspice on the drawn block. At the carrier the wells are not ground, and Magic's extraction leaves out their resistance and the p-well to deep n-well junction. `make well` therefore adds that network to the extraction, and signoff judges the result with the p-well floating at the carrier behind the ladder. Each part has a reference manual in doc/, listed under Repository.
 
 ## Commands
 
@@ -14,6 +14,7 @@ The sizing tool predicts R_in, C_in, the bandwidth of each output, the output no
 | `make tables` | builds the device tables and the ladder's switch table in data/tables/ from the kit |
 | `make check` | holds the detector model against ngspice on the drawn core and writes doc/model_check.rst |
 | `make ladder` | holds the ladder model against the ladder and trim benches on the judged netlist and writes doc/ladder_check.rst |
+| `make knobs` | tabulates the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob and writes doc/knobs.rst |
 | `make -C sim/FOLDER typical` | runs one probe outside sign-off (see Repository) |
 
 `make signoff` is the main job until the sizing tool takes it over. `make test` and `make signoff` do their own set-up on a fresh machine of this project's kind. `.ci/run` installs what is missing, calls `make test`, builds with `make netlist layout well`, runs `signoff run signoff/envdet.toml` whole and prints signoff/pending.
@@ -76,6 +77,10 @@ Every row of the specification that has a bench holds at every corner and sample
 | arledsizer/topology.py | the chain's devices, nets and nodes |
 | arledsizer/assembly.py | the dc system and the small-signal matrices |
 | arledsizer/model.py | the point (sizes apart from bench conditions), the prediction and the analyses |
+| arledsizer/branches.py | the branch gains at a drive, over a carrier cycle |
+| arledsizer/drive.py | A_V at the matched port, the drive level and the objective |
+| arledsizer/block.py | a block through its ladder model at every corner's trimmed code, driven at tt's drive |
+| arledsizer/knobs.py | the knob table (`python -m arledsizer knobs`) |
 | arledsizer/well.py | the well network and the ladder's island junctions, and its command (`python -m arledsizer.well` with `network`, `insert` or `check`) |
 | arledsizer/islands.py | the reverse current of the ladder's p-well islands, which the judged netlist cannot hold |
 | arledsizer/extraction.py | what the model takes from a judged netlist: its wiring capacitance, its wire resistance, the supplies' pieces and the wiring of the ladder's gate tree |
@@ -89,6 +94,7 @@ Every row of the specification that has a bench holds at every corner and sample
 | layout/ | the Magic scripts (detector and ladder) and their parameter file |
 | signoff/ | envdet.toml, the locked limits, pending |
 | benches/ | every ngspice deck: trim.sp and ladder.sp, which signoff runs, admittance.sp, which the ladder check runs, and check.sp and check_transient.sp, the prediction check's templates; codes.ctl sets the code levels and noise.ctl takes the noise integral for all of them |
+| sim/branches | the branch gains of the drawn detector in a transient, schematic and per-finger netlists, against the model and the probes (targets `ss`, `typical`, `corners` and `all`) |
 | sim/feed | the ladder's output admittance and the floating p-well's R_in at the carrier, model against ngspice (targets `typical` and `corners`) |
 | sim/fingers | finger width at W = 60 um (targets `typical`, `sweep` and `table`) |
 | sim/ladder | the ladder's size (targets `typical` and `sweep`) |
@@ -97,9 +103,9 @@ Every row of the specification that has a bench holds at every corner and sample
 | sim/noise | ngspice's .noise against 4kT·Re(Z) of one finger in thermal equilibrium (targets `typical` and `corners`) |
 | sim/pw2dn | the kit's p-well to deep n-well diode (targets `typical` and `cause`) |
 | sim/well | R_in against a body resistance on every finger (targets `typical` and `spread`) |
-| tests/ | pytest, cases/, faults/ |
+| tests/ | pytest, cases/ (inputs written here), fixtures/ (figures taken from the probes beside the plan), faults/ |
 | doc/layout.rst | layout reference: the detector and ladder layout, refused input, the schematic |
-| doc/model.rst, doc/model_check.rst | detector model reference and its prediction check (generated) |
+| doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst | detector model reference, its prediction check, the branch gains against the probes and the knob table (the last three generated) |
 | doc/well.rst | well network reference |
 | doc/ladder.rst, doc/ladder_check.rst | bulk ladder reference and its check (generated) |
 | doc/benches.rst | bench reference |

@@ -4,7 +4,7 @@ power gives through A_V at tt, as the conversion bench drives it."""
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import drive, extraction, kit, ladder, model, params, switch, tables
+from . import drive, kit, ladder, model, params, switch, tables
 
 CORNERS = ("tt",) + tuple(corner for corner in kit.CORNERS if corner != "tt")
 
@@ -22,24 +22,19 @@ def evaluate(params_file=params.DRAWN, tables_folder=tables.FOLDER, switch_table
     """The block at its trimmed code at each corner; the judged netlist's network where it exists,
     the schematic's otherwise."""
     sizes = ladder.from_params(params_file)
-    base = model.Point(sizes=model.Sizes.from_params(params_file)).at(gmin=ladder.BENCH_GMIN, power=power)
+    base = model.Point(sizes=model.Sizes.from_params(params_file)).at(power=power)
     table = tables.Table(base.sizes.flavour, tables_folder)
     gates = switch.Switch(switch_table)
     judged = None
     if extracted and Path(extracted).is_file():
-        judged = extraction.judged(params_file, extracted) + (extraction.tree_wiring(Path(extracted).read_text()),)
+        judged = ladder.judged_network(params_file, extracted)
         log(f"block: the judged netlist's network from {extracted}")
     else:
         log("block: no judged netlist, so the schematic's network")
     found, peak = [], None
     # tt sets the drive, so it comes first and always
     for corner in sorted(set(corners) | {"tt"}, key=CORNERS.index):
-        point = base.at(corner=corner, vdd=kit.SUPPLY[corner])
-        network = drawn = wires = wiring = None
-        if judged:
-            drawn, network, wires, wiring = judged
-            point = point.at(instances=base.sizes.fingers)
-        rows, code = ladder.code_table(sizes, point, table, gates, network, drawn, wires, wiring=wiring)
+        rows, code, (network, drawn, wires) = ladder.corner_table(corner, sizes, base, table, gates, judged)
         operating, prediction = rows[code]
         if corner == "tt":
             peak = prediction.av * drive.port_peak(power)

@@ -299,14 +299,26 @@ def compare(rows, code, codes, trim, admittance):
     return out
 
 
-def _corner(corner, sizes, base, table, gates, judged, extracted, work, benches):
+def judged_network(params_file, extracted):
+    """The drawn core's network, wiring and wire resistance from a judged netlist, and the wiring of
+    the ladder's gate tree."""
+    return extraction.judged(params_file, extracted) + (extraction.tree_wiring(Path(extracted).read_text()),)
+
+
+def corner_table(corner, sizes, base, table, gates, judged=None):
+    """code_table at a corner's supply and the benches' gmin, on a judged netlist's network where one
+    is given and on the schematic's otherwise."""
     point = base.at(corner=corner, vdd=kit.SUPPLY[corner], gmin=BENCH_GMIN)
+    drawn = network = wires = wiring = None
     if judged:
         drawn, network, wires, wiring = judged
         point = point.at(instances=base.sizes.fingers)
-    else:
-        drawn, network, wires, wiring = None, None, None, None
     rows, code = code_table(sizes, point, table, gates, network, drawn, wires, wiring=wiring)
+    return rows, code, (network, drawn, wires)
+
+
+def _corner(corner, sizes, base, table, gates, judged, extracted, work, benches):
+    rows, code, _ = corner_table(corner, sizes, base, table, gates, judged)
     measured = None
     if benches:
         folder = Path(work) / corner
@@ -334,7 +346,7 @@ def run(command, params_file=params.DRAWN, tables_folder=tables.FOLDER, switch_t
     gates = switch.Switch(switch_table)
     judged = None
     if Path(extracted).is_file():
-        judged = extraction.judged(params_file, extracted) + (extraction.tree_wiring(Path(extracted).read_text()),)
+        judged = judged_network(params_file, extracted)
         print(f"ladder: the detector's load from the judged netlist {extracted}")
     elif benches:
         raise LadderError(f"{extracted}: judged netlist not found (make well builds it)")

@@ -162,7 +162,7 @@ Device tables
    * - p-well to deep n-well reverse bias
      - -100 to 500 mV in 50 mV steps, per um² and per um (the kit's pw2dn diode)
 
-Each table holds the drain and body currents, the 2 x 2 conductance and capacitance matrices over drain and body with the source as reference, and the gate capacitances cgg, cgd, cgs and cgb at 0 V. The metadata names the generator, the command, the kit, the ngspice version and the finger count whose strips the units draw. All 27 runs took 7 min 0 s on 6 cores with ``taskset -c 2-7 python -m arledsizer.tables --jobs 6 --fingers 12``, the command behind ``make tables``, which made the tables committed in commit 7636c90. The three tables take 14.8 MB. The tables of commit c54a8b5, without the points within 10 mV of 0 V, took 3 min 22 s on 8 cores and 11 MB.
+Each table holds the drain and body currents, the 2 x 2 conductance and capacitance matrices over drain and body with the source as reference, and the gate capacitances cgg, cgd, cgs and cgb at 0 V. The metadata names the generator, the command, the kit, the ngspice version and the finger count whose strips the units draw. All 27 runs took 7 min 45 s on 6 cores with ``taskset -c 2-7 python -m arledsizer.tables --jobs 6 --fingers 12``, the command behind ``make tables``, which made the tables committed in commit 3e2261d. The three tables take 13.2 MB. The tables of commit c54a8b5, without the points within 10 mV of 0 V, took 3 min 22 s on 8 cores and 11 MB.
 
 Three properties of the kit's BSIM4 models set how the tables are built. The figures in this list were read from the tables of commit c54a8b5.
 

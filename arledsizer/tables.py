@@ -457,7 +457,6 @@ class Junction:
 
     def __init__(self, axis, values):
         self.axis, self.values = axis, values
-        self.curvature = {key: np.gradient(values["g_" + key], axis) for key in ("area", "edge")}
 
     def evaluate(self, forward, area, edge):
         forward = np.asarray(forward, dtype=float)
@@ -470,6 +469,4 @@ class Junction:
             out["g"] = out.get("g", 0) + scale * ((1 - t) * g[k] + t * g[k + 1])
             c = self.values["c_" + name]
             out["c"] = out.get("c", 0) + scale * ((1 - t) * c[k] + t * c[k + 1])
-            curve = self.curvature[name]
-            out["g_v"] = out.get("g_v", 0) + scale * ((1 - t) * curve[k] + t * curve[k + 1])
         return out

@@ -8,7 +8,7 @@ PARAMS = layout/envdet_params.tcl
 JOBS ?= $(shell nproc)
 FINGERS ?= 12
 
-.PHONY: all netlist layout well signoff tables check ladder knobs test setup clean
+.PHONY: all netlist layout well signoff tables check ladder knobs sweep test setup clean
 
 all: netlist layout well
 
@@ -62,6 +62,12 @@ ladder: netlist layout well | $(VENV)/bin/python
 # the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob
 knobs: netlist layout well | $(VENV)/bin/python
 	$(VENV)/bin/python -m arledsizer knobs --jobs $(JOBS) --rst doc/knobs.rst
+
+# the sizing sweep of the letter's case for each flavour, with the drawn block beside it; the
+# chosen lvt point's parameter file is kept for its check against ngspice (make -C sim/sweep point)
+sweep: | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer sweep --jobs $(JOBS) --rst doc/sweep.rst --out build/sweep
+	cp build/sweep/nfet_01v8_lvt.tcl sim/sweep/nfet_01v8_lvt.tcl
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

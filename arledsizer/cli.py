@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import check, kit, knobs, ladder, model, params, spice, switch, tables, well
+from . import check, kit, knobs, ladder, model, params, spice, sweep, switch, tables, well
 
 REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError,
            ladder.LadderError, params.ParamsError)
@@ -38,6 +38,10 @@ def main(argv=None):
     found.add_argument("--check", action="store_true", help="run the ladder and trim benches on the judged netlist")
     found.add_argument("--work", default="build/ladder")
     command("knobs", "the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob", "the table")
+    found = command("sweep", "the sizing sweep of the letter's case for each flavour, with the drawn block beside it",
+                    "the answers")
+    found.add_argument("--flavour", nargs="+", default=list(kit.FLAVOURS))
+    found.add_argument("--out", default="build/sweep", help="folder for each chosen point's parameter file")
     args = parser.parse_args(argv)
 
     line = "python -m arledsizer " + " ".join(sys.argv[1:] if argv is None else argv)
@@ -45,6 +49,11 @@ def main(argv=None):
         if args.command == "check":
             return check.run(line, args.params, args.tables, args.extracted, args.netlist, args.corner, args.vbulk,
                              args.multiple, args.feed, args.ked, args.jobs, args.work, args.rst, args.switch)
+        if args.command == "sweep":
+            sweep.run(line, flavours=args.flavour, jobs=args.jobs, tables_folder=args.tables,
+                      switch_table=args.switch, params_file=args.params, out=args.out, rst=args.rst,
+                      log=lambda message: print(message, file=sys.stderr, flush=True))
+            return 0
         if args.command == "knobs":
             return knobs.run(line, args.params, args.tables, args.switch, args.extracted, args.jobs, args.rst)
         return ladder.run(line, args.params, args.tables, args.switch, args.extracted, args.corner, args.check,

@@ -181,6 +181,62 @@ class Solver:
         return [self.solve(code) for code in range(CODES)]
 
 
+class Curves:
+    """A solver's taps tabulated against the load drawn from them, so that many detectors' loads meet
+    the same stack without solving it again; solve() is Solver.solve on the tables."""
+
+    LOADS = np.concatenate([[0.0], np.geomspace(1e-15, 5e-9, 64)])
+
+    def __init__(self, solver, arrays=None):
+        self.solver = solver
+        self.fixed = float(np.sum(solver.islands))
+        if arrays is not None:
+            self.loads, self.taps, self.tops = (np.array(value, dtype=float) for value in arrays)
+            if self.taps.shape != (CODES, len(self.loads)) or self.tops.shape != self.taps.shape:
+                raise LadderError("tabulated taps of the wrong shape")
+            return
+        taps, tops, loads = [], [], []
+        for load in self.LOADS:
+            try:
+                rows = [solver.tap(code, load) for code in range(CODES)]
+            except LadderError:
+                break
+            taps.append([row[0] for row in rows])
+            tops.append([row[1] for row in rows])
+            loads.append(load)
+        if len(loads) < 2:
+            raise LadderError(f"the stack carries no load at {solver.corner}")
+        self.loads = np.array(loads)
+        self.taps, self.tops = np.array(taps).T, np.array(tops).T
+
+    def arrays(self):
+        """The tables alone, to build the same curves on a solver elsewhere."""
+        return self.loads, self.taps, self.tops
+
+    def tap(self, code, load):
+        if load > self.loads[-1]:
+            raise LadderError(f"a load of {load:.3g} A is beyond the stack's {self.loads[-1]:.3g} A")
+        return float(np.interp(load, self.loads, self.taps[code])), float(np.interp(load, self.loads, self.tops[code]))
+
+    def solve(self, code, load):
+        """The operating point of a code for a load function of vbulk."""
+        if not 0 <= code < CODES:
+            raise LadderError(f"code {code} is outside 0 to {CODES - 1}")
+        solver = self.solver
+        low, high = 0.0, float(self.taps[code][0])
+        for _ in range(50):
+            vbulk = 0.5 * (low + high)
+            drawn = load(vbulk)
+            tap, _ = self.tap(code, drawn)
+            low, high = (vbulk, high) if tap - drawn * solver.path(vbulk) > vbulk else (low, vbulk)
+        drawn = load(vbulk)
+        tap, top = self.tap(code, drawn)
+        supply = top + self.fixed + solver.switch.logic_current(solver.corner, solver.temperature, solver.vdd, code)
+        k = max(1, min(int(np.searchsorted(self.loads, drawn)), len(self.loads) - 1))
+        slope = (self.taps[code][k - 1] - self.taps[code][k]) / (self.loads[k] - self.loads[k - 1])
+        return Operating(code, tap, vbulk, drawn, supply, float(slope) + solver.path(vbulk))
+
+
 def feed(gates, corner, temperature, vdd, code, vbulk, frequency, wiring=None, toward_tap=True):
     """Admittance of the ladder's output at a frequency: the code's four on gates in series down to
     its tap, which the stack's capacitance holds, with an off gate's and the wiring's capacitance at

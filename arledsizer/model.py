@@ -183,10 +183,13 @@ class Detector:
 
     # dc
 
-    def operating_point(self, iterations=100):
-        """Node voltages, vbulk and the Newton iterations taken."""
+    def operating_point(self, iterations=100, start=None):
+        """Node voltages, vbulk and the Newton iterations taken; start is a solution of the same
+        network at a nearby bias."""
         topology, assembly = self.topology, self.assembly
-        x = np.zeros(len(topology.dc_nodes))
+        x = np.zeros(len(topology.dc_nodes)) if start is None else np.array(start, dtype=float)
+        if len(x) != len(topology.dc_nodes):
+            raise ModelError(f"a start of {len(x)} nodes for a network of {len(topology.dc_nodes)}")
         if not topology.held:
             x[-1] = self.point.conditions.vbulk
         for count in range(1, iterations + 1):

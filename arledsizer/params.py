@@ -73,3 +73,31 @@ def ladder(path=DRAWN):
     found = read(path, LADDER_KEYS)
     del found["stage"]
     return found
+
+
+def text(detector, ladder, header=()):
+    """A parameter file in the form of layout/envdet_params.tcl: detector holds flavour, stages, w, l,
+    fingers, cc_w, cc_l, ch_w and ch_l, ladder holds ladder_devices, ladder_w, ladder_l and
+    ladder_fingers; header lines become comments."""
+    lines = [f"# {line}" if line else "#" for line in header]
+    if lines:
+        lines.append("")
+    for key in DETECTOR_KEYS:
+        if key not in detector:
+            raise ParamsError(f"the detector has no {key}")
+        value = detector[key]
+        lines.append(f"set {key} {value if key == 'flavour' else format_number(value, key)}")
+    lines += ["", "array set stage {}", ""]
+    for key in LADDER_KEYS:
+        if key not in ladder:
+            raise ParamsError(f"the ladder has no {key}")
+        lines.append(f"set {key} {format_number(ladder[key], key)}")
+    return "\n".join(lines) + "\n"
+
+
+def format_number(value, key):
+    if key in WHOLE or key in ("stages", "fingers"):
+        if float(value) != int(value):
+            raise ParamsError(f"{key} = {value} is not a whole number")
+        return str(int(value))
+    return f"{float(value):g}"

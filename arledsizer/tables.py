@@ -310,6 +310,7 @@ class Table:
         if not isinstance(meta.get("fingers"), int) or meta["fingers"] < 1:
             raise TableError(f"{path}: no finger count in the metadata")
         self.fingers = meta["fingers"]
+        self._units = {}
 
     def _corner(self, corner, temperature):
         if corner not in self.corners:
@@ -320,7 +321,14 @@ class Table:
         return self.corners.index(corner), _bracket(self.temperatures, temperature)
 
     def unit(self, corner, temperature, length, finger):
-        """One finger at L and W per finger (um), on the body and diode voltage grid."""
+        """One finger at L and W per finger (um), on the body and diode voltage grid; read only, and
+        kept for the next call with the same arguments."""
+        key = (corner, float(temperature), float(length), float(finger))
+        if key not in self._units:
+            self._units[key] = self._unit(corner, temperature, length, finger)
+        return self._units[key]
+
+    def _unit(self, corner, temperature, length, finger):
         kit.check_size(self.flavour, length, finger)
         lengths, fingers = self.arrays["lengths"], self.arrays["fingers"]
         if not lengths[0] - 1e-9 <= length <= lengths[-1] + 1e-9:

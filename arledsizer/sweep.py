@@ -987,11 +987,11 @@ def point_cells(result, spans=None):
         f = corner.figures
         cells.append([f"{corner.corner}", f"code {corner.code}, vbulk {1e3 * corner.vbulk:.1f} mV, R_in "
                                           f"{f['rin'] / 1e3:.0f} kOhm, C_in {f['cin'] * 1e12:.3f} pF, branches "
-                                          f"{f['upper']:.2f} and {f['lower']:.2f} /V, ratio {f['ratio']:.3f} "
+                                          f"{f['upper']:.3g} and {f['lower']:.3g} /V, ratio {f['ratio']:.3f} "
                                           f"(next code {f['ratio'] - f['ratio_step']:.3f})"])
     tt = result.corner("tt").figures
     cells.append(["objective", f"{result.objective:.4g} (A_V {tt['av']:.1f} or {drive.decibels(tt['av']):.1f} dB at "
-                               f"the matched port, k_ED {tt['ked']:.2f} /V, noise {tt['noise'] * 1e6:.1f} uV at tt)"])
+                               f"the matched port, k_ED {tt['ked']:.3g} /V, noise {tt['noise'] * 1e6:.1f} uV at tt)"])
     cells.append(["drive", f"{1e3 * result.peak:.3f} mV peak on rf"])
     if spans:
         cells.append(["temperature span", ", ".join(f"{corner} {describe_span(value)}" for corner, value in spans.items())])
@@ -1070,9 +1070,11 @@ def run(command, case=Case(), flavours=kit.FLAVOURS, jobs=1, tables_folder=table
     sections.append((None, ("row", "corner", "predicted", "limit", "bar with margin", "result"), row_cells(block)))
     log(f"sweep: drawn block objective {block.objective:.4g}, "
         f"{'holds every row' if block.feasible else 'misses ' + block.binding.name}")
-    sections.append(("Each row's margin: the model's error against ngspice on the drawn block plus the spread "
-                     "of the worst of 30 samples against the nominal run. A spread set by the detector's devices "
-                     "grows as one over the root of their gate area below the drawn block's.", MARGIN_HEADER,
+    sections.append(("Each row's margin: the sweep's own error on the drawn block against its trim and ladder "
+                     "benches' nominal run on the judged netlist, or the model's against ngspice where that is "
+                     "larger, plus the spread of the worst of 30 samples against the nominal run. A spread set by "
+                     "the detector's devices grows as one over the root of their gate area below the drawn "
+                     "block's.", MARGIN_HEADER,
                      margin_cells()))
     if rst:
         report.write_rst(rst, "arledsizer.sweep", command, commit, sections)

@@ -20,8 +20,8 @@ Findings of the first review
      - Cc and Ch scaled with W make the bandwidth independent of W, so N = 5 reaches 33.3 Hz at ss only with a capacitor multiple near 1.
      - serious
      - The sweep covers N, W and the multiples of Cc and Ch apart, with the bandwidth from the full line model. The drawn start is N = 3, multiple 2, W = 50 um.
-     - The prediction check holds the model's bandwidth against ngspice at multiples 1, 2 and 8 at every corner (Detector model, Results: within 3.3 %). tests/test_model.py holds it at N = 5, multiple 8, ss and 164 mV at 50 and 200 um. There the model's bandwidth rises from 7.0 to 7.8 Hz (ngspice 7.1 to 8.1 Hz), not flat as the review found, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise stays in as a listed miss. The sweep itself belongs to the sizing sweep.
-     - listed miss (7.0 to 7.8 Hz from 50 to 200 um); sweep open
+     - The prediction check holds the model's bandwidth against ngspice at multiples 1, 2 and 8 at every corner (Detector model, Results: within 3.3 %). tests/test_model.py holds it at N = 5, multiple 8, ss and 164 mV at 50 and 200 um. There the model's bandwidth rises from 7.0 to 7.8 Hz (ngspice 7.1 to 8.1 Hz), not flat as the review found, because the fixed 0.4 pF load weighs less against Ch at 200 um. The test that it does not rise stays in as a listed miss. tests/test_sweep.py holds the sweep's bandwidth ceiling falling with N and with the capacitor multiple, and the sweep screens each configuration by it (Detector model, Sweep and optimum).
+     - listed miss (7.0 to 7.8 Hz from 50 to 200 um); the sweep's ceiling screen is tested
    * - 2
      - Drawn junctions change every figure: p-well current, output offsets and C_in.
      - serious
@@ -56,7 +56,7 @@ Findings of the first review
      - Slow and cold is about eight times short of the bandwidth.
      - serious
      - The binding corners stay at 27 °C; the tool reports the temperature span that some code restores, and the crossings are run and listed.
-     - crossing study, tool output test (later parts)
+     - The sweep gives each chosen point's temperature span at every corner from the tables at 0, 27 and 70 °C (Detector model, Sweep and optimum), and tests/test_sweep.py holds the span's crossing in both directions. The crossing study and the command line's output test are later parts.
      - open
    * - 8
      - One exit status for infeasible and broken input.
@@ -246,20 +246,54 @@ These rows take up findings 17, 18, 22, 25 and 26 of the plan's own design revie
      - The forward bias that sets the ss bandwidth breaks the gain ratio at ss (plan finding 22): 1.479 on the schematic netlist at 80 mV.
      - serious
      - The model predicts it: 1.476 at 80 mV held, and 1.469 for the drawn block through its ladder at its ss code. The knob table (Detector model, What the balance leaves) names the knobs that move the ss ratio; the drawn block is re-sized once the sweep finds a point that holds it.
-     - ``python -m arledsizer knobs``; signoff/pending row gain_ratio
-     - open: the drawn block misses the row at ss
+     - ``python -m arledsizer knobs``; ``python -m arledsizer sweep`` finds lvt points that hold it with its margin at N = 1 (Detector model, Sweep and optimum); signoff/pending row gain_ratio
+     - open: the drawn block misses the row at ss until it is re-sized
    * - 27
      - Code, ratio and branch tolerances contradict each other (plan finding 25).
      - moderate
-     - The model takes the ratio at any code's vbulk, so the sweep can hold the change over one code; the bench's comparison at its own code belongs to the conversion bench.
-     - the sweep and the conversion bench (later parts)
-     - open
+     - The sweep's ratio bar holds the ratio's fall from the trimmed code to the next at every corner, on top of the model's error. The bench's comparison at its own code belongs to the conversion bench.
+     - tests/test_sweep.py: a ratio that clears 1.8 and its model error but not its fall over one code is rejected; the conversion bench (later part)
+     - fixed in the sweep; bench open
    * - 28
      - A separate bias for each half does not help on its own (plan finding 26).
      - moderate
      - Confirmed by the knob table: with a bias each at equal sizes, outp needs 78.0 mV and outn 76.3 mV at ss and the ratio moves from 1.477 to 1.476. It is kept only with halves of unequal size, where a weaker lower half (W = 180 um against 90 um) lifts the ratio to 1.856.
      - ``python -m arledsizer knobs`` (doc/knobs.rst)
      - closed as a knob on its own
+
+Review of the sweep
+-------------------
+
+These rows take up findings 20 and 23 of the plan's own design review, and one case found while the sweep was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 29
+     - The sweep takes R_in and the ratio at face value while the checks allow errors as large as the margins (plan finding 20).
+     - serious
+     - Every row's bar is its limit moved by the model's demonstrated error on that figure plus the spread of the worst of 30 samples, which grows as one over the root of the gate area below the drawn block's. The ratio's bar is absolute (Detector model, Sweep and optimum).
+     - tests/test_sweep.py: a point just past each limit, one inside the limit but not its margin and one clear of both, for every row
+     - fixed; the ratio's spread over samples waits for the conversion bench
+   * - 30
+     - The sweep judges every candidate at the top of the ladder, where the ratio is worst (plan finding 23).
+     - serious
+     - The target code at ss is the search variable: each code's least W, every row checked there, and each configuration's candidates evaluated from the highest code down until one holds.
+     - tests/test_sweep.py: a stand-in whose ratio fails at the narrowest point and holds at a wider one returns the wider one
+     - fixed
+   * - 31
+     - The sweep builds the well network from the sizes without the wiring that the extraction adds, so its R_in for the drawn block reads 2366 kOhm at tt where the trim bench reads 1112 kOhm on the judged netlist, and its C_in reads 0.426 pF at ss against 0.526 pF.
+     - serious
+     - These gaps set the margins of R_in, C_in and the bandwidth (113 %, 23 % and 7.7 %). They were measured on one drawn block only, and a point far from it can carry another wiring share.
+     - the margin table of the sweep's results (Detector model, Sweep and optimum); the chosen point's check against its schematic netlist in sim/sweep
+     - listed: the margins hold until the chosen point is drawn, extracted and signed off
 
 Earlier states
 --------------

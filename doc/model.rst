@@ -138,6 +138,45 @@ The table tells the sweep which knobs matter.
 
 The knobs that move the ss ratio most are the stage count, the lower half's width with a bias of its own, and W where it brings the ss trim near 0 V. The capacitor multiple moves it a little and trades k_ED against C_in. L, the finger width and a bias each at equal widths do not help. At N = 3 only the unequal halves pass 1.8 here, at the cost of a second bias and ladder and of about 30 % of k_ED. The table holds one knob at a time at the held bias, so the sweep must still search them together, with the ladder's droop and its code steps.
 
+Sweep and optimum
+-----------------
+
+``python -m arledsizer sweep`` (``make sweep``) sizes the detector for a carrier, an output bandwidth, a load, a supply and each flavour, and returns the point with the highest objective that holds every row of the specification with its margin. ``arledsizer.sweep.sweep`` gives the same answers from Python.
+
+**The grid.** N runs from 1 to 8, and Cc and Ch each take 0.5, 1, 2, 4 and 8 times a middle node's capacitance at tt and 164 mV, at the point's own W. The first pass holds each flavour's first length and finger width (0.35 um and 5 um for nfet_01v8_lvt, 0.15 um and 5 um for nfet_01v8, 0.5 um and 5 um for nfet_03v3_nvt) and the drawn ladder. The second pass moves the length (the table's lengths up to 1 um), the finger width (1, 3, 5 and 7 um) and the ladder (34 or 48 devices of 120 um, 34 of 60 or 240 um) one at a time around the best point of the first. W is an even number of fingers up to 200 um, because both outer strips of a drawn device are its cathode, and the capacitors' sides stay within the 2 to 30 um that the layout draws.
+
+**The search.** Each configuration (everything but W) is first screened by its ceiling, the bandwidth of its widest point at ss with the p-well held at the forward limit. The widest point is then trimmed at ss through the loaded ladder. For every code from that one upward, the search takes the least W at which the code meets the bandwidth at ss and 0.36 V with the bandwidth's margin, and the gain ratio there at the point's own drive. A wider point only lowers the code, so the target code at ss is the search variable, and W beyond its least value is reached through the lower codes. The search upward stops once two codes in a row miss 1.8 by more than the ratio's model error, because the offset that splits the branches only grows with the bias. Configurations run in waves of rising N and multiples, and one that no code meets at its widest point, or whose narrowest point has half the R_in needed, drops every configuration with at least its N and multiples.
+
+**The evaluation.** For each configuration, its candidates that hold the ss ratio are evaluated at every corner from the highest code down, until one holds every row. Each corner is trimmed by bisection on the codes with the trim bench's two-point test, and the detector is taken at the trimmed code with tt's drive, as the conversion bench drives it. The ladder rows are taken at all 16 codes. The objective is taken at tt. The feasible point with the highest objective is kept, and it is drawn through layout/envdet.tcl. A point that the layout script refuses is passed over with its reason, and the next one is drawn, up to ten. For a flavour with no feasible point, the nearest point, whose least slack is greatest, is given with its binding row.
+
+**The ladder and the load.** The p-well's load is linear in the finger count, because a device of n fingers has n + 1 diffusion strips, so it is taken from devices of 6 and 12 fingers on the ladder model's grid of vbulk. The ladder's taps are tabulated against the load drawn from them (``arledsizer.ladder.Curves``), and each point's vbulk at each code comes from them as ``ladder.Solver`` finds it. tests/test_sweep.py holds the tabulated ladder within 20 uV of the solver and the sweep's trim of the drawn block equal to the ladder model's.
+
+**Margins.** Each row's bar is its limit moved by the model's demonstrated error on that figure plus the spread of the worst of 30 samples against the nominal run. The sweep evaluates the well network that it builds from the sizes, without the wiring that the extraction adds, so its own figures for the drawn block are held against the trim bench's nominal run on the judged netlist: C_in reads 19 % low and R_in 2.1 times high. These set the margins of C_in, R_in and the bandwidth. The spreads come from ``signoff run signoff/envdet.toml --only spec`` at commit 2412050 against ``signoff sim signoff/envdet.toml trim --samples 0`` and ``ladder --samples 0`` at each corner. A spread set by the detector's devices grows as one over the root of their gate area below the drawn block's 31.5 um², by Pelgrom's law, and a spread set by the ladder stays as measured. The ratio's spread over samples is not known until the conversion bench runs, so its bar holds the ratio's fall over one code at the predicted trim in its place. The margins and their sources are the last table of the results.
+
+**Temperature.** For the chosen point the sweep gives, at each corner, the span of temperature over which the top code still meets the bandwidth, from the tables at 0, 27 and 70 °C with the crossing taken in log bandwidth.
+
+**What is not searched.** Halves of unequal size are not searched, because the model does not carry them in one network (``Sizes.from_params`` refuses stages of their own sizes). The knob table above shows their effect from two detectors of their own width. A_V takes the detector's C_in alone, so a pad or the board in parallel with the input would lower it at small C_in, and the sweep does not carry either.
+
+Results
+~~~~~~~
+
+``make sweep`` (``python -m arledsizer sweep --jobs 4 --rst doc/sweep.rst --out build/sweep``) sized the letter's case for the three flavours in 162 s on 4 cores, with the drawn block beside them. Its first line names the commit.
+
+.. include:: sweep.rst
+
+* **nfet_01v8_lvt.** The chosen point is N = 1 with W = 18 um in 6 fingers of 3 um at L = 0.35 um, Cc 182 fF and Ch 91 fF (4 and 2 node capacitances), on the drawn ladder. It trims tt and ff at code 0 and ss at code 7 (72.3 mV), where the ratio is 1.853 against a bar of 1.846. Its objective is 3.996, 6.8 times the drawn block's 0.584, from a C_in of 0.057 pF (A_V 44.1 dB against 35.7 dB) and a k_ED of 19.7 /V, with 127 uV of noise against 111 uV. The gain ratio binds.
+* **nfet_01v8.** No point holds every row. The standard device meets the bandwidth at ss only at N = 1 and W of 150 um or more near the top of the ladder, where the ss ratio is 1.46, and its R_in at ff (960 kOhm) misses the R_in bar of 1627 kOhm that the wiring margin sets.
+* **nfet_03v3_nvt.** The native device holds every row at N = 1 and W = 2 um with the smallest capacitors, but it conducts at 0 V, so its k_ED is 0.0034 /V and its objective (0.070) is 1.8 % of the lvt point's. Its bandwidth lies above 10 kHz and its noise is 2 uV. The plan expected it to miss R_in, which holds here behind 9 fF coupling capacitors.
+* **The drawn block.** Evaluated by the same code, the drawn block misses the ratio at ss (1.473 at code 10), as the conversion bench is expected to find.
+
+``make -C sim/sweep point PARAMS=sim/sweep/nfet_01v8_lvt.tcl`` held the chosen point against ngspice on its schematic netlist with the well network and the ladder, at every corner (``python sim/sweep/point.py`` at commit 23adf61, 105 s on 3 cores). All 33 comparisons hold, among them the trimmed code (6 in ngspice against the model's 7 at ss), R_in and C_in at the trimmed code and at code 15, the bandwidths, the noise integral and both branch gains and the ratio at the bench's code (1.882 against 1.888 at ss). The branch gains come from the conversion transient at 109 kHz on the core without the ladder, with vbulk held at the trim bench's value.
+
+.. include:: sweep_check.rst
+
+The same check on the drawn block (``make -C sim/sweep check``) holds 32 of 33 comparisons. R_in at tt at code 0 misses, 2366 against 1976 kOhm (20 %), because at code 0 the p-well carries no current, vbulk sits at exactly 0 V and every device sits on the tables' step at Vds = 0 (Prediction check, Limits). ngspice puts vbulk 2.4 uV above it. The chosen point trims tt and ff at code 0 as well, and its R_in there reads 11 to 12 % high against ngspice. The R_in margin of the sweep covers this.
+
+.. include:: sweep_check_drawn.rst
+
 Device tables
 -------------
 

@@ -2,7 +2,7 @@
 
 arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one p-well inside a deep n-well, and the p-well (vbulk) is forward biased to set the output bandwidth. A bulk ladder sets vbulk from code[3:0]. It is a stack of diode-connected devices from vss to vdd, each in a p-well of its own with its body on its source, and a 4-bit tree of transmission gates selects one of its taps 0 to 15. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply. The drawn sizes, set in layout/envdet_params.tcl, are N = 3 with nfet_01v8_lvt at L = 0.35 um and W = 90 um in 18 fingers of 5 um, Cc = Ch = 9 um x 9 um cap_mim_m3_1 (about 170 fF), and a ladder of 34 nfet_01v8_lvt devices of W = 120 um in 24 fingers at L = 0.5 um.
 
-The sizing tool predicts R_in, C_in, the bandwidth of each output, the output noise, each branch's conversion gain and so the gain ratio at the letter's drive, A_V and the letter's objective from device tables, and its checks hold the prediction against ngspice on the drawn block. At the carrier the wells are not ground, and Magic's extraction leaves out their resistance and the p-well to deep n-well junction. `make well` therefore adds that network to the extraction, and signoff judges the result with the p-well floating at the carrier behind the ladder. Each part has a reference manual in doc/, listed under Repository.
+The sizing tool sweeps N, W, L, the finger width, the capacitors, the ladder and the trim code at ss for the point with the letter's highest objective that holds every row with its margin. It predicts R_in, C_in, the bandwidth of each output, the output noise, each branch's conversion gain and so the gain ratio at the letter's drive, A_V and the letter's objective from device tables, and its checks hold the prediction against ngspice on the drawn block. At the carrier the wells are not ground, and Magic's extraction leaves out their resistance and the p-well to deep n-well junction. `make well` therefore adds that network to the extraction, and signoff judges the result with the p-well floating at the carrier behind the ladder. Each part has a reference manual in doc/, listed under Repository.
 
 ## Commands
 
@@ -15,6 +15,8 @@ The sizing tool predicts R_in, C_in, the bandwidth of each output, the output no
 | `make check` | holds the detector model against ngspice on the drawn core and writes doc/model_check.rst |
 | `make ladder` | holds the ladder model against the ladder and trim benches on the judged netlist and writes doc/ladder_check.rst |
 | `make knobs` | tabulates the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob and writes doc/knobs.rst |
+| `make sweep` | sizes the letter's case for each flavour with the drawn block beside it, writes doc/sweep.rst and the chosen lvt point's parameter file sim/sweep/nfet_01v8_lvt.tcl |
+| `make -C sim/sweep point PARAMS=file` | holds a parameter file's point against ngspice on its schematic netlist with the well network and the ladder |
 | `make -C sim/FOLDER typical` | runs one probe outside sign-off (see Repository) |
 
 `make signoff` is the main job until the sizing tool takes it over. `make test` and `make signoff` do their own set-up on a fresh machine of this project's kind. `.ci/run` installs what is missing, calls `make test`, builds with `make netlist layout well`, runs `signoff run signoff/envdet.toml` whole and prints signoff/pending.
@@ -81,6 +83,7 @@ Every row of the specification that has a bench holds at every corner and sample
 | arledsizer/drive.py | A_V at the matched port, the drive level and the objective |
 | arledsizer/block.py | a block through its ladder model at every corner's trimmed code, driven at tt's drive |
 | arledsizer/knobs.py | the knob table (`python -m arledsizer knobs`) |
+| arledsizer/sweep.py | the sizing sweep (`python -m arledsizer sweep`): the search, the rows with their margins, the layout check of the chosen point and the temperature span |
 | arledsizer/well.py | the well network and the ladder's island junctions, and its command (`python -m arledsizer.well` with `network`, `insert` or `check`) |
 | arledsizer/islands.py | the reverse current of the ladder's p-well islands, which the judged netlist cannot hold |
 | arledsizer/extraction.py | what the model takes from a judged netlist: its wiring capacitance, its wire resistance, the supplies' pieces and the wiring of the ladder's gate tree |
@@ -102,10 +105,11 @@ Every row of the specification that has a bench holds at every corner and sample
 | sim/node | capacitance of a middle node (target `typical` only) |
 | sim/noise | ngspice's .noise against 4kT·Re(Z) of one finger in thermal equilibrium (targets `typical` and `corners`) |
 | sim/pw2dn | the kit's p-well to deep n-well diode (targets `typical` and `cause`) |
+| sim/sweep | a sweep point's model against the trim, admittance and ladder benches and the conversion transient, on its schematic netlist with the well network and the ladder, at tt, ss and ff (targets `check` for the drawn block and `point PARAMS=file`) |
 | sim/well | R_in against a body resistance on every finger (targets `typical` and `spread`) |
 | tests/ | pytest, cases/ (inputs written here), fixtures/ (figures taken from the probes beside the plan), faults/ |
 | doc/layout.rst | layout reference: the detector and ladder layout, refused input, the schematic |
-| doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst | detector model reference, its prediction check, the branch gains against the probes and the knob table (the last three generated) |
+| doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst, doc/sweep.rst, doc/sweep_check.rst | detector model reference, its prediction check, the branch gains against the probes, the knob table, the sweep's answers and the chosen point against ngspice (all but the first generated) |
 | doc/well.rst | well network reference |
 | doc/ladder.rst, doc/ladder_check.rst | bulk ladder reference and its check (generated) |
 | doc/benches.rst | bench reference |

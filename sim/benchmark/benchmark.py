@@ -203,7 +203,7 @@ def sections(jobs, sweep_seconds, answers, results):
          ("run", "points", "time a point (ms)", "ngspice over it"), time_rows),
         ("The model's largest error on the grid against the bench:",
          ("figure", "largest error", "point", "model", "ngspice"), error_rows),
-        ("The issue's goals:", ("goal", "measured", "result"), goal_rows),
+        ("The speed goals of the sweep:", ("goal", "measured", "result"), goal_rows),
     ]
 
 

@@ -337,6 +337,10 @@ sim/model/speed.py (``make -C sim/model typical``) times the model pinned to one
 The branch gains take about 38 % of a point, most of it in evaluating the table at every phase of every device, and the batched solves for Z_out and the noise about as much. Before the branch gains, a point spent about half its time in batched complex solves of the network (48 nodes, 49 with the tap) over 71 + 2 x 64 frequencies for the bandwidths and 201 for the noise, and about a third in setting up: interpolating the table and building the well network.
 
 
+The sweep's own benchmark, sim/benchmark/benchmark.py (``make -C sim/benchmark benchmark``), times the whole sweep of the letter's case for the three flavours on two jobs and, in the same run, the model against the prediction check's bench point by point on six lvt points at ss. The figures below come from ``make -C sim/benchmark benchmark JOBS=2 RST=doc/benchmark.rst`` pinned to two cores with taskset, at the commit its first line names. Both goals of the sweep's speed are in its last table. A model point takes 50 to 100 ms, and the sweep evaluates some thousands of them, so it takes minutes, not the 2 s that was aimed at.
+
+.. include:: benchmark.rst
+
 Commands
 --------
 
@@ -354,3 +358,9 @@ Commands
      - one part of the check; every option narrows the matrix
    * - ``make -C sim/model speed``
      - the model's time against ngspice's
+   * - ``make sweep``
+     - the sweep of the letter's case for each flavour, writing doc/sweep.rst and sim/sweep/nfet_01v8_lvt.tcl
+   * - ``make -C sim/sweep point PARAMS=file``
+     - a parameter file's point against ngspice, with the well network and the ladder
+   * - ``make -C sim/benchmark benchmark``
+     - the sweep's time and the model against ngspice point by point

@@ -67,6 +67,19 @@ The table above is written by `python -m arledsizer.figures` from signoff's valu
 
 Every row of the specification that has a bench holds at every corner and sample, and the conversion rows wait for their bench. The noise row is now the integral of 4kT·Re(Z) of the differential output (Benches, Trim bench). It reads about four times the .noise figure of earlier commits (31.0, 27.6 and 45.2 uV at tt, ss and ff at commit 7f72ff3), which BSIM4's noise floor in the kit's cards held low (Detector model, Prediction check). The island junctions lowered the worst bandwidth at ss from 37.51 to 36.90 Hz, and the trimmed code at ss rose from 11 to 12 in most samples. The ladder-bit fault is caught, because every ss sample then reads 27.2 to 28.6 Hz. The widened-stage fault (stage up2 at W = 360 um in schematic and layout) is not caught. It raises the worst C_in from 0.526 to 0.598 pF at ss, under the 1.4 pF limit, as the design review predicted, and the miss stands in signoff/pending. Magic's extraction of one GDS is not repeatable, and R_in moves by up to 1.5 % from build to build (design review, finding 20). Figures of earlier states of the block are kept in the design review (Earlier states).
 
+## Sizing sweep
+
+`make sweep` sizes the letter's case for the three flavours and writes doc/sweep.rst (Detector model, Sweep and optimum). At commit c47f295 it chose, for nfet_01v8_lvt, N = 1 with W = 18 um in 6 fingers of 3 um at L = 0.35 um, Cc 182 fF and Ch 91 fF on the drawn ladder. That point trims ss at code 7 with a gain ratio of 1.853 against a bar of 1.846, and its objective is 3.996 against the drawn block's 0.584. No nfet_01v8 point holds every row, and the nfet_03v3_nvt point holds them with a k_ED of 0.0034 /V. `make -C sim/sweep point PARAMS=sim/sweep/nfet_01v8_lvt.tcl` held the lvt point against ngspice in all 33 comparisons (doc/sweep_check.rst, commit 23adf61).
+
+| figure | value | goal |
+|---|---|---|
+| the sweep of the three flavours on two cores | 177.2 s | under 2 s, missed |
+| ngspice's prediction check bench over the model, a point, on the same five figures (R_in, C_in, both bandwidths, the noise integral) | 131 (8687 against 66.2 ms) | at least 100, met |
+| the same with the model's whole prediction, branch gains included | 78 (110.8 ms) | |
+| the model's largest error on that grid of six points | 3.23 % (the bandwidth of outp at N = 3, W = 60 um) | |
+
+The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST=doc/benchmark.rst` at commit 79fe239, one run for both times.
+
 ## Repository
 
 | path | contents |
@@ -105,11 +118,12 @@ Every row of the specification that has a bench holds at every corner and sample
 | sim/node | capacitance of a middle node (target `typical` only) |
 | sim/noise | ngspice's .noise against 4kT·Re(Z) of one finger in thermal equilibrium (targets `typical` and `corners`) |
 | sim/pw2dn | the kit's p-well to deep n-well diode (targets `typical` and `cause`) |
+| sim/benchmark | the sweep's time for the three flavours and the model against the prediction check bench point by point (target `benchmark`) |
 | sim/sweep | a sweep point's model against the trim, admittance and ladder benches and the conversion transient, on its schematic netlist with the well network and the ladder, at tt, ss and ff (targets `check` for the drawn block and `point PARAMS=file`) |
 | sim/well | R_in against a body resistance on every finger (targets `typical` and `spread`) |
 | tests/ | pytest, cases/ (inputs written here), fixtures/ (figures taken from the probes beside the plan), faults/ |
 | doc/layout.rst | layout reference: the detector and ladder layout, refused input, the schematic |
-| doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst, doc/sweep.rst, doc/sweep_check.rst | detector model reference, its prediction check, the branch gains against the probes, the knob table, the sweep's answers and the chosen point against ngspice (all but the first generated) |
+| doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst, doc/sweep.rst, doc/sweep_check.rst, doc/sweep_check_drawn.rst, doc/benchmark.rst | detector model reference, its prediction check, the branch gains against the probes, the knob table, the sweep's answers, the chosen point and the drawn block against ngspice, and the sweep's benchmark (all but the first generated) |
 | doc/well.rst | well network reference |
 | doc/ladder.rst, doc/ladder_check.rst | bulk ladder reference and its check (generated) |
 | doc/benches.rst | bench reference |

@@ -679,9 +679,10 @@ def _evaluate(job):
         return f"{candidate.config.label()} at {candidate.fingers} fingers: {problem}"
 
 
-def configs(flavour, stages=STAGES, multiples=MULTIPLES, length=None, finger=None, stack=LADDERS[0]):
-    length, finger = (length, finger) if length and finger else START[flavour]
-    return [Config(flavour, n, cc, ch, length, finger, stack) for n in stages for cc in multiples for ch in multiples]
+def configs(flavour, stages=STAGES, multiples=MULTIPLES):
+    """The first pass's grid: N and both multiples at the flavour's first length and finger width."""
+    length, finger = START[flavour]
+    return [Config(flavour, n, cc, ch, length, finger) for n in stages for cc in multiples for ch in multiples]
 
 
 def neighbours(config, flavour_lengths, finger_widths=FINGER_WIDTHS, ladders=LADDERS):
@@ -1048,8 +1049,13 @@ def run(command, case=Case(), flavours=kit.FLAVOURS, jobs=1, tables_folder=table
             caption = (f"{answer.flavour}: no point holds every row with its margin. The nearest point misses "
                        f"{row.name} at {row.corner}, so {row.name} binds.")
         else:
-            reach = (f"; the widest point reaches {answer.reach[1]:.3g} Hz at the top code "
-                     f"({answer.reach[0].label()})") if answer.reach else ""
+            if answer.reach:
+                reach = (f"; the widest point reaches {answer.reach[1]:.3g} Hz at the top code "
+                         f"({answer.reach[0].label()})")
+            elif answer.ceiling:
+                reach = f"; the highest ceiling is {answer.ceiling[1]:.3g} Hz ({answer.ceiling[0].label()})"
+            else:
+                reach = ""
             caption = (f"{answer.flavour}: no configuration meets the bandwidth at ss at any code with its "
                        f"margin{reach}, so the bandwidth binds.")
         log(caption)

@@ -309,3 +309,9 @@ def test_the_layout_script_draws_a_sweep_point_and_refuses_an_odd_finger_count(t
     assert sweep.draw(found, tmp_path / "even") is None
     odd = replace(found, sizes=replace(sizes, width=15.0, fingers=5))
     assert "must be even" in sweep.draw(odd, tmp_path / "odd")
+
+
+def test_the_command_refuses_nokit_with_status_2(tmp_path, capsys):
+    from arledsizer import cli
+    assert cli.main(["sweep", "--flavour", "nokit", "--out", str(tmp_path)]) == 2
+    assert "nokit" in capsys.readouterr().err

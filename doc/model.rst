@@ -145,7 +145,7 @@ Sweep and optimum
 
 **The grid.** N runs from 1 to 8, and Cc and Ch each take 0.5, 1, 2, 4 and 8 times a middle node's capacitance at tt and 164 mV, at the point's own W. The first pass holds each flavour's first length and finger width (0.35 um and 5 um for nfet_01v8_lvt, 0.15 um and 5 um for nfet_01v8, 0.5 um and 5 um for nfet_03v3_nvt) and the drawn ladder. The second pass moves the length (the table's lengths up to 1 um), the finger width (1, 3, 5 and 7 um) and the ladder (34 or 48 devices of 120 um, 34 of 60 or 240 um) one at a time around the best point of the first. W is an even number of fingers up to 200 um, because both outer strips of a drawn device are its cathode, and the capacitors' sides stay within the 2 to 30 um that the layout draws.
 
-**The search.** Each configuration (everything but W) is first screened by its ceiling, the bandwidth of its widest point at ss with the p-well held at the forward limit. The widest point is then trimmed at ss through the loaded ladder. For every code from that one upward, the search takes the least W at which the code meets the bandwidth at ss and 0.36 V with the bandwidth's margin, and the gain ratio there at the point's own drive. A wider point only lowers the code, so the target code at ss is the search variable, and W beyond its least value is reached through the lower codes. The search upward stops once two codes in a row miss 1.8 by more than the ratio's model error, because the offset that splits the branches only grows with the bias. Configurations run in waves of rising N and multiples, and one that no code meets at its widest point, or whose narrowest point has half the R_in needed, drops every configuration with at least its N and multiples.
+**The search.** Each configuration (everything but W) is first screened by its ceiling, the bandwidth of its widest point at ss with the p-well held at the forward limit. The widest point is then trimmed at ss through the loaded ladder. For every code from that one upward, the search takes the least W at which the code meets the bandwidth at ss and 0.36 V with the bandwidth's margin, and the gain ratio there at the point's own drive. A wider point only lowers the code, so the target code at ss is the search variable, and W beyond its least value is reached through the lower codes. The search upward stops once two codes in a row read under 1.8 plus the ratio's model error, because the offset that splits the branches only grows with the bias. Configurations run in waves of rising N and multiples, and one that no code meets at its widest point, or whose narrowest point has half the R_in needed, drops every configuration with at least its N and multiples.
 
 **The evaluation.** For each configuration, its candidates that hold the ss ratio are evaluated at every corner from the highest code down, until one holds every row. Each corner is trimmed by bisection on the codes with the trim bench's two-point test, and the detector is taken at the trimmed code with tt's drive, as the conversion bench drives it. The ladder rows are taken at all 16 codes. The objective is taken at tt. The feasible point with the highest objective is kept, and it is drawn through layout/envdet.tcl. A point that the layout script refuses is passed over with its reason, and the next one is drawn, up to ten. For a flavour with no feasible point, the nearest point, whose least slack is greatest, is given with its binding row.
 
@@ -165,7 +165,7 @@ Results
 .. include:: sweep.rst
 
 * **nfet_01v8_lvt.** The chosen point is N = 1 with W = 18 um in 6 fingers of 3 um at L = 0.35 um, Cc 182 fF and Ch 91 fF (4 and 2 node capacitances), on the drawn ladder. It trims tt and ff at code 0 and ss at code 7 (72.3 mV), where the ratio is 1.853 against a bar of 1.846. Its objective is 3.996, 6.8 times the drawn block's 0.584, from a C_in of 0.057 pF (A_V 44.1 dB against 35.7 dB) and a k_ED of 19.7 /V, with 127 uV of noise against 111 uV. The gain ratio binds.
-* **nfet_01v8.** No point holds every row. The standard device meets the bandwidth at ss only at N = 1 and W of 150 um or more near the top of the ladder, where the ss ratio is 1.46, and its R_in at ff (960 kOhm) misses the R_in bar of 1627 kOhm that the wiring margin sets.
+* **nfet_01v8.** No point holds every row. The nearest point is N = 1 at W = 160 um, which trims ss at code 13, where the ratio is 1.46, and its R_in at ff (960 kOhm) misses the bar of 1627 kOhm that the wiring margin sets.
 * **nfet_03v3_nvt.** The native device holds every row at N = 1 and W = 2 um with the smallest capacitors, but it conducts at 0 V, so its k_ED is 0.0034 /V and its objective (0.070) is 1.8 % of the lvt point's. Its bandwidth lies above 10 kHz and its noise is 2 uV. The plan expected it to miss R_in, which holds here behind 9 fF coupling capacitors.
 * **The drawn block.** Evaluated by the same code, the drawn block misses the ratio at ss (1.473 at code 10), as the conversion bench is expected to find.
 
@@ -173,7 +173,7 @@ Results
 
 .. include:: sweep_check.rst
 
-The same check on the drawn block (``make -C sim/sweep check``) holds 32 of 33 comparisons. R_in at tt at code 0 misses, 2366 against 1976 kOhm (20 %), because at code 0 the p-well carries no current, vbulk sits at exactly 0 V and every device sits on the tables' step at Vds = 0 (Prediction check, Limits). ngspice puts vbulk 2.4 uV above it. The chosen point trims tt and ff at code 0 as well, and its R_in there reads 11 to 12 % high against ngspice. The R_in margin of the sweep covers this.
+The same check on the drawn block (``make -C sim/sweep check``) holds 32 of 33 comparisons. R_in at tt at code 0 misses, 2366 against 1976 kOhm (20 %), because at code 0 the p-well carries no current, vbulk sits at exactly 0 V and every device sits on the tables' step at Vds = 0 (Prediction check, Limits). ngspice puts vbulk 2.4 uV above it. The chosen point trims tt and ff at code 0 as well, but there its R_in reads 11 to 12 % low against ngspice, so the error at the step changes its sign with the point. The R_in margin of the sweep covers the drawn block's 20 %.
 
 .. include:: sweep_check_drawn.rst
 

@@ -148,3 +148,12 @@ def test_a_spiceinit_without_one_thread_is_refused(tmp_path):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     with pytest.raises(point.Refused, match="num_threads=1"):
         point.spiceinit_holds(tmp_path)
+
+
+@pytest.mark.parametrize("name, words", [("absent.tcl", ["absent.tcl", "not found"]),
+                                         (CASES / "params_garbled.tcl", ["params_garbled.tcl"])])
+def test_the_span_check_refuses_a_missing_or_garbled_parameter_file(tmp_path, name, words):
+    path = name if isinstance(name, type(CASES)) else tmp_path / name
+    result = subprocess.run([sys.executable, str(ROOT / "sim" / "sweep" / "span.py"), str(path), "--work",
+                             str(tmp_path / "work")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert refused(result, *words), result.stderr

@@ -6,7 +6,7 @@ JOBS ?= 2
 PARAMS ?=
 RST ?=
 
-.PHONY: check point
+.PHONY: check point span
 
 # the drawn block
 check:
@@ -15,3 +15,8 @@ check:
 point:
 	@test -n "$(PARAMS)" || { echo "point: PARAMS must name a layout parameter file"; exit 2; }
 	cd ../.. && $(PYTHON) sim/sweep/point.py --jobs $(JOBS) $(if $(RST),--rst $(RST)) $(PARAMS)
+
+# the point's temperature span: the top code's bandwidth at 0, 27 and 70 C against the trim bench
+span:
+	@test -n "$(PARAMS)" || { echo "span: PARAMS must name a layout parameter file"; exit 2; }
+	cd ../.. && $(PYTHON) sim/sweep/span.py --jobs $(JOBS) $(if $(RST),--rst $(RST)) $(PARAMS)

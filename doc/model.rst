@@ -177,6 +177,10 @@ The same check on the drawn block (``make -C sim/sweep check``) holds 32 of 33 c
 
 .. include:: sweep_check_drawn.rst
 
+``make -C sim/sweep span PARAMS=sim/sweep/nfet_01v8_lvt.tcl`` holds the chosen point's temperature span against the trim bench on the same netlist at 0, 27 and 70 °C (``python sim/sweep/span.py`` at commit 4c2eb81, 68 s on 4 cores). The model's bandwidth at the top code lies within 0.956 to 1.067 of ngspice's, and the spans agree within 1 °C.
+
+.. include:: sweep_span.rst
+
 Device tables
 -------------
 
@@ -362,5 +366,7 @@ Commands
      - the sweep of the letter's case for each flavour, writing doc/sweep.rst and sim/sweep/nfet_01v8_lvt.tcl
    * - ``make -C sim/sweep point PARAMS=file``
      - a parameter file's point against ngspice, with the well network and the ladder
+   * - ``make -C sim/sweep span PARAMS=file``
+     - its temperature span against the trim bench at 0, 27 and 70 °C
    * - ``make -C sim/benchmark benchmark``
      - the sweep's time and the model against ngspice point by point

@@ -119,11 +119,11 @@ The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST
 | sim/noise | ngspice's .noise against 4kT·Re(Z) of one finger in thermal equilibrium (targets `typical` and `corners`) |
 | sim/pw2dn | the kit's p-well to deep n-well diode (targets `typical` and `cause`) |
 | sim/benchmark | the sweep's time for the three flavours and the model against the prediction check bench point by point (target `benchmark`) |
-| sim/sweep | a sweep point's model against the trim, admittance and ladder benches and the conversion transient, on its schematic netlist with the well network and the ladder, at tt, ss and ff (targets `check` for the drawn block and `point PARAMS=file`) |
+| sim/sweep | a sweep point's model against the trim, admittance and ladder benches and the conversion transient, on its schematic netlist with the well network and the ladder, at tt, ss and ff (targets `check` for the drawn block and `point PARAMS=file`), and a point's temperature span against the trim bench at 0, 27 and 70 °C (target `span PARAMS=file`) |
 | sim/well | R_in against a body resistance on every finger (targets `typical` and `spread`) |
 | tests/ | pytest, cases/ (inputs written here), fixtures/ (figures taken from the probes beside the plan), faults/ |
 | doc/layout.rst | layout reference: the detector and ladder layout, refused input, the schematic |
-| doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst, doc/sweep.rst, doc/sweep_check.rst, doc/sweep_check_drawn.rst, doc/benchmark.rst | detector model reference, its prediction check, the branch gains against the probes, the knob table, the sweep's answers, the chosen point and the drawn block against ngspice, and the sweep's benchmark (all but the first generated) |
+| doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst, doc/sweep.rst, doc/sweep_check.rst, doc/sweep_check_drawn.rst, doc/sweep_span.rst, doc/benchmark.rst | detector model reference, its prediction check, the branch gains against the probes, the knob table, the sweep's answers, the chosen point and the drawn block against ngspice, the chosen point's temperature span against the trim bench, and the sweep's benchmark (all but the first generated) |
 | doc/well.rst | well network reference |
 | doc/ladder.rst, doc/ladder_check.rst | bulk ladder reference and its check (generated) |
 | doc/benches.rst | bench reference |

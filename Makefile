@@ -2,13 +2,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 VENV = build/venv
 PARAMS = layout/envdet_params.tcl
 JOBS ?= $(shell nproc)
 FINGERS ?= 12
 
-.PHONY: all netlist layout well signoff tables check ladder knobs sweep test setup clean
+.PHONY: all netlist views layout well signoff tables check ladder knobs size sweep test setup clean
 
 all: netlist layout well
 
@@ -16,14 +15,17 @@ netlist: build/netlist/envdet.spice
 
 layout: build/gds/envdet.gds
 
-# xschem exits 1 without a netlist when HOME has no .xschem
-build/netlist/envdet.spice: xschem/envdet.sch xschem/envdet_stage_up.sch xschem/envdet_stage_dn.sch \
-		xschem/envdet.sym xschem/envdet_stage_up.sym xschem/envdet_stage_dn.sym xschem/xschemrc \
-		xschem/envdet_ladder.sch xschem/envdet_mux.sch xschem/envdet_inv.sch \
-		xschem/envdet_ladder.sym xschem/envdet_mux.sym xschem/envdet_inv.sym
-	@mkdir -p $(HOME)/.xschem build/netlist
-	$(XSCHEM) -o build/netlist -N envdet.spice xschem/envdet.sch
-	@grep -q '^\.subckt envdet ' $@ || { echo "netlist: no .subckt envdet in $@"; rm -f $@; exit 1; }
+# the schematic and its testbench are the writer's output for the parameter file; the committed
+# xschem/ views are the same files (make views), and signoff's rebuilt check holds them equal
+WRITTEN = $(addprefix xschem/,envdet.sch envdet_stage_up.sch envdet_stage_dn.sch envdet_ladder.sch tb_envdet.sch)
+DRAWN_VIEWS = $(filter-out $(WRITTEN),$(wildcard xschem/*))
+
+build/netlist/envdet.spice: $(PARAMS) arledsizer/writer.py arledsizer/params.py benches/trim.sp benches/codes.ctl \
+		benches/noise.ctl signoff/envdet.toml $(DRAWN_VIEWS) | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer write $(PARAMS) --out build/xschem --netlist $@
+
+views: | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer write $(PARAMS) --out xschem
 
 build/gds/envdet.gds: layout/envdet.tcl layout/ladder.tcl layout/batch.tcl $(wildcard $(PARAMS))
 	@test -f $(PARAMS) || { echo "layout: parameter file $(PARAMS) not found"; exit 2; }
@@ -63,11 +65,15 @@ ladder: netlist layout well | $(VENV)/bin/python
 knobs: netlist layout well | $(VENV)/bin/python
 	$(VENV)/bin/python -m arledsizer knobs --jobs $(JOBS) --rst doc/knobs.rst
 
-# the sizing sweep of the letter's case for each flavour, with the drawn block beside it; the
-# chosen lvt point's parameter file is kept for its check against ngspice (make -C sim/sweep point)
+# the letter's case for each flavour: the printed answers and build/size/ (the README's main command)
+size: | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer --jobs $(JOBS) --out build/size
+
+# the same run kept in the documentation; the chosen lvt point's parameter file is kept for its check
+# against ngspice (make -C sim/sweep point)
 sweep: | $(VENV)/bin/python
-	$(VENV)/bin/python -m arledsizer sweep --jobs $(JOBS) --rst doc/sweep.rst --out build/sweep
-	cp build/sweep/nfet_01v8_lvt.tcl sim/sweep/nfet_01v8_lvt.tcl
+	$(VENV)/bin/python -m arledsizer --jobs $(JOBS) --out build/size --rst doc/sweep.rst
+	cp build/size/nfet_01v8_lvt.tcl sim/sweep/nfet_01v8_lvt.tcl
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -34,6 +34,8 @@ MIM_SIDES = (2.0, 30.0)
 # node capacitance and p-well load from devices of these finger counts: a device of n fingers has n + 1
 # diffusion strips, so both are exactly linear in n
 REFERENCE_FINGERS = (6, 12)
+# rounds of single moves around the best point, each from the last round's best
+ROUNDS = 4
 # a code whose ss ratio misses by its model error this many times in a row ends a configuration's
 # search upward: the offset that splits the branches only grows with the forward bias
 RATIO_STOP = 2
@@ -54,7 +56,7 @@ class Case:
         for name in ("carrier", "bandwidth", "vdd", "q"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-                raise ModelError(f"{name} = {value} must be a positive number")
+                raise ModelError(f"{name} = {value:g} must be a positive number")
         if not (math.isfinite(self.cload) and self.cload >= 0):
             raise ModelError(f"cload = {self.cload} must not be negative")
         if self.bandwidth > self.carrier / 10:
@@ -679,17 +681,26 @@ def _evaluate(job):
         return f"{candidate.config.label()} at {candidate.fingers} fingers: {problem}"
 
 
-def configs(flavour, stages=STAGES, multiples=MULTIPLES):
-    """The first pass's grid: N and both multiples at the flavour's first length and finger width."""
-    length, finger = START[flavour]
+def configs(flavour, stages=STAGES, multiples=MULTIPLES, length=None):
+    """The first pass's grid: N and both multiples at the flavour's first length (or the given one)
+    and finger width."""
+    first, finger = START[flavour]
+    length = first if length is None else length
     return [Config(flavour, n, cc, ch, length, finger) for n in stages for cc in multiples for ch in multiples]
 
 
-def neighbours(config, flavour_lengths, finger_widths=FINGER_WIDTHS, ladders=LADDERS):
-    """The configuration with its length, its finger width and its ladder each moved on its own."""
+def neighbours(config, flavour_lengths, finger_widths=FINGER_WIDTHS, ladders=LADDERS, multiples=MULTIPLES):
+    """The configuration with its length, its finger width and its ladder each moved on its own, and
+    each capacitor moved one step along the multiples."""
     found = [replace(config, length=value) for value in flavour_lengths if value != config.length]
     found += [replace(config, finger=value) for value in finger_widths if value != config.finger]
     found += [replace(config, ladder=value) for value in ladders if value != config.ladder]
+    steps = sorted(multiples)
+    for name in ("cc", "ch"):
+        value = getattr(config, name)
+        if value in steps:
+            k = steps.index(value)
+            found += [replace(config, **{name: steps[j]}) for j in (k - 1, k + 1) if 0 <= j < len(steps)]
     return [item for item in found if kit.in_bins(item.flavour, item.length, item.finger)]
 
 
@@ -771,9 +782,10 @@ def _run(pool, function, jobs):
     return list(pool.map(function, jobs))
 
 
-def size(flavour, context, limits, pool=None, stages=STAGES, multiples=MULTIPLES, log=print):
+def size(flavour, context, limits, pool=None, stages=STAGES, multiples=MULTIPLES, log=print, length=None):
     """The sweep of one flavour: the grid of N and both multiples at the flavour's first length,
-    finger width and the drawn ladder, then each of those moved on its own around the best point."""
+    finger width and the drawn ladder, then each of those moved on its own around the best point; a
+    given length stays fixed."""
     kit.check_flavour(flavour)
     started = time.monotonic()
     answer = Answer(flavour)
@@ -841,10 +853,16 @@ def size(flavour, context, limits, pool=None, stages=STAGES, multiples=MULTIPLES
         log(f"sweep: {flavour} {name}: {count} evaluated at every corner, "
             f"{sum(item.feasible for item in results)} feasible so far ({time.monotonic() - started:.0f} s)")
 
-    round_of(configs(flavour, stages, multiples), "grid")
-    centre = pick(results) or nearest(results)
-    if centre is not None and centre.config is not None:
-        round_of(neighbours(centre.config, lengths(flavour)), "length, finger width and ladder")
+    round_of(configs(flavour, stages, multiples, length), "grid")
+    # one knob at a time around the best point, until it stops moving
+    centres = []
+    for count in range(1, ROUNDS + 1):
+        centre = pick(results) or nearest(results)
+        if centre is None or centre.config is None or centre.config in centres:
+            break
+        centres.append(centre.config)
+        round_of(neighbours(centre.config, lengths(flavour) if length is None else (length,), multiples=multiples),
+                 f"round {count} around {centre.config.label()}")
     answer.results = results
     answer.chosen = pick(results)
     if answer.chosen is None:
@@ -854,22 +872,18 @@ def size(flavour, context, limits, pool=None, stages=STAGES, multiples=MULTIPLES
 
 
 def sweep(case=Case(), flavours=kit.FLAVOURS, jobs=1, tables_folder=tables.FOLDER, switch_table=switch.PATH,
-          spec=SPEC, stages=STAGES, multiples=MULTIPLES, log=print):
-    """The answer for each flavour."""
-    context = Context(case, tables_folder, switch_table)
+          spec=SPEC, stages=STAGES, multiples=MULTIPLES, length=None, log=print, context=None, pool=None):
+    """The answer for each flavour; a given context keeps what the sweep computed, and a given pool
+    is used in place of one of jobs workers."""
+    context = context or Context(case, tables_folder, switch_table)
     found = limits(spec)
     for flavour in flavours:
         kit.check_flavour(flavour)
         context.table(flavour)
-    answers = []
-    if jobs > 1:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            for flavour in flavours:
-                answers.append(size(flavour, context, found, pool, stages, multiples, log))
-    else:
-        for flavour in flavours:
-            answers.append(size(flavour, context, found, None, stages, multiples, log))
-    return answers
+    if pool is None and jobs > 1:
+        with ProcessPoolExecutor(max_workers=jobs) as own:
+            return [size(flavour, context, found, own, stages, multiples, log, length) for flavour in flavours]
+    return [size(flavour, context, found, pool, stages, multiples, log, length) for flavour in flavours]
 
 
 # temperature
@@ -912,7 +926,7 @@ def span(temperatures, bandwidths, target):
 LAYOUT = params.ROOT / "layout" / "batch.tcl"
 
 
-def draw(result, folder, command="python -m arledsizer sweep", commit="unknown"):
+def draw(result, folder, command="arledsizer", commit="unknown"):
     """None where the layout script draws the point, or the script's reason where it refuses; a
     missing Magic or a run that ends without its reason fails."""
     folder = Path(folder)
@@ -942,11 +956,18 @@ def draw(result, folder, command="python -m arledsizer sweep", commit="unknown")
 
 # report
 
-def drawn(context, params_file=params.DRAWN, spec=SPEC):
-    """The drawn block, evaluated as every point of the sweep is."""
+def drawn_point(params_file=params.DRAWN):
+    """The drawn block's sizes and ladder, and a configuration that names what its shared figures need."""
     sizes = model.Sizes.from_params(params_file)
     found = params.ladder(params_file)
     stack = (found["ladder_devices"], found["ladder_w"], found["ladder_l"], found["ladder_fingers"])
+    return sizes, stack, Config(sizes.flavour, sizes.stages, 0.0, 0.0, sizes.length, sizes.width / sizes.fingers,
+                                stack)
+
+
+def drawn(context, params_file=params.DRAWN, spec=SPEC):
+    """The drawn block, evaluated as every point of the sweep is."""
+    sizes, stack, _ = drawn_point(params_file)
     return evaluate(context, sizes, stack, limits(spec), label="drawn block")
 
 
@@ -1014,76 +1035,3 @@ def margin_cells(margins=MARGINS):
 
     return [[name, amount(name, margin.model, margin.relative), amount(name, margin.spread, margin.relative),
              margin.source] for name, margin in margins.items()]
-
-
-def run(command, case=Case(), flavours=kit.FLAVOURS, jobs=1, tables_folder=tables.FOLDER,
-        switch_table=switch.PATH, spec=SPEC, params_file=params.DRAWN, out="build/sweep", rst=None, log=print):
-    """The sweep of every flavour, the drawn block beside it, and each chosen point's temperature
-    span and parameter file; a point is chosen only once the layout script draws it."""
-    from . import report
-    commit = report.commit()
-    started = time.monotonic()
-    answers = sweep(case, flavours, jobs, tables_folder, switch_table, spec, log=log)
-    context = Context(case, tables_folder, switch_table)
-    folder = Path(out)
-    folder.mkdir(parents=True, exist_ok=True)
-    sections, spans = [], {}
-    for answer in answers:
-        choose(answer, lambda result: draw(result, folder / "layout" / answer.flavour, command, commit))
-        for result, reason in answer.undrawn:
-            log(f"sweep: {answer.flavour}: passed over {result.label}, objective {result.objective:.4g}, "
-                f"which the layout script refuses: {reason}")
-        result = answer.chosen or answer.best
-        if answer.chosen is not None:
-            spans[answer.flavour] = temperature_span(context, answer.chosen)
-            path = folder / f"{answer.flavour}.tcl"
-            path.write_text(parameter_text(answer.chosen, command, commit))
-            log(f"sweep: {answer.flavour}: wrote {path}")
-            caption = (f"{answer.flavour}: the chosen point, {answer.searched} configurations searched, "
-                       f"{answer.evaluated} points evaluated at every corner in {answer.seconds:.0f} s.")
-        elif answer.undrawn:
-            caption = (f"{answer.flavour}: the layout script draws none of the {len(answer.undrawn)} best feasible "
-                       f"points; the best refuses with: {answer.undrawn[0][1]}.")
-        elif result is not None:
-            row = result.binding
-            caption = (f"{answer.flavour}: no point holds every row with its margin. The nearest point misses "
-                       f"{row.name} at {row.corner}, so {row.name} binds.")
-        else:
-            if answer.reach:
-                reach = (f"; the widest point reaches {answer.reach[1]:.3g} Hz at the top code "
-                         f"({answer.reach[0].label()})")
-            elif answer.ceiling:
-                reach = f"; the highest ceiling is {answer.ceiling[1]:.3g} Hz ({answer.ceiling[0].label()})"
-            else:
-                reach = ""
-            caption = (f"{answer.flavour}: no configuration meets the bandwidth at ss at any code with its "
-                       f"margin{reach}, so the bandwidth binds.")
-        log(caption)
-        if result is not None:
-            cells = point_cells(result, spans.get(answer.flavour))
-            sections.append((caption, ("figure", "value"), cells))
-            sections.append((None, ("row", "corner", "predicted", "limit", "bar with margin", "result"),
-                             row_cells(result)))
-            for name, value in cells:
-                log(f"  {name}: {value}")
-            for cells_row in row_cells(result):
-                log("  " + "  ".join(cells_row))
-        else:
-            sections.append((caption, ("figure", "value"), [["searched", f"{answer.searched} configurations"]]))
-    block = drawn(context, params_file, spec)
-    caption = "The drawn block, evaluated by the same code at its own trimmed codes."
-    sections.append((caption, ("figure", "value"), point_cells(block)))
-    sections.append((None, ("row", "corner", "predicted", "limit", "bar with margin", "result"), row_cells(block)))
-    log(f"sweep: drawn block objective {block.objective:.4g}, "
-        f"{'holds every row' if block.feasible else 'misses ' + block.binding.name}")
-    sections.append(("Each row's margin: the sweep's own error on the drawn block against its trim and ladder "
-                     "benches' nominal run on the judged netlist, or the model's against ngspice where that is "
-                     "larger, plus the spread of the worst of 30 samples against the nominal run. A spread set by "
-                     "the detector's devices grows as one over the root of their gate area below the drawn "
-                     "block's.", MARGIN_HEADER,
-                     margin_cells()))
-    if rst:
-        report.write_rst(rst, "arledsizer.sweep", command, commit, sections)
-        log(f"sweep: wrote {rst}")
-    log(f"sweep: {time.monotonic() - started:.0f} s in all")
-    return answers, block

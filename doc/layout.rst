@@ -77,4 +77,23 @@ The stack has as many columns as fit under the detector, and each tap leaves its
 Schematic
 ---------
 
-The schematic is ``xschem/envdet.sch`` with the stage cells ``envdet_stage_up`` and ``envdet_stage_dn`` and the ladder ``envdet_ladder`` with its cells ``envdet_mux`` and ``envdet_inv``, drawn from the kit's symbols. ``make netlist`` writes it with xschem to build/netlist/envdet.spice, which LVS compares with the extraction.
+The schematic is written from the same parameter file as the layout. ``arledsizer write PARAMS`` (``arledsizer.writer``) writes the xschem views from the kit's symbols, and each starts with a comment that names the generator and the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - view
+     - contents
+   * - ``envdet.sch``
+     - N stages a half from vcm, upper ones to outp and lower ones to outn, each with its sizes from the file (a ``stage()`` entry overrides one stage), and the ladder on vbulk
+   * - ``envdet_stage_up.sch``, ``envdet_stage_dn.sch``
+     - two diode-connected devices of the file's flavour (``nfet3_<flavour>`` with its body on vbulk), Cc from the middle node to rf and Ch from the output to vss, both cap_mim_m3_1
+   * - ``envdet_ladder.sch``
+     - the stack of ``ladder_devices`` nfet_01v8_lvt diodes, each with its body on its source, and the tap tree of ``envdet_mux`` cells with the code inverters ``envdet_inv``
+   * - ``tb_envdet.sch``
+     - the trim bench of signoff/envdet.toml around envdet: its supplies, code sources, rf source, output current sources and loads, the kit's corner (tt) and a code block with the letter's case, signoff's simulator options and the trim bench's analyses, its sourced scripts written in
+
+The multiplexer and inverter cells and every symbol are drawn, since no size of theirs is a parameter. The writer refuses what the layout script refuses (an unknown flavour, a stage that does not exist, an odd finger count, a size outside every model bin, fewer than 16 ladder devices) and a missing or garbled parameter file, with status 2.
+
+``make netlist`` writes the views of layout/envdet_params.tcl to build/xschem/ with the drawn cells beside them and netlists envdet with xschem to build/netlist/envdet.spice, which LVS compares with the extraction. The committed xschem/ views are the writer's output for the same file (``make views``). Signoff's rebuilt check compares them with the build's, and tests/test_writer.py compares them with the writer's output. The testbench netlists and runs in plain ngspice, and at tt on the drawn block it prints the trim bench's seven figures, equal to those of benches/trim.sp on the same netlist (tests/test_writer.py).

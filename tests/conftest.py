@@ -33,7 +33,7 @@ def params(tmp_path):
 def copy_tree(folder):
     """A copy of the sources that the build reads, with a build folder of its own sharing the venv."""
     copy = folder / "tree"
-    for name in ("xschem", "layout", "signoff", "arledsizer"):
+    for name in ("xschem", "layout", "signoff", "arledsizer", "benches"):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "Makefile", copy / "Makefile")
     (copy / "build").mkdir()

@@ -313,5 +313,5 @@ def test_the_layout_script_draws_a_sweep_point_and_refuses_an_odd_finger_count(t
 
 def test_the_command_refuses_nokit_with_status_2(tmp_path, capsys):
     from arledsizer import cli
-    assert cli.main(["sweep", "--flavour", "nokit", "--out", str(tmp_path)]) == 2
+    assert cli.main(["--flavour", "nokit", "--out", str(tmp_path)]) == 2
     assert "nokit" in capsys.readouterr().err

@@ -56,14 +56,14 @@ Findings of the first review
      - Slow and cold is about eight times short of the bandwidth.
      - serious
      - The binding corners stay at 27 °C; the tool reports the temperature span that some code restores, and the crossings are run and listed.
-     - The sweep gives each chosen point's temperature span at every corner from the tables at 0, 27 and 70 °C (Detector model, Sweep and optimum), and tests/test_sweep.py holds the span's crossing in both directions. The crossing study and the command line's output test are later parts.
-     - open
+     - The sweep gives each chosen point's temperature span at every corner from the tables at 0, 27 and 70 °C (Detector model, Sweep and optimum), and tests/test_sweep.py holds the span's crossing in both directions. ``arledsizer`` prints the span with each chosen point and writes it to size.json; tests/test_size.py (``test_printed_answer_holds_every_figure_asked_for``) holds it in the printed answer. ``make -C sim/sweep span`` holds the chosen point's span against the trim bench. The crossing study is not run yet (signoff/pending, study:crossings).
+     - open: the crossing study
    * - 8
      - One exit status for infeasible and broken input.
      - serious
-     - Status 0, 2 and 3 as the sizing tool's command line defines them. The layout script already refuses bad input with status 2.
-     - tests/test_layout_params.py for the layout script; one test per status of the tool (later part)
-     - open
+     - Status 0 when every requested flavour was evaluated, 2 for refused input, a missing or garbled table or parameter file and a failed ngspice or xschem call, each with one line that names the input, and 3 when a single requested flavour has no feasible point. The layout script refuses bad input with status 2.
+     - tests/test_size.py: ``test_every_flavour_evaluated_exits_0`` (three flavours, one of them infeasible), ``test_one_flavour_with_no_feasible_point_exits_3`` and ``test_flavour_with_no_feasible_point_prints_its_binding_row_and_best_point`` (status 3), ``test_refused_input_exits_2_with_one_line_naming_it`` (16 inputs: nokit, non-positive frequencies and supply, a bandwidth just above a tenth of the carrier, a temperature past the tables, L outside every bin or the tables, bad N ranges and multiples, a unit after a number, an unknown option, a missing parameter file), ``test_missing_table_exits_2`` and ``test_garbled_table_exits_2``; tests/test_writer.py for ``arledsizer write`` (missing or garbled parameter file, refused sizes, a failed xschem call); tests/test_layout_params.py for the layout script
+     - fixed
    * - 9
      - The widened-stage fault adds 20 % to C_in, not 30 %, so it is caught only from about 1.17 pF.
      - moderate
@@ -80,7 +80,7 @@ Findings of the first review
      - The coil Q depends on the gain convention.
      - moderate
      - A_V is referred to the matched 50 Ohm port, with Q = 60 by default (Detector model, Front end).
-     - tests/test_drive.py: A_V at the letter's point against a hand calculation (30.63 dB), the EMF convention 6.02 dB lower and needing Q of about 320, refused input
+     - tests/test_drive.py: A_V at the letter's point against a hand calculation (30.63 dB), the EMF convention 6.02 dB lower and needing Q of about 320, refused input. ``arledsizer`` prints the convention under its answers and writes it to size.json, and tests/test_size.py (``test_printed_answer_holds_every_figure_asked_for``) holds it there.
      - fixed
    * - 12
      - The k_ED probe figure included the injection offset.

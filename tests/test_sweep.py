@@ -315,3 +315,21 @@ def test_the_command_refuses_nokit_with_status_2(tmp_path, capsys):
     from arledsizer import cli
     assert cli.main(["--flavour", "nokit", "--out", str(tmp_path)]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+def test_neighbours_move_each_capacitor_one_step_along_the_multiples():
+    config = sweep.Config("nfet_01v8_lvt", 1, 2.0, 8.0, 0.35, 5.0)
+    found = sweep.neighbours(config, (0.35, 0.5), multiples=(0.5, 1.0, 2.0, 4.0, 8.0))
+    moved = {(item.cc, item.ch) for item in found if (item.length, item.finger, item.ladder) == (0.35, 5.0,
+                                                                                                  config.ladder)}
+    # Ch at the top step moves down only
+    assert moved == {(1.0, 8.0), (4.0, 8.0), (2.0, 4.0)}
+    assert sweep.Config("nfet_01v8_lvt", 1, 2.0, 8.0, 0.5, 5.0) in found
+    assert config not in found
+
+
+def test_neighbours_keep_a_multiple_off_the_list_where_it_is():
+    config = sweep.Config("nfet_01v8_lvt", 1, 3.0, 2.0, 0.35, 5.0)
+    found = sweep.neighbours(config, (0.35,), multiples=(1.0, 2.0, 4.0))
+    assert {item.cc for item in found} == {3.0}
+    assert {item.ch for item in found} == {1.0, 2.0, 4.0}

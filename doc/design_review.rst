@@ -246,7 +246,7 @@ These rows take up findings 17, 18, 22, 25 and 26 of the plan's own design revie
      - The forward bias that sets the ss bandwidth breaks the gain ratio at ss (plan finding 22): 1.479 on the schematic netlist at 80 mV.
      - serious
      - The model predicts it: 1.476 at 80 mV held, and 1.469 for the drawn block through its ladder at its ss code. The knob table (Detector model, What the balance leaves) names the knobs that move the ss ratio; the drawn block is re-sized once the sweep finds a point that holds it.
-     - ``python -m arledsizer knobs``; ``python -m arledsizer sweep`` finds lvt points that hold it with its margin at N = 1 (Detector model, Sweep and optimum); signoff/pending row gain_ratio
+     - ``python -m arledsizer knobs``; ``arledsizer`` (``make size``) finds lvt points that hold it with its margin at N = 1 (Detector model, Sweep and optimum); signoff/pending row gain_ratio
      - open: the drawn block misses the row at ss until it is re-sized
    * - 27
      - Code, ratio and branch tolerances contradict each other (plan finding 25).
@@ -294,6 +294,40 @@ These rows take up findings 20 and 23 of the plan's own design review, and one c
      - These gaps set the margins of R_in, C_in and the bandwidth (113 %, 23 % and 7.7 %). They were measured on one drawn block only, and a point far from it can carry another wiring share.
      - the margin table of the sweep's results (Detector model, Sweep and optimum); the chosen point's check against its schematic netlist in sim/sweep
      - listed: the margins hold until the chosen point is drawn, extracted and signed off
+
+Review of the command line and the writer
+-----------------------------------------
+
+These rows were found while the command line and the writer were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 32
+     - The search moved the length, the finger width and the ladder once each around the first pass's best point, so it missed a point that needs two of them moved with the capacitors: a run held at L = 0.5 um found an lvt point of objective 4.385 where the whole sweep chose one of 3.996 (N = 1, W = 18 um, L = 0.35 um).
+     - moderate
+     - Rounds of single moves, the capacitors' multiples among them, climb from the best point until it stops moving, four rounds at most (Detector model, Sweep and optimum). The letter's case now chooses N = 1, W = 12 um in 4 fingers of 3 um at L = 0.5 um with Cc 147 fF and Ch 74 fF, objective 4.851 (make sweep at commit 5008d4c).
+     - tests/test_sweep.py: ``test_neighbours_move_each_capacitor_one_step_along_the_multiples`` and ``test_neighbours_keep_a_multiple_off_the_list_where_it_is``; no test holds the climb against an exhaustive search
+     - fixed for single moves; N is not moved in the rounds, and moves of two knobs at once are still not searched
+   * - 33
+     - The committed schematic was drawn apart from the layout parameter file, so a size changed in one could miss the other until LVS ran on a full build, and a chosen point had no schematic.
+     - serious
+     - ``arledsizer write`` writes envdet, its stage cells, the ladder and tb_envdet.sch from the parameter file, the build netlists its output, and the committed views are its output (Layout, Schematic).
+     - signoff's rebuilt check; tests/test_writer.py: the committed views against the writer's, the default lvt answer drawn and written with its sizes, the testbench's figures against benches/trim.sp, refusals
+     - fixed
+   * - 34
+     - SPICE reads 109MHz as 109 mHz, so a frequency given with its unit would size a detector for a carrier a billion times too low.
+     - moderate
+     - The command line takes a plain number or a SPICE scale and refuses a unit after it, with the spelling to use.
+     - tests/test_size.py: ``test_number_with_a_unit_or_garbled_is_refused``, ``test_spice_suffix_and_plain_number_read_alike``, ``test_suffix_and_plain_number_give_the_same_answer``
+     - fixed
 
 Earlier states
 --------------

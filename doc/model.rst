@@ -141,9 +141,9 @@ The knobs that move the ss ratio most are the stage count, the lower half's widt
 Sweep and optimum
 -----------------
 
-``python -m arledsizer sweep`` (``make sweep``) sizes the detector for a carrier, an output bandwidth, a load, a supply and each flavour, and returns the point with the highest objective that holds every row of the specification with its margin. ``arledsizer.sweep.sweep`` gives the same answers from Python.
+``arledsizer`` with no command (``make size``) sizes the detector for a carrier, an output bandwidth, a load, a supply and each flavour, and returns the point with the highest objective that holds every row of the specification with its margin. Its options, outputs and exit statuses are in the README (Sizing tool). ``arledsizer.sweep.sweep`` gives the same answers from Python.
 
-**The grid.** N runs from 1 to 8, and Cc and Ch each take 0.5, 1, 2, 4 and 8 times a middle node's capacitance at tt and 164 mV, at the point's own W. The first pass holds each flavour's first length and finger width (0.35 um and 5 um for nfet_01v8_lvt, 0.15 um and 5 um for nfet_01v8, 0.5 um and 5 um for nfet_03v3_nvt) and the drawn ladder. The second pass moves the length (the table's lengths up to 1 um), the finger width (1, 3, 5 and 7 um) and the ladder (34 or 48 devices of 120 um, 34 of 60 or 240 um) one at a time around the best point of the first. W is an even number of fingers up to 200 um, because both outer strips of a drawn device are its cathode, and the capacitors' sides stay within the 2 to 30 um that the layout draws.
+**The grid.** N runs from 1 to 8, and Cc and Ch each take 0.5, 1, 2, 4 and 8 times a middle node's capacitance at tt and 164 mV, at the point's own W. The first pass holds each flavour's first length and finger width (0.35 um and 5 um for nfet_01v8_lvt, 0.15 um and 5 um for nfet_01v8, 0.5 um and 5 um for nfet_03v3_nvt) and the drawn ladder. Then rounds of single moves climb from the best point: each round moves the length (the table's lengths up to 1 um), the finger width (1, 3, 5 and 7 um), the ladder (34 or 48 devices of 120 um, 34 of 60 or 240 um) and each capacitor's multiple by one step, one at a time, around the best point so far, and the rounds stop when the best point no longer moves, after four at most. A given length (``--length``) stays fixed. W is an even number of fingers up to 200 um, because both outer strips of a drawn device are its cathode, and the capacitors' sides stay within the 2 to 30 um that the layout draws.
 
 **The search.** Each configuration (everything but W) is first screened by its ceiling, the bandwidth of its widest point at ss with the p-well held at the forward limit. The widest point is then trimmed at ss through the loaded ladder. For every code from that one upward, the search takes the least W at which the code meets the bandwidth at ss and 0.36 V with the bandwidth's margin, and the gain ratio there at the point's own drive. A wider point only lowers the code, so the target code at ss is the search variable, and W beyond its least value is reached through the lower codes. The search upward stops once two codes in a row read under 1.8 plus the ratio's model error, because the offset that splits the branches only grows with the bias. Configurations run in waves of rising N and multiples, and one that no code meets at its widest point, or whose narrowest point has half the R_in needed, drops every configuration with at least its N and multiples.
 
@@ -160,24 +160,24 @@ Sweep and optimum
 Results
 ~~~~~~~
 
-``make sweep`` (``python -m arledsizer sweep --jobs 4 --rst doc/sweep.rst --out build/sweep``) sized the letter's case for the three flavours in 162 s on 4 cores, with the drawn block beside them. Its first line names the commit.
+``make sweep`` (``arledsizer --jobs 4 --out build/size --rst doc/sweep.rst``) sized the letter's case for the three flavours in 169 s on 4 cores, with the drawn block beside them. Its first line names the commit.
 
 .. include:: sweep.rst
 
-* **nfet_01v8_lvt.** The chosen point is N = 1 with W = 18 um in 6 fingers of 3 um at L = 0.35 um, Cc 182 fF and Ch 91 fF (4 and 2 node capacitances), on the drawn ladder. It trims tt and ff at code 0 and ss at code 7 (72.3 mV), where the ratio is 1.853 against a bar of 1.846. Its objective is 3.996, 6.8 times the drawn block's 0.584, from a C_in of 0.057 pF (A_V 44.1 dB against 35.7 dB) and a k_ED of 19.7 /V, with 127 uV of noise against 111 uV. The gain ratio binds.
+* **nfet_01v8_lvt.** The chosen point is N = 1 with W = 12 um in 4 fingers of 3 um at L = 0.5 um, Cc 147 fF and Ch 74 fF (4 and 2 node capacitances), on the drawn ladder. It trims tt and ff at code 0 and ss at code 8 (82.5 mV), where the ratio is 1.861 against a bar of 1.842. Its objective is 4.851, 8.3 times the drawn block's 0.584, from a C_in of 0.047 pF (A_V 45.0 dB against 35.7 dB) and a k_ED of 19.9 /V, with 130 uV of noise against 111 uV. The gain ratio binds. Before the search climbed in rounds it chose N = 1, W = 18 um in 6 fingers at L = 0.35 um with objective 3.996 (commit c47f295; design review, row 32).
 * **nfet_01v8.** No point holds every row. The nearest point is N = 1 at W = 160 um, which trims ss at code 13, where the ratio is 1.46, and its R_in at ff (960 kOhm) misses the bar of 1627 kOhm that the wiring margin sets.
-* **nfet_03v3_nvt.** The native device holds every row at N = 1 and W = 2 um with the smallest capacitors, but it conducts at 0 V, so its k_ED is 0.0034 /V and its objective (0.070) is 1.8 % of the lvt point's. Its bandwidth lies above 10 kHz and its noise is 2 uV. The plan expected it to miss R_in, which holds here behind 9 fF coupling capacitors.
+* **nfet_03v3_nvt.** The native device holds every row at N = 1 and W = 2 um with the smallest capacitors, but it conducts at 0 V, so its k_ED is 0.0034 /V and its objective (0.070) is 1.5 % of the lvt point's. Its bandwidth lies above 10 kHz and its noise is 2 uV. The plan expected it to miss R_in, which holds here behind 9 fF coupling capacitors.
 * **The drawn block.** Evaluated by the same code, the drawn block misses the ratio at ss (1.473 at code 10), as the conversion bench is expected to find.
 
-``make -C sim/sweep point PARAMS=sim/sweep/nfet_01v8_lvt.tcl`` held the chosen point against ngspice on its schematic netlist with the well network and the ladder, at every corner (``python sim/sweep/point.py`` at commit 23adf61, 105 s on 3 cores). All 33 comparisons hold, among them the trimmed code (6 in ngspice against the model's 7 at ss), R_in and C_in at the trimmed code and at code 15, the bandwidths, the noise integral and both branch gains and the ratio at the bench's code (1.882 against 1.888 at ss). The branch gains come from the conversion transient at 109 kHz on the core without the ladder, with vbulk held at the trim bench's value.
+``make -C sim/sweep point PARAMS=sim/sweep/nfet_01v8_lvt.tcl`` held the chosen point against ngspice on its schematic netlist with the well network and the ladder, at every corner (``python sim/sweep/point.py`` at commit a179020, 82 s on 3 cores). It holds 30 of 33 comparisons, among them the trimmed code at every corner (8 at ss in both), the bandwidths, the noise integral and both branch gains and the ratio at the bench's code (1.866 against 1.872 at ss). The branch gains come from the conversion transient at 109 kHz on the core without the ladder, with vbulk held at the trim bench's value. The three misses are at code 0, at tt and ff: C_in reads 10.4 % high at tt and 11.8 % low at ff against 10 %, and R_in 21 % low at ff against 15 %. At code 0 the p-well carries no current, vbulk sits at exactly 0 V and every device sits on the tables' step at Vds = 0, as for the drawn block below. The misses stay listed (signoff/pending, tool:prediction_check). They do not move a row: C_in is 0.04 pF against 1.4 pF, and R_in reads low, on the safe side. The earlier point held all 33 (commit 23adf61).
 
 .. include:: sweep_check.rst
 
-The same check on the drawn block (``make -C sim/sweep check``) holds 32 of 33 comparisons. R_in at tt at code 0 misses, 2366 against 1976 kOhm (20 %), because at code 0 the p-well carries no current, vbulk sits at exactly 0 V and every device sits on the tables' step at Vds = 0 (Prediction check, Limits). ngspice puts vbulk 2.4 uV above it. The chosen point trims tt and ff at code 0 as well, but there its R_in reads 11 to 12 % low against ngspice, so the error at the step changes its sign with the point. The R_in margin of the sweep covers the drawn block's 20 %.
+The same check on the drawn block (``make -C sim/sweep check``) holds 32 of 33 comparisons. R_in at tt at code 0 misses, 2366 against 1976 kOhm (20 %), because at code 0 the p-well carries no current, vbulk sits at exactly 0 V and every device sits on the tables' step at Vds = 0 (Prediction check, Limits). ngspice puts vbulk 2.4 uV above it. The chosen point trims tt and ff at code 0 as well, but there its R_in reads 10 % and 21 % low against ngspice, so the error at the step changes its sign with the point. The R_in margin of the sweep covers the drawn block's 20 %.
 
 .. include:: sweep_check_drawn.rst
 
-``make -C sim/sweep span PARAMS=sim/sweep/nfet_01v8_lvt.tcl`` holds the chosen point's temperature span against the trim bench on the same netlist at 0, 27 and 70 °C (``python sim/sweep/span.py`` at commit 4c2eb81, 68 s on 4 cores). The model's bandwidth at the top code lies within 0.956 to 1.067 of ngspice's, and the spans agree within 1 °C.
+``make -C sim/sweep span PARAMS=sim/sweep/nfet_01v8_lvt.tcl`` holds the chosen point's temperature span against the trim bench on the same netlist at 0, 27 and 70 °C (``python sim/sweep/span.py``, 50 s of trim runs on 4 cores; its first line names the commit). The model's bandwidth at the top code lies within 0.970 to 1.053 of ngspice's, and the spans agree within 1 °C.
 
 .. include:: sweep_span.rst
 
@@ -362,8 +362,12 @@ Commands
      - one part of the check; every option narrows the matrix
    * - ``make -C sim/model speed``
      - the model's time against ngspice's
+   * - ``make size``
+     - the sizing tool on the letter's case for each flavour, printing the answers and writing build/size/
+   * - ``arledsizer --flavour nfet_01v8_lvt --stages 1 3``
+     - the same for other inputs; every option is in the README (Sizing tool)
    * - ``make sweep``
-     - the sweep of the letter's case for each flavour, writing doc/sweep.rst and sim/sweep/nfet_01v8_lvt.tcl
+     - the ``make size`` run, writing doc/sweep.rst and sim/sweep/nfet_01v8_lvt.tcl
    * - ``make -C sim/sweep point PARAMS=file``
      - a parameter file's point against ngspice, with the well network and the ladder
    * - ``make -C sim/sweep span PARAMS=file``

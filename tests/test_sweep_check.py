@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from arledsizer import ladder, model, params, spice
-from conftest import ROOT, CASES, refused
+from conftest import ROOT, CASES, copy_tree, refused
 
 SCRIPT = ROOT / "sim" / "sweep" / "point.py"
 
@@ -44,9 +44,7 @@ def cell(lines, name):
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     """The drawn block's xschem netlist, made from source as make netlist makes it."""
-    tree = tmp_path_factory.mktemp("xschem")
-    shutil.copytree(ROOT / "xschem", tree / "xschem")
-    shutil.copy(ROOT / "Makefile", tree / "Makefile")
+    tree = copy_tree(tmp_path_factory.mktemp("xschem"))
     result = subprocess.run(["make", "-C", str(tree), "netlist"], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return tree / "build" / "netlist" / "envdet.spice"

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from arledsizer import kit, writer
+from arledsizer import kit, params, writer
 from conftest import CASES, ROOT, draw, refused
 
 PARAMS = ROOT / "layout" / "envdet_params.tcl"
@@ -63,9 +63,11 @@ def test_default_answer_for_lvt_is_drawn_and_written_with_its_sizes(tmp_path):
     folder = tmp_path / "views"
     writer.write(POINT, folder)
     netlist = writer.netlist(folder, "envdet", tmp_path / "envdet.spice").read_text()
+    point = params.detector(POINT)
+    assert point["flavour"] == "nfet_01v8_lvt" and point["stages"] == 1
+    expected = {name: f"{point[key]:g}" for key, name in writer.STAGE_KEYS}
     for name in ("x_up1", "x_dn1"):
-        assert instance(netlist, name) == {"W": "18", "L": "0.35", "nf": "6", "ccw": "9.385", "ccl": "9.385",
-                                           "chw": "6.595", "chl": "6.595"}
+        assert instance(netlist, name) == expected
     assert "x_up2" not in netlist and "x_dn2" not in netlist
     stage = netlist[netlist.index(".subckt envdet_stage_up"):]
     assert re.search(r"(?m)^XM1 in in mid vbulk sky130_fd_pr__nfet_01v8_lvt L=L W=W nf=nf ", stage)

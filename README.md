@@ -8,18 +8,20 @@ The sizing tool sweeps N, W, L, the finger width, the capacitors, the ladder and
 
 | command | what it does |
 |---|---|
+| `make size` | sizes the letter's case (109 MHz, 33.3 Hz, 0.4 pF, 0.4 V) for the three flavours, prints each answer and writes build/size/ (see Sizing tool) |
 | `make test` | sets up a virtual environment in build/venv and passes the tests |
-| `make netlist layout well` | builds the schematic netlist, the GDS and the judged netlist in build/ |
+| `make netlist layout well` | writes the schematic from layout/envdet_params.tcl and netlists it, and builds the GDS and the judged netlist in build/ |
 | `make signoff` | builds the schematic netlist, the GDS and the judged netlist from source and signs the block off |
+| `make views` | writes the committed xschem/ views of layout/envdet_params.tcl (`arledsizer write`) |
 | `make tables` | builds the device tables and the ladder's switch table in data/tables/ from the kit |
 | `make check` | holds the detector model against ngspice on the drawn core and writes doc/model_check.rst |
 | `make ladder` | holds the ladder model against the ladder and trim benches on the judged netlist and writes doc/ladder_check.rst |
 | `make knobs` | tabulates the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob and writes doc/knobs.rst |
-| `make sweep` | sizes the letter's case for each flavour with the drawn block beside it, writes doc/sweep.rst and the chosen lvt point's parameter file sim/sweep/nfet_01v8_lvt.tcl |
+| `make sweep` | the `make size` run kept in doc/sweep.rst, with the chosen lvt point's parameter file copied to sim/sweep/nfet_01v8_lvt.tcl |
 | `make -C sim/sweep point PARAMS=file` | holds a parameter file's point against ngspice on its schematic netlist with the well network and the ladder |
 | `make -C sim/FOLDER typical` | runs one probe outside sign-off (see Repository) |
 
-`make signoff` is the main job until the sizing tool takes it over. `make test` and `make signoff` do their own set-up on a fresh machine of this project's kind. `.ci/run` installs what is missing, calls `make test`, builds with `make netlist layout well`, runs `signoff run signoff/envdet.toml` whole and prints signoff/pending.
+`make size` and `make test` are the two commands, and each does its own set-up on a fresh machine of this project's kind, with an empty HOME. `.ci/run` installs what is missing, calls `make test`, builds with `make netlist layout well`, runs `signoff run signoff/envdet.toml` whole and prints signoff/pending.
 
 ## Tools
 
@@ -67,13 +69,64 @@ The table above is written by `python -m arledsizer.figures` from signoff's valu
 
 Every row of the specification that has a bench holds at every corner and sample, and the conversion rows wait for their bench. The noise row is now the integral of 4kT·Re(Z) of the differential output (Benches, Trim bench). It reads about four times the .noise figure of earlier commits (31.0, 27.6 and 45.2 uV at tt, ss and ff at commit 7f72ff3), which BSIM4's noise floor in the kit's cards held low (Detector model, Prediction check). The island junctions lowered the worst bandwidth at ss from 37.51 to 36.90 Hz, and the trimmed code at ss rose from 11 to 12 in most samples. The ladder-bit fault is caught, because every ss sample then reads 27.2 to 28.6 Hz. The widened-stage fault (stage up2 at W = 360 um in schematic and layout) is not caught. It raises the worst C_in from 0.526 to 0.598 pF at ss, under the 1.4 pF limit, as the design review predicted, and the miss stands in signoff/pending. Magic's extraction of one GDS is not repeatable, and R_in moves by up to 1.5 % from build to build (design review, finding 20). Figures of earlier states of the block are kept in the design review (Earlier states).
 
-## Sizing sweep
+## Sizing tool
 
-`make sweep` sizes the letter's case for the three flavours and writes doc/sweep.rst (Detector model, Sweep and optimum). At commit c47f295 it chose, for nfet_01v8_lvt, N = 1 with W = 18 um in 6 fingers of 3 um at L = 0.35 um, Cc 182 fF and Ch 91 fF on the drawn ladder. That point trims ss at code 7 with a gain ratio of 1.853 against a bar of 1.846, and its objective is 3.996 against the drawn block's 0.584. No nfet_01v8 point holds every row, and the nfet_03v3_nvt point holds them with a k_ED of 0.0034 /V. `make -C sim/sweep point PARAMS=sim/sweep/nfet_01v8_lvt.tcl` held the lvt point against ngspice in all 33 comparisons (doc/sweep_check.rst, commit 23adf61).
+`arledsizer` with no command (`make size`) sizes the letter's case for nfet_01v8, nfet_01v8_lvt and nfet_03v3_nvt (Detector model, Sweep and optimum). It prints each flavour's answer, with progress lines on standard error, and writes build/size/.
+
+| output | contents |
+|---|---|
+| printed answer | for each flavour: N, W, L, finger width, Cc and Ch, the ladder, the code, vbulk, R_in, C_in and branch gains at tt, ss and ff, the objective with A_V, k_ED and noise, the temperature span, and every predicted row with its limit and its bar with margin; for a flavour with no feasible point, its binding row and best point; then the drawn block and the A_V convention |
+| size.json | the case, the search, the convention and, for each flavour, its status, its chosen or best point with every figure and row, and its parameter file |
+| size.rst | the same answers as reStructuredText tables |
+| FLAVOUR.tcl | the chosen point as a layout parameter file, in the form of layout/envdet_params.tcl |
+| FLAVOUR_objective.png | the best objective against N, of the feasible points and of every point evaluated |
+| FLAVOUR_width.png | R_in, A_V and C_in at tt against W at the chosen N, each width at its own trimmed code |
+| FLAVOUR_codes.png | the bandwidth against the code at tt, ss and ff, with each corner's trimmed code |
+
+| option | default | meaning |
+|---|---|---|
+| `--carrier F` | 109meg | carrier (Hz) |
+| `--bandwidth F` | 33.3 | output bandwidth at ss (Hz), at most a tenth of the carrier |
+| `--load C` | 0.4p | load on each output (F) |
+| `--supply V` | 0.4 | supply at tt (V); ss and ff take 0.9 and 1.1 times it |
+| `--flavour NAME ...` | all three | flavours to size |
+| `--q Q` | 60 | the coil's Q in the port convention |
+| `--stages LOW HIGH` | 1 8 | the range of N |
+| `--length L` | searched | L (um), held fixed |
+| `--multiples M ...` | 0.5 1 2 4 8 | Cc and Ch in node capacitances |
+| `--temperature T` | 27 | temperature (°C), within the tables' 0 to 70 |
+| `--out DIR` | build/size | results folder |
+| `--jobs J` | the number of cores | worker processes |
+| `--rst FILE` | none | also write the answers to FILE |
+
+Frequencies and capacitances take a plain number or a SPICE scale (109meg, 0.4p). A unit after the number is refused, since SPICE reads 109MHz as 109 mHz.
+
+| exit status | meaning |
+|---|---|
+| 0 | every requested flavour was evaluated; a flavour with no feasible point is an answer, printed with its binding row |
+| 2 | refused input (nokit, a non-positive frequency or supply, a bandwidth above a tenth of the carrier, L outside every bin or the tables, an unknown option), a missing or garbled table or parameter file, or a failed ngspice or xschem call, with one line that names it |
+| 3 | the one requested flavour has no feasible point |
+
+`arledsizer write PARAMS` writes the xschem views of envdet (the block, its stage cells and the ladder) and the testbench tb_envdet.sch from a layout parameter file, to build/xschem/ or `--out DIR`, and `--netlist FILE` netlists envdet through xschem. The committed xschem/ views are its output for layout/envdet_params.tcl, so layout and schematic come from one file (Layout, Schematic).
+
+### The letter's case
+
+`make sweep` at commit 5008d4c (169 s on 4 cores) gave these answers (doc/sweep.rst). Each chosen point was drawn through layout/envdet.tcl.
+
+| flavour | answer | N | W | L | Cc, Ch | codes tt / ss / ff | objective | binding |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | chosen | 1 | 12 um in 4 fingers of 3 um | 0.5 um | 147 fF, 74 fF | 0 / 8 / 0 | 4.851 | gain ratio at ss, 1.861 against a bar of 1.842 |
+| nfet_01v8 | no feasible point; the nearest | 1 | 160 um in 32 fingers of 5 um | 0.15 um | 1236 fF, 155 fF | 4 / 13 / 0 | 0.661 | R_in at ff, 960 kOhm against a bar of 1627 kOhm |
+| nfet_03v3_nvt | chosen | 1 | 2 um in 2 fingers of 1 um | 0.5 um | 9.2 fF, 9.2 fF | 0 / 0 / 0 | 0.070 | k_ED is 0.0034 /V |
+| drawn block | evaluated by the same code | 3 | 90 um in 18 fingers of 5 um | 0.35 um | 167 fF, 167 fF | 0 / 10 / 0 | 0.584 | misses the gain ratio at ss (1.473) |
+
+The lvt point's objective is 8.3 times the drawn block's, from a C_in of 0.047 pF against 0.434 pF (A_V 45.0 against 35.7 dB) with about the same k_ED (19.9 against 17.4 /V). Its top code meets the bandwidth from 3 °C at tt and from 19 °C at ss up to 70 °C.
+
+### Speed
 
 | figure | value | goal |
 |---|---|---|
-| the sweep of the three flavours on two cores | 177.2 s | under 2 s, missed |
+| the sweep of the three flavours on two cores, before the climbing search | 177.2 s | under 2 s, missed |
 | ngspice's prediction check bench over the model, a point, on the same five figures (R_in, C_in, both bandwidths, the noise integral) | 131 (8687 against 66.2 ms) | at least 100, met |
 | the same with the model's whole prediction, branch gains included | 78 (110.8 ms) | |
 | the model's largest error on that grid of six points | 3.23 % (the bandwidth of outp at N = 3, W = 60 um) | |
@@ -96,7 +149,9 @@ The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST
 | arledsizer/drive.py | A_V at the matched port, the drive level and the objective |
 | arledsizer/block.py | a block through its ladder model at every corner's trimmed code, driven at tt's drive |
 | arledsizer/knobs.py | the knob table (`python -m arledsizer knobs`) |
-| arledsizer/sweep.py | the sizing sweep (`python -m arledsizer sweep`): the search, the rows with their margins, the layout check of the chosen point and the temperature span |
+| arledsizer/sweep.py | the sizing sweep: the search, the rows with their margins, the layout check of the chosen point and the temperature span |
+| arledsizer/size.py | the sizing command (`arledsizer` with no command): the printed answers, size.json, size.rst and the plots |
+| arledsizer/writer.py | the xschem views of envdet and tb_envdet.sch from a layout parameter file (`arledsizer write`) |
 | arledsizer/well.py | the well network and the ladder's island junctions, and its command (`python -m arledsizer.well` with `network`, `insert` or `check`) |
 | arledsizer/islands.py | the reverse current of the ladder's p-well islands, which the judged netlist cannot hold |
 | arledsizer/extraction.py | what the model takes from a judged netlist: its wiring capacitance, its wire resistance, the supplies' pieces and the wiring of the ladder's gate tree |
@@ -104,9 +159,9 @@ The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST
 | arledsizer/ladder.py | the ladder model and the ladder check (`python -m arledsizer ladder`) |
 | arledsizer/report.py | the reStructuredText tables and the commit line of generated documents |
 | arledsizer/figures.py | the Results table from signoff's values.csv (`python -m arledsizer.figures`) |
-| arledsizer/cli.py | argument parsing of `python -m arledsizer` |
+| arledsizer/cli.py | argument parsing of `arledsizer` (also `python -m arledsizer`) and its exit statuses |
 | data/tables/ | device tables and the switch table, generated by `make tables` |
-| xschem/ | schematics |
+| xschem/ | schematics: envdet, its stage cells, the ladder and tb_envdet.sch written by `arledsizer write`, the multiplexer, the inverter and every symbol drawn |
 | layout/ | the Magic scripts (detector and ladder) and their parameter file |
 | signoff/ | envdet.toml, the locked limits, pending |
 | benches/ | every ngspice deck: trim.sp and ladder.sp, which signoff runs, admittance.sp, which the ladder check runs, and check.sp and check_transient.sp, the prediction check's templates; codes.ctl sets the code levels and noise.ctl takes the noise integral for all of them |

@@ -121,6 +121,9 @@ def flavour_lines(answer, span):
     result = answer.chosen or answer.best
     lines = [f"{answer.flavour}: " + ("chosen point" if answer.chosen is not None else
                                       f"no feasible point; binding: {binding_text(answer)}")]
+    if answer.errors:
+        lines.append(f"  {len(answer.errors)} of {answer.searched} configurations not evaluated, the first: "
+                     f"{answer.errors[0]}")
     if result is None:
         lines.append(f"  {answer.searched} configurations searched; none evaluated at every corner")
         return lines
@@ -166,7 +169,7 @@ def code_data(context, result):
                      for code in range(ladder.CODES)] for corner in sweep.CORNERS}
 
 
-def plot(folder, answer, context, limits, log):
+def plot(folder, answer, context, limits, log, stages=(1, max(sweep.STAGES))):
     """The three plots of a flavour; a flavour with no point evaluated at every corner gets its note
     in place of the last two."""
     import matplotlib
@@ -179,16 +182,20 @@ def plot(folder, answer, context, limits, log):
 
     figure, axes = pyplot.subplots(figsize=(5, 3.5))
     data = objective_data(answer)
+    every = list(range(stages[0], stages[1] + 1))
     if data:
-        stages = list(data)
-        axes.plot(stages, [data[n][0] for n in stages], "o", mfc="none", label="every point evaluated")
-        feasible = [n for n in stages if math.isfinite(data[n][1])]
+        found = list(data)
+        axes.plot(found, [data[n][0] for n in found], "o", mfc="none", label="every point evaluated")
+        feasible = [n for n in found if math.isfinite(data[n][1])]
         axes.plot(feasible, [data[n][1] for n in feasible], "o-", label="feasible")
         if answer.chosen is not None:
             axes.plot([answer.chosen.sizes.stages], [answer.chosen.objective], "*", ms=14, label="chosen")
-        axes.legend(fontsize=8)
-    else:
-        axes.text(0.5, 0.5, "no point evaluated at every corner", ha="center", transform=axes.transAxes)
+    # an N dropped by its bandwidth ceiling or its R_in before any point was evaluated
+    missing = [n for n in every if n not in data]
+    if missing:
+        axes.plot(missing, [0.0] * len(missing), "x", color="grey", label="none evaluated")
+    axes.legend(fontsize=8)
+    axes.set_xticks(every)
     axes.set_xlabel("N (stages a half)")
     axes.set_ylabel("objective")
     axes.set_title(answer.flavour, fontsize=10)
@@ -292,7 +299,7 @@ def run(command, case=sweep.Case(), flavours=kit.FLAVOURS, stages=(1, 8), multip
             path.write_text(sweep.parameter_text(answer.chosen, command, commit))
             log(f"size: {answer.flavour}: wrote {path}")
         records[answer.flavour] = answer_record(answer, spans.get(answer.flavour), path)
-        plot(folder, answer, context, found, log)
+        plot(folder, answer, context, found, log, stages)
         sections += answer_sections(answer, spans.get(answer.flavour))
         printed += flavour_lines(answer, spans.get(answer.flavour)) + [""]
     block = sweep.drawn(context, params_file, spec)

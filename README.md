@@ -1,5 +1,7 @@
 # arledsizer
 
+`make size` sizes the letter's case for the three flavours, prints the answers and writes build/size/ (Sizing tool). `make test` passes the tests. Each sets itself up on a fresh machine of this project's kind.
+
 arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one p-well inside a deep n-well, and the p-well (vbulk) is forward biased to set the output bandwidth. A bulk ladder sets vbulk from code[3:0]. It is a stack of diode-connected devices from vss to vdd, each in a p-well of its own with its body on its source, and a 4-bit tree of transmission gates selects one of its taps 0 to 15. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply. The drawn sizes, set in layout/envdet_params.tcl, are N = 3 with nfet_01v8_lvt at L = 0.35 um and W = 90 um in 18 fingers of 5 um, Cc = Ch = 9 um x 9 um cap_mim_m3_1 (about 170 fF), and a ladder of 34 nfet_01v8_lvt devices of W = 120 um in 24 fingers at L = 0.5 um.
 
 The sizing tool sweeps N, W, L, the finger width, the capacitors, the ladder and the trim code at ss for the point with the letter's highest objective that holds every row with its margin. It predicts R_in, C_in, the bandwidth of each output, the output noise, each branch's conversion gain and so the gain ratio at the letter's drive, A_V and the letter's objective from device tables, and its checks hold the prediction against ngspice on the drawn block. At the carrier the wells are not ground, and Magic's extraction leaves out their resistance and the p-well to deep n-well junction. `make well` therefore adds that network to the extraction, and signoff judges the result with the p-well floating at the carrier behind the ladder. Each part has a reference manual in doc/, listed under Repository.
@@ -113,11 +115,11 @@ Frequencies and capacitances take a plain number or a SPICE scale (109meg, 0.4p)
 
 `make sweep` at commit 5008d4c (169 s on 4 cores) gave these answers (doc/sweep.rst). Each chosen point was drawn through layout/envdet.tcl.
 
-| flavour | answer | N | W | L | Cc, Ch | codes tt / ss / ff | objective | binding |
+| flavour | answer | N | W | L | Cc, Ch | codes tt / ss / ff | objective | binding row |
 |---|---|---|---|---|---|---|---|---|
 | nfet_01v8_lvt | chosen | 1 | 12 um in 4 fingers of 3 um | 0.5 um | 147 fF, 74 fF | 0 / 8 / 0 | 4.851 | gain ratio at ss, 1.861 against a bar of 1.842 |
 | nfet_01v8 | no feasible point; the nearest | 1 | 160 um in 32 fingers of 5 um | 0.15 um | 1236 fF, 155 fF | 4 / 13 / 0 | 0.661 | R_in at ff, 960 kOhm against a bar of 1627 kOhm |
-| nfet_03v3_nvt | chosen | 1 | 2 um in 2 fingers of 1 um | 0.5 um | 9.2 fF, 9.2 fF | 0 / 0 / 0 | 0.070 | k_ED is 0.0034 /V |
+| nfet_03v3_nvt | chosen | 1 | 2 um in 2 fingers of 1 um | 0.5 um | 9.2 fF, 9.2 fF | 0 / 0 / 0 | 0.070 | forward bias at ff, 192.7 mV against a bar of 196.8 mV; its k_ED is 0.0034 /V |
 | drawn block | evaluated by the same code | 3 | 90 um in 18 fingers of 5 um | 0.35 um | 167 fF, 167 fF | 0 / 10 / 0 | 0.584 | misses the gain ratio at ss (1.473) |
 
 The lvt point's objective is 8.3 times the drawn block's, from a C_in of 0.047 pF against 0.434 pF (A_V 45.0 against 35.7 dB) with about the same k_ED (19.9 against 17.4 /V). Its top code meets the bandwidth from 3 °C at tt and from 19 °C at ss up to 70 °C.
@@ -126,12 +128,12 @@ The lvt point's objective is 8.3 times the drawn block's, from a C_in of 0.047 p
 
 | figure | value | goal |
 |---|---|---|
-| the sweep of the three flavours on two cores, before the climbing search | 177.2 s | under 2 s, missed |
-| ngspice's prediction check bench over the model, a point, on the same five figures (R_in, C_in, both bandwidths, the noise integral) | 131 (8687 against 66.2 ms) | at least 100, met |
-| the same with the model's whole prediction, branch gains included | 78 (110.8 ms) | |
+| the sweep of the three flavours on two cores | 167.9 s | under 2 s, missed |
+| ngspice's prediction check bench over the model, a point, on the same five figures (R_in, C_in, both bandwidths, the noise integral) | 153 (9802 against 64.1 ms) | at least 100, met |
+| the same with the model's whole prediction, branch gains included | 87 (112.5 ms) | |
 | the model's largest error on that grid of six points | 3.23 % (the bandwidth of outp at N = 3, W = 60 um) | |
 
-The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST=doc/benchmark.rst` at commit 79fe239, one run for both times.
+The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST=doc/benchmark.rst` at commit 646dbd4, one run for both times.
 
 ## Repository
 

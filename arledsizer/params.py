@@ -9,6 +9,8 @@ DRAWN = ROOT / "layout" / "envdet_params.tcl"
 DETECTOR_KEYS = ("flavour", "stages", "w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l")
 LADDER_KEYS = ("ladder_devices", "ladder_w", "ladder_l", "ladder_fingers")
 WHOLE = ("ladder_devices", "ladder_fingers")
+# what a stage() entry may set
+SIZE_KEYS = ("w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l")
 
 
 class ParamsError(Exception):
@@ -66,6 +68,33 @@ def read(path, names):
 def detector(path=DRAWN):
     """Sizes of the detector: flavour, stages, w, l, fingers, cc_w, cc_l, ch_w, ch_l and stage."""
     return read(path, DETECTOR_KEYS)
+
+
+def stage_names(stages):
+    """The stages as the layout script names them, from the top of the upper half down."""
+    count = int(stages)
+    return [f"up{k}" for k in range(count, 0, -1)] + [f"dn{k}" for k in range(1, count + 1)]
+
+
+def stage_sizes(found, path="sizes"):
+    """{stage: {w, l, fingers, cc_w, cc_l, ch_w, ch_l}} of a detector's sizes, each stage() entry
+    applied to its own stage."""
+    names = stage_names(found["stages"])
+    for name in found["stage"]:
+        if name not in names:
+            raise ParamsError(f"{path}: stage({name}) names no stage; the stages are {', '.join(names)}")
+    own = {}
+    for name in names:
+        size = {key: found[key] for key in SIZE_KEYS}
+        for key, value in found["stage"].get(name, {}).items():
+            if key not in size:
+                raise ParamsError(f"{path}: stage({name}) sets {key}, which is not a size")
+            try:
+                size[key] = float(value)
+            except ValueError:
+                raise ParamsError(f"{path}: stage({name}) sets {key} = '{value}', which is not a number")
+        own[name] = size
+    return own
 
 
 def ladder(path=DRAWN):

@@ -291,21 +291,8 @@ def from_sizes(sizes, path="sizes"):
     """The same from the sizes of a parameter file (flavour, stages, w, l, fingers, cc_w, cc_l,
     ch_w, ch_l and stage)."""
     count = int(sizes["stages"])
-    names = [f"up{k}" for k in range(count, 0, -1)] + [f"dn{k}" for k in range(1, count + 1)]
-    own = {}
-    for name in names:
-        size = {key: sizes[key] for key in ("w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l")}
-        for key, value in sizes["stage"].get(name, {}).items():
-            if key not in size:
-                raise WellError(f"{path}: stage({name}) sets {key}, which is not a size")
-            try:
-                size[key] = float(value)
-            except ValueError:
-                raise WellError(f"{path}: stage({name}) {key} = '{value}' is not a number")
-        own[name] = size
-    for name in sizes["stage"]:
-        if name not in own:
-            raise WellError(f"{path}: stage({name}) names no stage")
+    names = params.stage_names(count)
+    own = params.stage_sizes(sizes, path)
     devices, x, half = [], 0.0, 0.0
     for name in names:
         size = own[name]

@@ -49,27 +49,16 @@ def number(value):
 
 
 def sizes(path):
-    """The stage sizes of a parameter file, checked as the layout script checks them: {stage: {key: text}}."""
+    """The flavour, N and the stage sizes of a parameter file ({stage: {key: number}}), checked as the
+    layout script checks them."""
     found = params.detector(path)
     kit.check_flavour(found["flavour"])
     stages = found["stages"]
     if stages != int(stages) or not 1 <= stages <= 8:
         raise WriterError(f"{path}: stages = {number(stages)} must be a whole number from 1 to 8")
     stages = int(stages)
-    names = [f"up{k}" for k in range(1, stages + 1)] + [f"dn{k}" for k in range(1, stages + 1)]
-    for name in found["stage"]:
-        if name not in names:
-            raise WriterError(f"{path}: stage({name}) names no stage; the stages are {', '.join(names)}")
-    table = {}
-    for name in names:
-        size = {key: found[key] for key, _ in STAGE_KEYS}
-        for key, value in found["stage"].get(name, {}).items():
-            if key not in size:
-                raise WriterError(f"{path}: stage({name}) sets {key}, which is not a size")
-            try:
-                size[key] = float(value)
-            except ValueError:
-                raise WriterError(f"{path}: stage({name}) sets {key} = '{value}', which is not a number")
+    table = params.stage_sizes(found, path)
+    for name, size in table.items():
         for key, value in size.items():
             if not value > 0:
                 raise WriterError(f"{path}: {key} of {name} = {number(value)} must be positive")
@@ -79,7 +68,6 @@ def sizes(path):
             kit.check_size(found["flavour"], size["l"], size["w"] / size["fingers"])
         except kit.KitError as problem:
             raise WriterError(f"{path}: {name}: {problem}")
-        table[name] = size
     return found["flavour"], stages, table
 
 

@@ -106,14 +106,14 @@ def test_ladder_of_other_sizes_is_written(tmp_path):
     (["set stage(up9) {w 90}"], ["stage(up9)", "names no stage"]),
     (["set stage(up1) {depth 3}"], ["stage(up1)", "depth", "not a size"]),
     (["set stage(up1) {w wide}"], ["stage(up1)", "not a number"]),
-    (["set fingers 17"], ["fingers of up1", "even"]),
+    (["set fingers 17"], ["fingers of up", "even"]),
     (["set stages 9"], ["stages = 9"]),
     (["set ladder_devices 15"], ["ladder_devices = 15", "taps"]),
-    (["set l 0.1"], ["up1", "outside every model bin"]),
+    (["set l 0.1"], ["up3", "outside every model bin"]),
     (["set ladder_w 0"], ["ladder_w", "positive"]),
 ])
 def test_sizes_the_layout_refuses_are_refused(tmp_path, lines, words):
-    with pytest.raises(writer.WriterError) as problem:
+    with pytest.raises((writer.WriterError, params.ParamsError)) as problem:
         writer.views(with_lines(tmp_path, *lines))
     assert all(word in str(problem.value) for word in words), str(problem.value)
 

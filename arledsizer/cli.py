@@ -19,6 +19,17 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
+def count(text):
+    """A whole number of at least 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of at least 1")
+    return value
+
+
 def quantity(text):
     """A number with an optional SPICE scale (109meg, 0.4p); trailing units are refused, since SPICE
     reads 109MHz as 109 mHz."""
@@ -39,19 +50,20 @@ def main(argv=None):
                                                    "size the letter's case for every flavour.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    def command(name, help, rst):
+    def command(name, help, rst, extracted=True):
         """A command on the drawn block's sources, with jobs and a reStructuredText output."""
         found = commands.add_parser(name, help=help)
         found.add_argument("--params", default=str(params.DRAWN))
         found.add_argument("--tables", default=str(tables.FOLDER))
         found.add_argument("--switch", default=str(switch.PATH))
-        found.add_argument("--extracted", default="build/well/envdet.spice")
-        found.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+        if extracted:
+            found.add_argument("--extracted", default="build/well/envdet.spice")
+        found.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
         found.add_argument("--rst", help=f"write {rst} in reStructuredText")
         return found
 
     case = sweep.Case()
-    found = command("size", "size a case for each flavour (the default command)", "the answers")
+    found = command("size", "size a case for each flavour (the default command)", "the answers", extracted=False)
     found.add_argument("--carrier", type=quantity, default=case.carrier, help="Hz (default 109meg)")
     found.add_argument("--bandwidth", type=quantity, default=case.bandwidth, help="Hz at ss (default 33.3)")
     found.add_argument("--load", type=quantity, default=case.cload, help="F on each output (default 0.4p)")
@@ -99,10 +111,9 @@ def main(argv=None):
             return INFEASIBLE if len(answers) == 1 and answers[0].chosen is None else 0
         if args.command == "write":
             written = writer.write(args.params_file, args.out)
-            print(f"arledsizer: wrote {', '.join(str(path) for path in written)}", file=sys.stderr)
             if args.netlist:
-                writer.netlist(args.out, "envdet", args.netlist)
-                print(f"arledsizer: wrote {args.netlist}", file=sys.stderr)
+                written.append(writer.netlist(args.out, "envdet", args.netlist))
+            print(f"arledsizer: wrote {', '.join(str(path) for path in written)}", file=sys.stderr)
             return 0
         if args.command == "check":
             return check.run(line, args.params, args.tables, args.extracted, args.netlist, args.corner, args.vbulk,

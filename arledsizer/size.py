@@ -321,7 +321,7 @@ def run(command, case=sweep.Case(), flavours=kit.FLAVOURS, stages=(1, 8), multip
                          "temperature_c": case.temperature},
                 "search": {"stages": list(stages), "multiples": list(multiples), "length_um": length},
                 "convention": CONVENTION, "flavours": records, "drawn": point_record(block)}
-    (folder / "size.json").write_text(json.dumps(document, indent=1, default=float) + "\n")
+    (folder / "size.json").write_text(json.dumps(strict(document), indent=1, allow_nan=False) + "\n")
     report.write_rst(folder / "size.rst", "arledsizer.size", command, commit, sections)
     if rst:
         report.write_rst(rst, "arledsizer.size", command, commit, sections)
@@ -342,6 +342,21 @@ def answer_sections(answer, span):
         return [(caption, ("figure", "value"), [["searched", f"{answer.searched} configurations"]])]
     return [(caption, ("figure", "value"), sweep.point_cells(result, span)),
             (None, ROW_HEADER, sweep.row_cells(result))]
+
+
+def strict(value):
+    """A document that JSON holds: numpy numbers as floats, and a figure beyond the model's reach
+    (an infinite bandwidth) as null."""
+    if isinstance(value, dict):
+        return {key: strict(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [strict(item) for item in value]
+    if isinstance(value, (bool, str, type(None))):
+        return value
+    if isinstance(value, (int, np.integer)):
+        return int(value)
+    value = float(value)
+    return value if math.isfinite(value) else None
 
 
 def load(path):

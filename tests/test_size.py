@@ -4,6 +4,7 @@ import subprocess
 import sys
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from arledsizer import cli, kit, params, size, sweep
@@ -37,6 +38,8 @@ def test_every_flavour_evaluated_exits_0(letter):
 
 def test_results_file_reads_back_with_each_flavours_point(letter):
     _, out = letter
+    # strict JSON: no NaN or Infinity
+    json.loads((out / "size.json").read_text(), parse_constant=lambda name: pytest.fail(f"size.json holds {name}"))
     found = size.load(out / "size.json")
     assert set(found) == set(kit.FLAVOURS)
     for flavour, record in found.items():
@@ -165,6 +168,7 @@ def test_one_flavour_with_no_feasible_point_exits_3(tmp_path):
     (["--carrier", "109MHz"], ["'109MHz'", "109meg"]),
     (["--load", "four"], ["'four'"]),
     (["--bogus"], ["unrecognized arguments: --bogus"]),
+    (["--jobs", "0"], ["--jobs", "'0'", "at least 1"]),
     (["--params", "missing.tcl"], ["missing.tcl", "not found"]),
 ])
 def test_refused_input_exits_2_with_one_line_naming_it(tmp_path, args, words):
@@ -223,6 +227,13 @@ def test_temperature_at_the_tables_edges_is_taken_and_just_past_is_refused():
 
 def fake(stages, objective, feasible):
     return SimpleNamespace(sizes=SimpleNamespace(stages=stages), objective=objective, feasible=feasible)
+
+
+def test_strict_document_holds_no_infinite_or_numpy_number():
+    found = size.strict({"a": [float("inf"), np.float64(2.5), np.int64(3)], "b": float("nan"), "c": True, "d": None})
+    assert found == {"a": [None, 2.5, 3], "b": None, "c": True, "d": None}
+    assert type(found["a"][1]) is float and type(found["a"][2]) is int
+    json.dumps(found, allow_nan=False)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -78,7 +78,7 @@ Every row of the specification that has a bench holds at every corner and sample
 | output | contents |
 |---|---|
 | printed answer | for each flavour: N, W, L, finger width, Cc and Ch, the ladder, the code, vbulk, R_in, C_in and branch gains at tt, ss and ff, the objective with A_V, k_ED and noise, the temperature span, and every predicted row with its limit and its bar with margin; for a flavour with no feasible point, its binding row and best point; then the drawn block and the A_V convention |
-| size.json | the case, the search, the convention and, for each flavour, its status, its chosen or best point with every figure and row, and its parameter file |
+| size.json | the case, the search, the convention and, for each flavour, its status, its chosen or best point with every figure and row, and its parameter file; a figure beyond the model's reach, such as the nvt point's bandwidth above 10 kHz, is null here and inf in the printed answer |
 | size.rst | the same answers as reStructuredText tables |
 | FLAVOUR.tcl | the chosen point as a layout parameter file, in the form of layout/envdet_params.tcl |
 | FLAVOUR_objective.png | the best objective against N, of the feasible points and of every point evaluated |

@@ -66,6 +66,7 @@ The table above is written by `python -m arledsizer.figures` from signoff's valu
 | trimmed code, tt / ss / ff | 0 / 12 (11 in 11 of 30 samples) / 0 | the trim runs' logs of the same signoff run | 3232d88 |
 | area | 17089 um² (167.0 um x 102.3 um) | `make layout` and signoff's figures | 3232d88 |
 | DRC, LVS, extraction | pass | the same signoff run | 3232d88 |
+| every figure above, with the schematic written by `arledsizer write` | the same, except R_in 0.3 to 0.6 % higher (1083, 1191 and 876.4 kOhm), within the extraction's spread from build to build | `.ci/run` on a clean clone, pinned to two cores | dd30a57 |
 | whole signoff run on two cores | 21 min 20 s (1280 s), of which the spec rows take 634 s and the two faults 646 s | `taskset -c 6,7 signoff run signoff/envdet.toml` | 3232d88 |
 | whole signoff run on two cores before the trim bench's two-point search and noise integral | 36 min 13 s (2173 s) | the same command on the same machine, with other runs on its other cores as for the row above | 964f4a5 |
 

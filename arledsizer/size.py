@@ -18,6 +18,7 @@ OUT = "build/size"
 CONVENTION = ("A_V is the detector's input voltage over the voltage at the matched 50 Ohm port, for a lossless match "
               "onto R_in in parallel with the coil's loss Q / (2 pi f C_in); referred to the source's EMF it is half "
               "as large, 6 dB lower.")
+MODEL_ERRORS = (ModelError, ladder.LadderError, tables.TableError, kit.KitError)
 # finger counts drawn in the plot against W
 WIDTH_POINTS = 12
 PLOTS = ("objective", "width", "codes")
@@ -156,9 +157,13 @@ def width_data(context, result, count=WIDTH_POINTS):
     rows = []
     for fingers in counts:
         sizes = context.sizes(config, fingers)
-        bench = sweep.Bench(context, sizes, config.ladder, "tt")
-        code = bench.trim(context.case.bandwidth)
-        prediction = bench.predict(code)
+        try:
+            bench = sweep.Bench(context, sizes, config.ladder, "tt")
+            code = bench.trim(context.case.bandwidth)
+            prediction = bench.predict(code)
+        except MODEL_ERRORS:
+            # a width whose operating point leaves the tables is left out of the plot
+            continue
         rows.append((sizes.width, prediction.rin, prediction.cin, prediction.av, code))
     return rows
 
@@ -302,25 +307,35 @@ def run(command, case=sweep.Case(), flavours=kit.FLAVOURS, stages=(1, 8), multip
         plot(folder, answer, context, found, log, stages)
         sections += answer_sections(answer, spans.get(answer.flavour))
         printed += flavour_lines(answer, spans.get(answer.flavour)) + [""]
-    block = sweep.drawn(context, params_file, spec)
-    sections.append(("The drawn block, evaluated by the same code at its own trimmed codes.", ("figure", "value"),
-                     sweep.point_cells(block)))
-    sections.append((None, ROW_HEADER, sweep.row_cells(block)))
+    # the drawn block beside the answers; a case that it cannot be evaluated at leaves the answers standing
+    try:
+        block, reason = sweep.drawn(context, params_file, spec), None
+    except MODEL_ERRORS as problem:
+        block, reason = None, str(problem)
+        log(f"size: the drawn block is not evaluated at this case: {reason}")
+    if block is not None:
+        sections.append(("The drawn block, evaluated by the same code at its own trimmed codes.",
+                         ("figure", "value"), sweep.point_cells(block)))
+        sections.append((None, ROW_HEADER, sweep.row_cells(block)))
     sections.append(("Each row's margin: the sweep's own error on the drawn block against its trim and ladder "
                      "benches' nominal run on the judged netlist, or the model's against ngspice where that is "
                      "larger, plus the spread of the worst of 30 samples against the nominal run. A spread set by "
                      "the detector's devices grows as one over the root of their gate area below the drawn "
                      "block's.", sweep.MARGIN_HEADER, sweep.margin_cells()))
-    printed += [f"drawn block ({Path(params_file).name}): objective {block.objective:.4g}, "
-                + ("holds every row" if block.feasible else f"misses {block.binding.name} at {block.binding.corner}"),
-                "", CONVENTION]
+    if block is None:
+        printed += [f"drawn block ({Path(params_file).name}): not evaluated at this case: {reason}", "", CONVENTION]
+    else:
+        printed += [f"drawn block ({Path(params_file).name}): objective {block.objective:.4g}, "
+                    + ("holds every row" if block.feasible else
+                       f"misses {block.binding.name} at {block.binding.corner}"), "", CONVENTION]
     seconds = time.monotonic() - started
     document = {"generator": "arledsizer.size", "command": command, "commit": commit, "seconds": seconds,
                 "case": {"carrier_hz": case.carrier, "bandwidth_hz": case.bandwidth, "cload_f": case.cload,
                          "vdd_v": case.vdd, "coil_q": case.q, "power_dbm": case.power,
                          "temperature_c": case.temperature},
                 "search": {"stages": list(stages), "multiples": list(multiples), "length_um": length},
-                "convention": CONVENTION, "flavours": records, "drawn": point_record(block)}
+                "convention": CONVENTION, "flavours": records,
+                "drawn": point_record(block) if block is not None else {"not evaluated": reason}}
     (folder / "size.json").write_text(json.dumps(strict(document), indent=1, allow_nan=False) + "\n")
     report.write_rst(folder / "size.rst", "arledsizer.size", command, commit, sections)
     if rst:

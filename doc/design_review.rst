@@ -62,7 +62,7 @@ Findings of the first review
      - One exit status for infeasible and broken input.
      - serious
      - Status 0 when every requested flavour was evaluated, 2 for refused input, a missing or garbled table or parameter file and a failed ngspice or xschem call, each with one line that names the input, and 3 when a single requested flavour has no feasible point. The layout script refuses bad input with status 2.
-     - tests/test_size.py: ``test_every_flavour_evaluated_exits_0`` (three flavours, one of them infeasible), ``test_one_flavour_with_no_feasible_point_exits_3`` and ``test_flavour_with_no_feasible_point_prints_its_binding_row_and_best_point`` (status 3), ``test_refused_input_exits_2_with_one_line_naming_it`` (16 inputs: nokit, non-positive frequencies and supply, a bandwidth just above a tenth of the carrier, a temperature past the tables, L outside every bin or the tables, bad N ranges and multiples, a unit after a number, an unknown option, a missing parameter file), ``test_missing_table_exits_2`` and ``test_garbled_table_exits_2``; tests/test_writer.py for ``arledsizer write`` (missing or garbled parameter file, refused sizes, a failed xschem call); tests/test_layout_params.py for the layout script
+     - tests/test_size.py: ``test_every_flavour_evaluated_exits_0`` (three flavours, one of them infeasible), ``test_one_flavour_with_no_feasible_point_exits_3`` and ``test_flavour_with_no_feasible_point_prints_its_binding_row_and_best_point`` (status 3), ``test_refused_input_exits_2_with_one_line_naming_it`` (17 inputs: nokit, non-positive frequencies and supply, a bandwidth just above a tenth of the carrier, a temperature past the tables, L outside every bin or the tables, bad N ranges and multiples, a unit after a number, an unknown option, no worker, a missing parameter file), ``test_missing_table_exits_2`` and ``test_garbled_table_exits_2``; tests/test_writer.py for ``arledsizer write`` (missing or garbled parameter file, refused sizes, a failed xschem call); tests/test_layout_params.py for the layout script
      - fixed
    * - 9
      - The widened-stage fault adds 20 % to C_in, not 30 %, so it is caught only from about 1.17 pF.

@@ -1,4 +1,5 @@
 import argparse
+import io
 import json
 import subprocess
 import sys
@@ -243,3 +244,17 @@ def test_objective_plot_takes_the_greatest_of_each_n_in_either_order(order):
     assert found[1] == (5.0, 3.0)
     assert found[2][0] == 1.0 and found[2][1] == float("-inf")
     assert list(found) == [1, 2]
+
+
+def test_drawn_block_that_cannot_be_evaluated_leaves_the_answers_standing(tmp_path, monkeypatch):
+    def refuse(*args):
+        raise ModelError("the drawn block leaves the device table")
+    monkeypatch.setattr(sweep, "drawn", refuse)
+    printed = io.StringIO()
+    answers, block = size.run("arledsizer", sweep.Case(bandwidth=1e6), ["nfet_01v8_lvt"], (1, 1), [1.0], 0.35,
+                              jobs=1, out=tmp_path, log=lambda message: None, stream=printed)
+    assert block is None and answers[0].chosen is None
+    assert "not evaluated at this case: the drawn block leaves the device table" in printed.getvalue()
+    document = json.loads((tmp_path / "size.json").read_text())
+    assert document["drawn"] == {"not evaluated": "the drawn block leaves the device table"}
+    assert set(document["flavours"]) == {"nfet_01v8_lvt"}

@@ -413,12 +413,22 @@ set vdd_x [expr {$ladder_x + [dict get $ladder vdd]}]
 set ring_y [expr {$iy1 - $c}]
 vline metal2 $vdd_x $ladder_y $ring_y 0.6
 via1 $vdd_x $ladder_y
-via1 $vdd_x $ring_y
+# a ladder wider than the stages reaches the ring's corner and the rail's end
+set ring_x [expr {min($vdd_x, $ix2 + $c)}]
+if {$ring_x < $vdd_x} {
+    hline metal2 $ring_x $vdd_x $ring_y 0.6
+}
+via1 $ring_x $ring_y
 lassign [dict get $ladder vbulk] x y
 set vbulk_x [expr {$ladder_x + $x}]
+set bulk_x [expr {min($vbulk_x, $total - 0.5)}]
 vline metal3 $vbulk_x [expr {$ladder_y + $y}] $rail 0.3
-stack $vbulk_x $rail metal3
-via1 $vbulk_x $rail
+if {$bulk_x < $vbulk_x} {
+    hline metal3 $bulk_x $vbulk_x $rail 0.3
+    rect metal3 [expr {$vbulk_x - 0.15}] [expr {$rail - 0.15}] [expr {$vbulk_x + 0.15}] [expr {$rail + 0.15}]
+}
+stack $bulk_x $rail metal3
+via1 $bulk_x $rail
 
 # ports on metal
 proc pin {name layer x1 y1 x2 y2} {

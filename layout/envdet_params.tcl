@@ -1,20 +1,21 @@
 # envdet sizes, the one source for the layout, the model and the checks
-# W = 90 um was sized with the bulk ladder for the bandwidth at ss (make -C sim/ladder sweep);
-# fingers of 5 um keep the noise lowest among those that meet the bandwidth (make -C sim/fingers sweep)
-# cc and ch are cap_mim_m3_1 sides in um; 9 x 9 um is about 167 fF, 0.76 times
-# the 221 fF of a middle node at tt and 164 mV (make check prints it)
+# the sizing tool's nfet_01v8_lvt answer for the letter's case (make sweep at commit 5008d4c,
+# sim/sweep/nfet_01v8_lvt.tcl), predicted to trim ss at code 8 with a gain ratio of 1.861, where
+# the first drawn block (N = 3, W = 90 um in 18 fingers, L = 0.35 um, 9 um capacitors) was
+# predicted at 1.469
+# cc and ch are cap_mim_m3_1 sides in um, 147.4 fF and 73.7 fF
 
 set flavour nfet_01v8_lvt
-set stages 3
-set w 90
-set l 0.35
-set fingers 18
-set cc_w 9
-set cc_l 9
-set ch_w 9
-set ch_l 9
+set stages 1
+set w 12
+set l 0.5
+set fingers 4
+set cc_w 8.435
+set cc_l 8.435
+set ch_w 5.92
+set ch_l 5.92
 
-# one stage of its own: set stage(up2) {w 200}
+# one stage of its own: set stage(up1) {w 48}
 array set stage {}
 
 # bulk ladder: diode-connected devices from vss to vdd, each in its own p-well

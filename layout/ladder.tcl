@@ -235,7 +235,8 @@ proc draw_ladder {devices size width} {
         set target [dict get $pins 0,[expr {$k / 2}],[expr {$k % 2 ? "b" : "a"}]]
         set best {}
         for {set tx [expr {$x + $cx1 + 0.5}]} {$tx <= $x + $cx2 - 0.5} {set tx [expr {$tx + 0.05}]} {
-            set clear 1
+            # a tap's stack clears the column's metal2 link
+            set clear [expr {abs($tx - ($x + $link)) >= 0.75}]
             dict for {other tap} $taps {
                 if {[lindex $tap 0] == $c && abs($tx - [lindex $tap 1]) < 1.0} {
                     set clear 0

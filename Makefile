@@ -35,15 +35,24 @@ build/gds/envdet.gds: layout/envdet.tcl layout/ladder.tcl layout/batch.tcl $(wil
 		|| { grep 'envdet.tcl' build/gds/magic.log; exit 2; }
 	@tail -n 1 build/gds/magic.log
 
-# judged netlist: magic's extraction with the well network that it leaves out
-well: build/well/envdet.spice
+# judged netlists: magic's extraction with the well network that it leaves out; the layout script
+# and the writer make the single-branch references beside the block
+REFERENCES = envdet_ref_up envdet_ref_down
+well: build/well/envdet.spice $(REFERENCES:%=build/well/%.spice)
 
 build/extracted/envdet.spice: build/gds/envdet.gds build/netlist/envdet.spice signoff/envdet.toml
-	signoff extract signoff/envdet.toml -D judged= --out build/signoff/extract envdet
+	signoff extract signoff/envdet.toml -D judged= -D judged_up= -D judged_down= --out build/signoff/extract \
+		envdet $(REFERENCES)
 
 build/well/envdet.spice: build/extracted/envdet.spice build/gds/envdet.gds arledsizer/well.py | $(VENV)/bin/python
 	$(VENV)/bin/python -m arledsizer.well insert $< --gds build/gds/envdet.gds --out $@
 	$(VENV)/bin/python -m arledsizer.well check $@ --gds build/gds/envdet.gds || { rm -f $@; exit 2; }
+
+build/well/envdet_ref_%.spice: build/extracted/envdet.spice build/gds/envdet.gds arledsizer/well.py | $(VENV)/bin/python
+	$(VENV)/bin/python -m arledsizer.well insert build/extracted/envdet_ref_$*.spice --gds build/gds/envdet_ref_$*.gds \
+		--cell envdet_ref_$* --no-islands --out $@
+	$(VENV)/bin/python -m arledsizer.well check $@ --gds build/gds/envdet_ref_$*.gds --cell envdet_ref_$* --no-islands \
+		|| { rm -f $@; exit 2; }
 
 signoff: netlist layout well
 	signoff run signoff/envdet.toml

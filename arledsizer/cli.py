@@ -2,12 +2,13 @@ import argparse
 import os
 import re
 import sys
+from pathlib import Path
 
-from . import check, kit, knobs, ladder, model, params, size, spice, sweep, switch, tables, well, writer
+from . import check, drive, kit, knobs, ladder, model, params, size, spice, sweep, switch, tables, well, writer
 
 REFUSED = (kit.KitError, tables.TableError, model.ModelError, spice.SpiceError, well.WellError,
            ladder.LadderError, params.ParamsError, writer.WriterError)
-COMMANDS = ("size", "write", "check", "ladder", "knobs")
+COMMANDS = ("size", "write", "drive", "check", "ladder", "knobs")
 # infeasible: one flavour asked for and no point holds every row
 INFEASIBLE = 3
 
@@ -81,6 +82,13 @@ def main(argv=None):
     found.add_argument("params_file", metavar="PARAMS")
     found.add_argument("--out", default="build/xschem", help="folder of the views (default build/xschem)")
     found.add_argument("--netlist", help="also netlist envdet through xschem to this file")
+    found = commands.add_parser("drive", help="A_V and the carrier's peak at rf for a port power, from R_in and C_in")
+    found.add_argument("--rin", type=quantity, required=True, help="Ohm at the carrier (10.1meg)")
+    found.add_argument("--cin", type=quantity, required=True, help="F at the carrier (0.062p)")
+    found.add_argument("--carrier", type=quantity, default=case.carrier, help="Hz (default 109meg)")
+    found.add_argument("--q", type=quantity, default=case.q, help="the coil's Q (default 60)")
+    found.add_argument("--power", type=float, default=drive.POWER_DBM, help="dBm at the matched 50 Ohm port "
+                                                                            "(default -80.5)")
     found = command("check", "hold the model against ngspice on the drawn core", "the comparison")
     found.add_argument("--netlist", nargs="+", choices=("schematic", "extracted"), default=["schematic", "extracted"])
     found.add_argument("--corner", nargs="+", choices=kit.CORNERS, default=list(kit.CORNERS))
@@ -113,7 +121,17 @@ def main(argv=None):
             written = writer.write(args.params_file, args.out)
             if args.netlist:
                 written.append(writer.netlist(args.out, "envdet", args.netlist))
+                # the references beside the block, each under its own name
+                for half in writer.reference_sizes(args.params_file):
+                    cell = f"envdet_ref_{half}"
+                    written.append(writer.netlist(args.out, cell, Path(args.netlist).with_name(f"{cell}.spice")))
             print(f"arledsizer: wrote {', '.join(str(path) for path in written)}", file=sys.stderr)
+            return 0
+        if args.command == "drive":
+            gain = drive.passive_gain(args.rin, args.cin, args.carrier, args.q)
+            peak = gain * drive.port_peak(args.power)
+            print(f"A_V {gain:.1f} ({drive.decibels(gain):.2f} dB) at the matched port (Q = {args.q:g}); "
+                  f"{args.power:g} dBm gives {1e3 * peak:.4g} mV peak at rf")
             return 0
         if args.command == "check":
             return check.run(line, args.params, args.tables, args.extracted, args.netlist, args.corner, args.vbulk,

@@ -11,6 +11,8 @@ LADDER_KEYS = ("ladder_devices", "ladder_w", "ladder_l", "ladder_fingers")
 WHOLE = ("ladder_devices", "ladder_fingers")
 # what a stage() entry may set
 SIZE_KEYS = ("w", "l", "fingers", "cc_w", "cc_l", "ch_w", "ch_l")
+# single-branch references, by the half that each repeats
+HALVES = ("up", "down")
 
 
 class ParamsError(Exception):
@@ -22,13 +24,14 @@ def source(path, names):
     path = Path(path)
     if not path.is_file():
         raise ParamsError(f"{path}: parameter file not found")
-    script = ("array set stage {}\n"
+    script = ("array set stage {}\narray set ref {}\n"
               "if {[catch {source $env(ENVDET_PARAMS)} problem]} {puts stderr $problem; exit 3}\n"
               f"foreach name {{{' '.join(names)}}} {{\n"
               "  if {![info exists $name]} {puts stderr \"does not set $name\"; exit 3}\n"
               "  puts \"$name [set $name]\"\n"
               "}\n"
-              "foreach name [array names stage] {puts \"stage($name) $stage($name)\"}\n")
+              "foreach name [array names stage] {puts \"stage($name) $stage($name)\"}\n"
+              "foreach name [array names ref] {puts \"ref($name) $ref($name)\"}\n")
     try:
         result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30,
                                 env={**os.environ, "ENVDET_PARAMS": str(path.resolve())})
@@ -41,14 +44,15 @@ def source(path, names):
 
 def read(path, names):
     """The named values as numbers (flavour as text), and the stage() entries as {stage: {size: text}}."""
-    values, stage = {}, {}
+    values, entries = {}, {"stage": {}, "ref": {}}
     for line in source(path, names):
         key, _, value = line.partition(" ")
-        if key.startswith("stage("):
+        array = key.partition("(")[0]
+        if array in entries and key.endswith(")"):
             words = value.split()
             if len(words) % 2:
                 raise ParamsError(f"{path}: {key} must be a list of names and values")
-            stage[key[6:-1]] = dict(zip(words[::2], words[1::2]))
+            entries[array][key[len(array) + 1:-1]] = dict(zip(words[::2], words[1::2]))
         else:
             values[key] = value.strip()
     numbers = {}
@@ -61,7 +65,7 @@ def read(path, names):
         except ValueError:
             kind = "whole number" if key in WHOLE else "number"
             raise ParamsError(f"{path}: {key} = '{values[key]}' is not a {kind}")
-    numbers["stage"] = stage
+    numbers.update(entries)
     return numbers
 
 
@@ -83,24 +87,35 @@ def stage_sizes(found, path="sizes"):
     for name in found["stage"]:
         if name not in names:
             raise ParamsError(f"{path}: stage({name}) names no stage; the stages are {', '.join(names)}")
-    own = {}
-    for name in names:
-        size = {key: found[key] for key in SIZE_KEYS}
-        for key, value in found["stage"].get(name, {}).items():
-            if key not in size:
-                raise ParamsError(f"{path}: stage({name}) sets {key}, which is not a size")
-            try:
-                size[key] = float(value)
-            except ValueError:
-                raise ParamsError(f"{path}: stage({name}) sets {key} = '{value}', which is not a number")
-        own[name] = size
-    return own
+    return {name: overridden(found, found["stage"].get(name, {}), f"{path}: stage({name})") for name in names}
+
+
+def overridden(found, entry, where):
+    size = {key: found[key] for key in SIZE_KEYS}
+    for key, value in entry.items():
+        if key not in size:
+            raise ParamsError(f"{where} sets {key}, which is not a size")
+        try:
+            size[key] = float(value)
+        except ValueError:
+            raise ParamsError(f"{where} sets {key} = '{value}', which is not a number")
+    return size
+
+
+def reference_sizes(found, path="sizes"):
+    """{half: size} of the single-branch references that the file sets (ref(up), ref(down)), each
+    ref() entry applied to the detector's sizes."""
+    entries = found.get("ref", {})
+    for half in entries:
+        if half not in HALVES:
+            raise ParamsError(f"{path}: ref({half}) names no reference; the references are {' and '.join(HALVES)}")
+    return {half: overridden(found, entries[half], f"{path}: ref({half})") for half in HALVES if half in entries}
 
 
 def ladder(path=DRAWN):
     """ladder_devices, ladder_w, ladder_l and ladder_fingers."""
     found = read(path, LADDER_KEYS)
-    del found["stage"]
+    del found["stage"], found["ref"]
     return found
 
 

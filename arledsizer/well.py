@@ -143,9 +143,11 @@ def junction(area, perimeter, reverse_bias=REVERSE_BIAS, corner=WORST_CORNER):
 
 # geometry
 
-def chain_nets(polarity, stage, stages):
-    """Nets of a stage's left (in, mid) and right (mid, out) devices, as the schematic names them."""
-    mid, link, end = ("a", "b", "outp") if polarity == "up" else ("c", "d", "outn")
+def chain_nets(polarity, stage, stages, end=None):
+    """Nets of a stage's left (in, mid) and right (mid, out) devices, as the schematic names them; end names
+    the last stage's output where it is not outp or outn (a reference's out)."""
+    mid, link, output = ("a", "b", "outp") if polarity == "up" else ("c", "d", "outn")
+    end = end or output
     before = "vcm" if stage == 1 else f"{link}{stage - 1}"
     after = end if stage == stages else f"{link}{stage}"
     return (before, f"{mid}{stage}"), (f"{mid}{stage}", after)
@@ -156,7 +158,9 @@ def _box(x1, y1, x2, y2):
 
 
 def from_gds(path, cell="envdet"):
-    """The drawn devices and the p-well of a GDS written by layout/envdet.tcl."""
+    """The drawn devices and the p-well of a GDS written by layout/envdet.tcl; a single-branch reference
+    (envdet_ref_up, envdet_ref_down) has its own stage cells and no ladder."""
+    reference = cell.startswith("envdet_ref_")
     try:
         import klayout.db as db
     except ImportError as problem:
@@ -192,11 +196,11 @@ def from_gds(path, cell="envdet"):
     stages = {}
     for instance in top.each_inst():
         name = layout.cell(instance.cell_index).name
-        found = re.fullmatch(r"envdet_(up|dn)(\d+)", name)
+        found = re.fullmatch(r"envdet_(up|dn)(\d+)" + ("_ref" if reference else ""), name)
         if found:
             stages[name] = (found.group(1), int(found.group(2)), instance)
     if not stages:
-        raise WellError(f"{path}: no stage cells envdet_upK or envdet_dnK in {cell}")
+        raise WellError(f"{path}: no stage cells envdet_upK or envdet_dnK{'_ref' if reference else ''} in {cell}")
     count = max(number for _, number, _ in stages.values())
     devices = []
     for name in sorted(stages):
@@ -210,7 +214,9 @@ def from_gds(path, cell="envdet"):
         if len(placed) != 2:
             raise WellError(f"{path}: {name} holds {len(placed)} devices, not 2")
         placed.sort(key=lambda item: item[0])
-        for side, nets, (_, child, trans) in zip(("left", "right"), chain_nets(polarity, number, count), placed):
+        for side, nets, (_, child, trans) in zip(("left", "right"),
+                                                 chain_nets(polarity, number, count, "out" if reference else None),
+                                                 placed):
             whole = instance.trans * trans
             tap = region(child, "tap", whole)
             holes = db.Region(tap.bbox()) - tap
@@ -233,8 +239,13 @@ def from_gds(path, cell="envdet"):
     if len(holding) != 1:
         raise WellError(f"{path}: expected one p-well inside a deep n-well holding every stage device, "
                         f"found {len(holding)}")
-    islands = _stack([(um(piece.bbox()), piece.area() * unit ** 2, piece.perimeter() * unit)
-                      for piece in pieces if piece is not holding[0]], path)
+    others = [piece for piece in pieces if piece is not holding[0]]
+    if reference:
+        if others:
+            raise WellError(f"{path}: {cell} holds {len(others)} p-well islands besides its own, where a reference "
+                            f"has no ladder")
+        return Drawn(devices, um(holding[0].bbox()), str(path), count, [])
+    islands = _stack([(um(piece.bbox()), piece.area() * unit ** 2, piece.perimeter() * unit) for piece in others], path)
     return Drawn(devices, um(holding[0].bbox()), str(path), count, islands)
 
 
@@ -503,7 +514,9 @@ def table(net):
 def _drawn(args):
     if bool(args.gds) == bool(args.params):
         raise WellError(f"{args.command}: give exactly one of --gds and --params")
-    return from_gds(args.gds) if args.gds else from_params(args.params)
+    if args.params and args.cell != "envdet":
+        raise WellError(f"{args.command}: a reference's network is read from its GDS")
+    return from_gds(args.gds, args.cell) if args.gds else from_params(args.params)
 
 
 def _netlist(name):
@@ -529,6 +542,7 @@ def main(argv=None):
     for command in (printing, inserting, checking):
         command.add_argument("--gds", help="the drawn block")
         command.add_argument("--params", help="the layout parameter file, in place of a GDS")
+        command.add_argument("--cell", default="envdet", help="the block in the GDS and the netlist")
     for command in (printing, inserting):
         command.add_argument("--per-finger", action="store_true", help="one body node a finger")
     for command in (inserting, checking):
@@ -541,8 +555,8 @@ def main(argv=None):
             elements = network(drawn, per_finger=args.per_finger).elements + island_elements(drawn.islands)
             print(table(Network(elements)))
         elif args.command == "insert":
-            text, moved, added = insert(_netlist(args.extracted), drawn, args.extracted, per_finger=args.per_finger,
-                                        islands=not args.no_islands)
+            text, moved, added = insert(_netlist(args.extracted), drawn, args.extracted, cell=args.cell,
+                                        per_finger=args.per_finger, islands=not args.no_islands)
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(text)
             nodes = moved if args.per_finger else len(drawn.devices)
@@ -551,7 +565,7 @@ def main(argv=None):
         else:
             if args.no_islands:
                 drawn.islands = []
-            count = check(_netlist(args.judged), drawn, args.judged)
+            count = check(_netlist(args.judged), drawn, args.judged, args.cell)
             print(f"well: {args.judged} holds {count} body resistors for {len(drawn.devices)} devices and "
                   f"{len(drawn.islands)} island junctions")
     except (WellError, params.ParamsError) as problem:

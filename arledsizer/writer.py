@@ -13,7 +13,8 @@ from . import kit, params
 FOLDER = params.ROOT / "xschem"
 TRIM = params.ROOT / "benches" / "trim.sp"
 CONFIG = params.ROOT / "signoff" / "envdet.toml"
-GENERATED = ("envdet.sch", "envdet_stage_up.sch", "envdet_stage_dn.sch", "envdet_ladder.sch", "tb_envdet.sch")
+GENERATED = ("envdet.sch", "envdet_stage_up.sch", "envdet_stage_dn.sch", "envdet_ladder.sch", "tb_envdet.sch",
+             "envdet_ref_up.sch", "envdet_ref_down.sch")
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
 # layout parameter to stage-cell parameter
 STAGE_KEYS = (("w", "W"), ("l", "L"), ("fingers", "nf"), ("cc_w", "ccw"), ("cc_l", "ccl"), ("ch_w", "chw"),
@@ -21,6 +22,8 @@ STAGE_KEYS = (("w", "W"), ("l", "L"), ("fingers", "nf"), ("cc_w", "ccw"), ("cc_l
 LADDER_FLAVOUR = "nfet_01v8_lvt"
 # the tap tree reads t[1] to t[15] above vss
 TAPS = 16
+# pins of a single-branch reference, in signoff's order
+REFERENCE_PORTS = ("rf", "out", "vcm", "vbulk", "vdd", "vss")
 # the letter's case, as the trim bench runs it
 CASE = {"vdd": "0.4", "carrier": "109meg", "cload": "0.4p"}
 
@@ -59,16 +62,29 @@ def sizes(path):
     stages = int(stages)
     table = params.stage_sizes(found, path)
     for name, size in table.items():
-        for key, value in size.items():
-            if not value > 0:
-                raise WriterError(f"{path}: {key} of {name} = {number(value)} must be positive")
-        if size["fingers"] != int(size["fingers"]) or size["fingers"] % 2:
-            raise WriterError(f"{path}: fingers of {name} = {number(size['fingers'])} must be an even whole number")
-        try:
-            kit.check_size(found["flavour"], size["l"], size["w"] / size["fingers"])
-        except kit.KitError as problem:
-            raise WriterError(f"{path}: {name}: {problem}")
+        checked(path, found["flavour"], name, size)
     return found["flavour"], stages, table
+
+
+def checked(path, flavour, name, size):
+    for key, value in size.items():
+        if not value > 0:
+            raise WriterError(f"{path}: {key} of {name} = {number(value)} must be positive")
+    if size["fingers"] != int(size["fingers"]) or size["fingers"] % 2:
+        raise WriterError(f"{path}: fingers of {name} = {number(size['fingers'])} must be an even whole number")
+    try:
+        kit.check_size(flavour, size["l"], size["w"] / size["fingers"])
+    except kit.KitError as problem:
+        raise WriterError(f"{path}: {name}: {problem}")
+
+
+def reference_sizes(path):
+    """{half: size} of the single-branch references that a parameter file sets, checked as the stages are."""
+    found = params.detector(path)
+    table = params.reference_sizes(found, path)
+    for half, size in table.items():
+        checked(path, found["flavour"], f"ref({half})", size)
+    return table
 
 
 def ladder_sizes(path):
@@ -120,6 +136,31 @@ def top(path, command):
         label += 1
         lines.append(pin(label, 300 + dx, 100 + dy, rotation, flip, net))
     lines.append(iopin(8, -290, "code[3:0]"))
+    return "\n".join(lines) + "\n"
+
+
+def reference(path, half, command):
+    """envdet_ref_up.sch or envdet_ref_down.sch: N stages of one half from vcm at the ref() sizes, with no ladder;
+    vdd only biases the deep n-well, which the schematic does not hold."""
+    _, stages, _ = sizes(path)
+    size = reference_sizes(path)[half]
+    polarity = "up" if half == "up" else "dn"
+    chain = "b" if half == "up" else "d"
+    taps = "a" if half == "up" else "c"
+    values = " ".join(f"{name}={number(size[key])}" for key, name in STAGE_KEYS)
+    lines = [header(command), VERSION, "G {}", "K {}", "V {}", "S {}", "E {}"]
+    label = 0
+    for k in range(1, stages + 1):
+        x = 300 + 260 * (k - 1)
+        lines.append(f"C {{envdet_stage_{polarity}.sym}} {x} -400 0 0 {{name=x_{polarity}{k} {values}}}")
+        left = "vcm" if k == 1 else f"{chain}{k - 1}"
+        right = "out" if k == stages else f"{chain}{k}"
+        for dx, dy, rotation, flip, net in ((-80, 0, 0, 0, left), (80, 0, 0, 1, right), (-20, -60, 3, 0, f"{taps}{k}"),
+                                            (20, -60, 3, 1, "rf"), (-20, 60, 1, 1, "vbulk"), (20, 60, 1, 0, "vss")):
+            label += 1
+            lines.append(pin(label, x + dx, -400 + dy, rotation, flip, net))
+    for k, net in enumerate(REFERENCE_PORTS, 1):
+        lines.append(iopin(k, -500 + 30 * (k - 1), net))
     return "\n".join(lines) + "\n"
 
 
@@ -210,26 +251,30 @@ def escape(text):
 
 
 def inline(lines, folder):
-    """The control lines with each 'source $ROOT/benches/NAME' replaced by that script's lines."""
+    """The control lines with each sourced bench script (source $ROOT/benches/NAME or source $benches/NAME)
+    replaced by that script's lines, scripts within scripts too; the line that sets $benches goes."""
     found = []
     for line in lines:
-        match = re.match(r"\s*source\s+\$ROOT/(\S+)\s*$", line)
+        if re.match(r'\s*set\s+benches\s*=\s*"?\$ROOT/benches"?\s*$', line):
+            continue
+        match = re.match(r"\s*source\s+\$(ROOT|benches)/(\S+)\s*$", line)
         if not match:
             found.append(line)
             continue
+        name = match.group(2) if match.group(1) == "ROOT" else f"benches/{match.group(2)}"
         # the bench's note on $ROOT does not hold here
         if found and found[-1].lstrip().startswith("*") and "$ROOT" in found[-1]:
             found.pop()
-        script = folder / match.group(1)
+        script = folder / name
         if not script.is_file():
-            raise WriterError(f"{TRIM}: sources {match.group(1)}, which is not there")
+            raise WriterError(f"{TRIM}: sources {name}, which is not there")
         body = script.read_text().splitlines()
         if not body or body[0].strip() != "*ng_script":
             raise WriterError(f"{script}: a sourced script starts with *ng_script")
         indent = line[:len(line) - len(line.lstrip())]
-        found.append(f"{indent}* {match.group(1)}")
-        found += [indent + item if item.strip() else item for item in body[1:]
-                  if not item.startswith("*") and item.strip()]
+        found.append(f"{indent}* {name}")
+        found += [indent + item if item.strip() else item
+                  for item in inline([item for item in body[1:] if not item.startswith("*") and item.strip()], folder)]
     return found
 
 
@@ -298,9 +343,12 @@ def testbench(command, bench=TRIM, config=CONFIG):
 def views(path, command=None):
     """{file name: text} of the generated views of a parameter file."""
     command = command or command_of(path)
-    return {"envdet.sch": top(path, command), "envdet_stage_up.sch": stage(path, "up", command),
-            "envdet_stage_dn.sch": stage(path, "dn", command), "envdet_ladder.sch": ladder(path, command),
-            "tb_envdet.sch": testbench(command)}
+    found = {"envdet.sch": top(path, command), "envdet_stage_up.sch": stage(path, "up", command),
+             "envdet_stage_dn.sch": stage(path, "dn", command), "envdet_ladder.sch": ladder(path, command),
+             "tb_envdet.sch": testbench(command)}
+    for half in reference_sizes(path):
+        found[f"envdet_ref_{half}.sch"] = reference(path, half, command)
+    return found
 
 
 def write(path, out, command=None):

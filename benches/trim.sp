@@ -32,81 +32,14 @@ btemp kelvin 0 v = temper + 273.15
 .control
 set num_threads=1
 
-* bandwidth of a code: the lower of the two outputs' -3 dB points, swept in full at code 15 and at the
-* trimmed code
-set code = 15
-set lo = -1
-set hi = 15
-set full = 1
-while $full = 1
-  * signoff fills in $ROOT, which plain ngspice does not know
-  source $ROOT/benches/codes.ctl
-  alter @iop[acmag] = 1
-  alter @ion[acmag] = 0
-  ac dec 40 0.1 3k
-  let target = vdb(outp)[0] - 3.0103
-  meas ac f3p when vdb(outp) = $&target fall = 1
-  set fp = "$&f3p"
-  alter @iop[acmag] = 0
-  alter @ion[acmag] = 1
-  ac dec 40 0.1 3k
-  let target = vdb(outn)[0] - 3.0103
-  meas ac f3n when vdb(outn) = $&target fall = 1
-  set fn = "$&f3n"
-  set bw = $fp
-  if $fn < $fp
-    set bw = $fn
-  end
-  echo "code $code: outp $fp Hz, outn $fn Hz"
-  set bw_trim = $bw
-  set full = 0
-  if $code = 15
-    set bw_max = $bw
-    if $bw < $&trim_hz
-      set lo = 15
-    end
-
-    * bisection on two points an output: a code meets when |Z| at trim_hz is at least 1/sqrt(2) of |Z|
-    * at 1 mHz, which holds while |Z| falls with frequency (the sweep at code 15 shows it). ngspice's
-    * ac lin 2 returns its first point alone, so lin 3 is run and its middle point is unused.
-    while $hi - $lo > 1
-      let middle = floor(($lo + $hi) / 2)
-      set code = "$&middle"
-      source $ROOT/benches/codes.ctl
-      alter @iop[acmag] = 1
-      alter @ion[acmag] = 0
-      ac lin 3 1m $&trim_hz
-      let ratio = vm(outp)[2] / vm(outp)[0]
-      set gp = "$&ratio"
-      set gn = "not read"
-      let short = ratio lt 1 / sqrt(2)
-      set short = "$&short"
-      if $short = 0
-        alter @iop[acmag] = 0
-        alter @ion[acmag] = 1
-        ac lin 3 1m $&trim_hz
-        let ratio = vm(outn)[2] / vm(outn)[0]
-        set gn = "$&ratio"
-        let short = ratio lt 1 / sqrt(2)
-        set short = "$&short"
-      end
-      echo "code $code: |Z($&trim_hz Hz)|/|Z(1 mHz)| outp $gp, outn $gn"
-      if $short = 1
-        set lo = $code
-      else
-        set hi = $code
-      end
-    end
-    if $hi < 15
-      set code = $hi
-      set full = 1
-    end
-  end
-end
+* the trim search: $hi, $bw_max, $bw_trim
+* signoff fills in $ROOT, which plain ngspice does not know
+set benches = "$ROOT/benches"
+source $benches/search.ctl
 
 * vbulk, input admittance and output noise at the trimmed code
 set code = $hi
-source $ROOT/benches/codes.ctl
+source $benches/codes.ctl
 op
 let vbulk_trim_mv = 1e3 * (v(vbulk) - v(vcm))
 set vbulk_trim = "$&vbulk_trim_mv"
@@ -123,7 +56,7 @@ let value = 1e12 * imag(y) / (2 * pi * carrier)
 set cin = "$&value"
 
 * noise: 4kT Re(Z) of the differential output from 0.1 Hz to 10 kHz
-source $ROOT/benches/noise.ctl
+source $benches/noise.ctl
 
 let bw_max_hz = $bw_max
 let code = $hi

@@ -43,15 +43,15 @@ Findings of the first review
    * - 5
      - The reference's polarity decides the gain ratio.
      - serious
-     - Two references, one for each polarity; gain_ratio divides by the larger reference gain.
-     - conversion bench (later part)
-     - open
+     - Two references, one for each polarity, drawn by the layout script and written by the writer, each at the width factor that gives the detector's C_in at tt (2.017 for the upper half, 2.41 for the lower); gain_ratio divides by the larger reference gain (Benches, Conversion bench; Layout, Single-branch references).
+     - signoff's gain_ratio, equal_cin_up and equal_cin_down rows, 90 runs (README, Results); tests/test_conversion_bench.py: the ratio divided by the larger reference in either order, C_in ratios in either order
+     - fixed
    * - 6
      - The conversion time step moves the single-ended outputs by 14 %.
      - moderate
-     - A halving test on the single-ended outputs sets the step.
-     - substitution run (later part)
-     - open
+     - A halving test on the single-ended outputs sets the step: the coarsest that moves no output by 2 % when halved, 10 points a cycle of the reduced carrier, where 20 points move no output by more than 0.42 % at tt, ss and ff.
+     - ``make -C sim/conversion check`` (doc/conversion_check.rst), which also holds the Norton form against the full transient and the reduced carrier against 1.09 MHz and the first stretch at 109 MHz
+     - fixed; the substitution's misses listed in row 43
    * - 7
      - Slow and cold is about eight times short of the bandwidth.
      - serious
@@ -85,15 +85,15 @@ Findings of the first review
    * - 12
      - The k_ED probe figure included the injection offset.
      - moderate
-     - Every conversion figure subtracts the operating point at t = 0.
-     - conversion bench (later part)
-     - open
+     - Every conversion figure subtracts the operating point at t = 0: the bench reads each hold and output less its value at t = 0.
+     - tests/test_conversion_bench.py: the square-law stand-ins' gains and common shift against the hand figure, also on outputs that sit at an operating point of their own
+     - fixed
    * - 13
      - The CI budget holds only if runs spread over the cores.
      - moderate
      - The code search bisects, and a whole signoff run is timed on two cores.
      - the trim bench bisects (code 15, then four codes), tests a code of the bisection by two points an output, sweeps in full only the printed bandwidths and runs under KLU, which took a trim run to 0.48 of its time on average (Benches, Trim bench); a whole signoff run on two cores went from 2173 s at commit 964f4a5 to 1280 s at commit 3232d88 (README, Results), which leaves room in the 60 minutes of CI for the conversion bench, which the Design review of the envdet plan budgets at about 14 minutes on two cores
-     - open until every bench is in
+     - fixed for the benches that exist: the conversion bench's share and the whole run's two-core time are in the README (Results)
 
 Cases of the second review
 --------------------------
@@ -111,9 +111,9 @@ Cases of the second review
    * - 1
      - The two references tied to vbulk triple the ladder's load, so the detector is measured about 15 mV low at ss and gain_ratio reads high.
      - serious
-     - Each reference's vbulk follows the detector's through a unity-gain voltage-controlled source in the conversion bench, so the ladder carries the detector alone. The rule stands in the conversion bench's description.
-     - conversion bench (later part); signoff/pending row gain_ratio
-     - not built
+     - Each reference's vbulk follows the detector's through a unity-gain voltage-controlled source and the ladder tap's stand-in (300 MOhm with 10 fF) in the conversion bench, so the ladder carries the detector alone. Each reference's own p-well current through the stand-in drops its vbulk by 0.16 mV (up) and 0.19 mV (down) at ss on the nominal sample, a sixtieth of a code.
+     - benches/conversion.sp prints up_lag_mv and down_lag_mv with every run
+     - fixed
    * - 2
      - outp and outn have different bandwidths, and a differential or outn reading can pass while outp misses.
      - serious
@@ -155,9 +155,9 @@ Review of the well change
    * - 16
      - References tied to the detector's vbulk triple the ladder's load.
      - moderate
-     - Each reference's vbulk follows the detector's through a unity-gain source and the element that stands for the ladder at the carrier.
-     - conversion bench (later part); signoff/pending row gain_ratio
-     - not built
+     - Each reference's vbulk follows the detector's through a unity-gain source and the element that stands for the ladder at the carrier (case 1 of the second review).
+     - benches/conversion.sp prints up_lag_mv and down_lag_mv with every run
+     - fixed
    * - 17
      - A held p-well turns every body resistance into input loss.
      - serious
@@ -234,26 +234,26 @@ These rows take up findings 17, 18, 22, 25 and 26 of the plan's own design revie
      - The model's branch gains, taken from the curvature at the operating point, misread the gain ratio (plan finding 17): 1.79 where the transient gives 1.96 at tt.
      - serious
      - Branch gains from every device's currents averaged over a carrier cycle, with the swing taken from the capacitances averaged over it (Detector model, Branch gains). The device tables gained points within 10 mV of 0 V and are taken at 1 kHz, and their body slopes are cubic along the diode voltage, because the rectified current of a 0.75 mV swing is a difference of currents that agree to a few parts in 10,000.
-     - tests/test_branches.py: each branch against a hand calculation on a stand-in diode whose curvature steps by 2.8 at 0 V, at 0 V and at offsets inside and outside the swing, and the model against the probes' branch gains within 2 %; tests/test_tables.py: the rectified current against a fine sweep; ``make -C sim/branches all``
-     - fixed
+     - tests/test_branches.py: each branch against a hand calculation on a stand-in diode whose curvature steps by 2.8 at 0 V, at 0 V and at offsets inside and outside the swing, and the model against the probes' branch gains within 2 %; tests/test_tables.py: the rectified current against a fine sweep; ``make -C sim/branches all``; the model against the conversion bench at its own code and vbulk at tt, ss and ff in ``make -C sim/conversion check`` (doc/conversion_check.rst)
+     - fixed in the model; the bench comparison's misses are listed there
    * - 25
      - The branch imbalance is first order in the drive, so the ratio moves with the drive level (plan finding 18).
      - serious
-     - The drive is the peak that -80.5 dBm at the matched port gives through A_V at tt, and the model takes every corner at that peak (Detector model, Front end). The cause, the curvature step at 0 V against the diodes' offsets, is in the model; the single-device run in sim/ belongs to the conversion bench.
-     - tests/test_drive.py, tests/test_knobs.py (every corner at tt's drive); the probe points at 1.6, 3.2 and 4 mV in ``make -C sim/branches all``
-     - fixed in the model; bench open
+     - The drive is the peak that -80.5 dBm at the matched port gives through A_V at tt, and the model takes every corner at that peak (Detector model, Front end). The conversion bench drives 4.694 mV, set in signoff/envdet.toml from the trim bench's R_in and C_in at tt (``arledsizer drive``). The cause, the curvature step at 0 V against the diodes' offsets, is in the model and in one finger of the drawn chain device: square law at a dc Vds of 0 and of 5 mV either way, a part linear in the drive at 0.1 mV either way, and its size within 10 % of the step's prediction (doc/shift.rst). On that device the curvature steps by 2.3, where the probe's device (L = 0.35 um, 5 um a finger) stepped by 2.8.
+     - tests/test_drive.py, tests/test_knobs.py (every corner at tt's drive); ``make -C sim/shift shift`` and tests/test_shift.py; the conversion bench's square-law check at twice the drive (doc/conversion_check.rst)
+     - fixed
    * - 26
      - The forward bias that sets the ss bandwidth breaks the gain ratio at ss (plan finding 22): 1.479 on the schematic netlist at 80 mV.
      - serious
      - The model predicts it: 1.476 at 80 mV held, and 1.469 for the drawn block through its ladder at its ss code. The knob table (Detector model, What the balance leaves) names the knobs that move the ss ratio; the drawn block is re-sized once the sweep finds a point that holds it.
-     - ``python -m arledsizer knobs``; ``arledsizer`` (``make size``) finds lvt points that hold it with its margin at N = 1 (Detector model, Sweep and optimum); signoff/pending row gain_ratio
-     - open: the drawn block misses the row at ss until it is re-sized
+     - ``python -m arledsizer knobs``; ``arledsizer`` (``make size``) finds lvt points that hold it with its margin at N = 1 (Detector model, Sweep and optimum). The block was re-sized to the sweep's lvt answer at commit 11de875. On its judged netlists the conversion bench reads the ratio 1.716 to 1.792 at ss over 30 samples (README, Results), short of 1.8, for the causes of rows 40 and 41; signoff/pending row gain_ratio
+     - open: the re-sized block misses at ss and is re-sized again in its own step
    * - 27
      - Code, ratio and branch tolerances contradict each other (plan finding 25).
      - moderate
-     - The sweep's ratio bar holds the ratio's fall from the trimmed code to the next at every corner, on top of the model's error. The bench's comparison at its own code belongs to the conversion bench.
-     - tests/test_sweep.py: a ratio that clears 1.8 and its model error but not its fall over one code is rejected; the conversion bench (later part)
-     - fixed in the sweep; bench open
+     - The sweep's ratio bar holds the ratio's fall from the trimmed code to the next at every corner, on top of the model's error. The conversion bench is compared with the model set to the bench's own code and vbulk: k_ED at tt within 25 %, each branch within 2 % and the ratio within 0.02.
+     - tests/test_sweep.py: a ratio that clears 1.8 and its model error but not its fall over one code is rejected; ``make -C sim/conversion check`` (doc/conversion_check.rst)
+     - fixed; the comparison's misses are listed in its page and in signoff/pending
    * - 28
      - A separate bias for each half does not help on its own (plan finding 26).
      - moderate
@@ -329,10 +329,131 @@ These rows were found while the command line and the writer were built.
      - tests/test_size.py: ``test_number_with_a_unit_or_garbled_is_refused``, ``test_spice_suffix_and_plain_number_read_alike``, ``test_suffix_and_plain_number_give_the_same_answer``
      - fixed
 
+Review of the conversion bench
+------------------------------
+
+These rows were found while the conversion bench and the references were built. The plan's findings on the bench are covered above: 5, 6 and 12 in the first review's rows, 16 in row 16 and the second review's case 1, 17 in row 24, 18 in row 25, 19 in row 13, 22 in row 26, 25 in row 27, and 21 in row 42 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 35
+     - ngspice's meas keeps seven digits, a nanovolt of an output that sits a millivolt off vcm, while the hold rises by about a tenth of a microvolt between windows, so the Norton current read ±1 % from window to window.
+     - serious
+     - The bench subtracts each node's value at t = 0 before it reads a window, which also takes the operating point out of every figure.
+     - tests/test_conversion_bench.py: the square-law cell at the sign-off peak with every output held 50 mV off vcm (conversion_offset.sp)
+     - fixed
+   * - 36
+     - An output's carrier swing is about a hundred times its rise, so a window that cuts a cycle, or meets the run's last and shorter step, leaves a share of the swing in the output's average, and the last window of a run read up to 1.5 % off the others.
+     - serious
+     - The bench reads the holds, which carry a thousandth of the swing, over windows of whole cycles that stop a cycle short of the end, and takes the output's own rise from its hold's slope.
+     - every run's settling check (the change at the end within 0.5 % of the one a sixth of the run earlier), 90 runs in signoff
+     - fixed
+   * - 37
+     - The Norton form left out the current into the output's own capacitance, so it read an output of 2.5 GOhm on 1.4 pF 1.5 % low, and the settling check could not see it.
+     - moderate
+     - The bench reads each output's capacitance at 1 Hz and adds the current into it. It takes the output's slope from its hold's, which holds while the output follows its hold over 100 MOhm within the run (about 70 us for the drawn block's outputs of about 0.7 pF).
+     - tests/test_conversion_bench.py: the loaded square-law cell and the ramp cell at its trimmed code; an output of 1 nF, which does not follow its hold within the run, is voided where it should read its change (a listed xfail)
+     - fixed; an output far slower than its hold listed
+   * - 38
+     - ngspice's reltol of 1e-4 lets each Newton step leave about 1e-4 of a diode's nanoampere of carrier current, as large as the rectified femtoamperes. At ss, where the p-well offsets every diode, it read the references' gains up to 6 % high and the ratio 2.5 % high (1.798 against 1.753 at the nominal sample).
+     - serious
+     - The bench runs at reltol 1e-5 above code 0. On the references alone at ss, 1e-5, 1e-6 and 1e-7 agree within 1 %, while 3e-5 reads like 1e-4; at code 0, 1e-4 and 1e-5 agree on every gain within 0.3 % and on the ratio within 0.05 % at tt and ff, so the code-0 runs stay at 1e-4 (row 39). On the whole judged netlist, 5e-6 and tighter send the transient's own operating point to millivolts off, and 1e-6 with chgtol 1e-20 put vbulk at 220 mV at code 0 in an operating point at tt.
+     - the runs are kept under Conversion check (doc/conversion_check.rst)
+     - fixed
+   * - 39
+     - At code 0 the bench keeps reltol 1e-4, which reads a square-law cell about 1.2 % low at 50 mV, ten times the sign-off drive, where 1e-5 reads it within 0.3 %. At the sign-off drive the drawn block's gains at code 0 agree within 0.3 % between the two.
+     - moderate
+     - None: 1e-5 at code 0 would add about a third to the tt and ff runs, which the 60 minutes of CI on two cores do not hold (estimated from single runs at tt).
+     - tests/test_conversion_bench.py: the cells at 50 mV and 100 mV at code 0 read within 1 % (listed xfails), and within 1 % at the sign-off peak and at code 7
+     - listed
+   * - 40
+     - At equal C_in each reference converts more than its branch in the detector (at tt 9.30 and 9.51 /V against 8.87 and 8.90 /V), so the ratio stays near 1.87 at tt and ff, where the halves balance, and not near 2 as on the probe's block.
+     - serious
+     - None yet. The references are sized for C_in, as the plan sets, and the detector's rf wiring and its ladder's share of C_in drive no diode. The model takes the ratio as 1 plus the smaller branch over the larger, which assumes that a reference converts as its branch does.
+     - signoff's gain_ratio row (README, Results); ``make -C sim/conversion check``
+     - open: signoff/pending row gain_ratio
+   * - 41
+     - The sweep's margins came from the first drawn block, and the re-sized block's extraction adds more than they hold: C_in 0.062 pF on the judged netlist against 0.047 pF in the sweep, ss trimmed at codes 8 to 10 against 8, and the ratio at ss 1.716 to 1.792 against the sweep's 1.861.
+     - serious
+     - None yet. The block is re-sized again in its own step, with the margins taken from this block's extraction and the references' conversion of row 40.
+     - signoff's rows (README, Results); signoff/pending rows gain_ratio and tool:sizing
+     - open
+   * - 42
+     - The holds of the Norton form on an output of 3 to 8 GOhm put its pole under 1 Hz, so a trim search with the holds attached sends every part to code 15 (plan finding 21).
+     - moderate
+     - The holds' resistors are 1e15 Ohm for the search, the operating point and every .ac run, and 100 MOhm only for the transient; the search is the trim bench's own (benches/search.ctl).
+     - tests/test_conversion_bench.py: the conversion bench's code and vbulk against the trim bench's on a cell that first meets at code 7, and the outputs' dc resistance read there without the holds
+     - fixed
+
+   * - 43
+     - The plan's method checks of the bench miss in three places: the Norton form reads the ratio 0.58 % (tt) and 0.49 % (ff) below the full transient against 0.3 % (0.29 % at ss), the detector's branches read 2.7 and 3.4 % higher at 1.09 MHz than at 109 kHz against 2 % while the references agree within 0.9 %, and over the first 0.1 ms at 109 MHz the outputs' mean changes differ from the scaled run by 18 to 62 % of their largest change.
+     - moderate
+     - None yet. The full transient's gains read about 2 % below the Norton form's at tt and ff on every output, so the two may differ in more than the settling. The whole first millisecond at 109 MHz (about 2.2 million time points) was not run. CI runs the Norton form, whose ratio at tt and ff is the lower of the two.
+     - ``make -C sim/conversion check`` (doc/conversion_check.rst)
+     - listed: signoff/pending row tool:conversion_check
+
 Earlier states
 --------------
 
-The block was first drawn at W = 50 um from the lvt point of the first review, with capacitors of about 250 fF. It was widened to W = 60 um in 12 fingers of 5 um with 11 um capacitors for the bandwidth at ss with an ideal bulk source, and then to W = 90 um in 18 fingers with 9 um capacitors so that its own ladder can bias it (Bulk ladder, Sizing with the detector). The figures in this section belong to those states and do not describe the drawn block. Each names the run and the commit that made it or, where the run's commit is not known, the commit at which it was recorded.
+The block was first drawn at W = 50 um from the lvt point of the first review, with capacitors of about 250 fF. It was widened to W = 60 um in 12 fingers of 5 um with 11 um capacitors for the bandwidth at ss with an ideal bulk source, and then to W = 90 um in 18 fingers with 9 um capacitors so that its own ladder can bias it (Bulk ladder, Sizing with the detector). That block (N = 3, L = 0.35 um) was re-sized at commit 11de875 to the sizing tool's answer, N = 1 at W = 12 um in 4 fingers and L = 0.5 um, because the model predicted its ratio at ss at 1.469. The figures in this section belong to those states and do not describe the drawn block. Each names the run and the commit that made it or, where the run's commit is not known, the commit at which it was recorded.
+
+90 um block, through its ladder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The worst of 30 samples at each corner on its judged netlist (``taskset -c 6,7 signoff run signoff/envdet.toml`` at commit 3232d88, the README's table at commit ba02d2c). It trimmed tt at code 0, ss at code 12 (11 in 11 of 30 samples) and ff at code 0, and had no conversion bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - R_in at the carrier
+     - >= 750 kOhm
+     - 1079 kOhm
+     - 1185 kOhm
+     - 873.6 kOhm
+   * - C_in at the carrier
+     - <= 1.4 pF
+     - 0.5168 pF
+     - 0.5260 pF
+     - 0.5132 pF
+   * - highest output bandwidth
+     - >= 33.3 Hz
+     - 93.55 Hz
+     - 36.90 Hz
+     - 235.9 Hz
+   * - output noise, 0.1 Hz to 10 kHz
+     - none (stretch)
+     - 108.7 uV
+     - 108.3 uV
+     - 107.9 uV
+   * - ladder current
+     - <= 1 nA
+     - 0.04141 nA
+     - 0.01822 nA
+     - 0.09300 nA
+   * - forward bias
+     - <= 199.9 mV
+     - 118.5 mV
+     - 96.55 mV
+     - 140.4 mV
+   * - smallest step
+     - >= 0 mV
+     - 3.905 mV
+     - 3.276 mV
+     - 4.543 mV
 
 60 um block, before the ladder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

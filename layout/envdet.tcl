@@ -82,6 +82,7 @@ if {![file readable $params]} {
     fail "parameter file $params not found"
 }
 array set stage {}
+array set ref {}
 if {[catch {source $params} problem]} {
     fail "parameter file $params: $problem"
 }
@@ -105,20 +106,8 @@ foreach name [array names stage] {
     }
 }
 
-set sizes {}
-foreach name $names {
-    set size [dict create w $w l $l fingers $fingers cc_w $cc_w cc_l $cc_l ch_w $ch_w ch_l $ch_l]
-    if {[info exists stage($name)]} {
-        if {[catch {dict size $stage($name)}] || [llength $stage($name)] % 2} {
-            fail "stage($name) must be a list of names and values"
-        }
-        dict for {key value} $stage($name) {
-            if {![dict exists $size $key]} {
-                fail "stage($name) sets $key, which is not a size"
-            }
-            dict set size $key $value
-        }
-    }
+proc checked {name size} {
+    global binlist flavour
     dict for {key value} $size {positive "$key of $name" $value}
     whole "fingers of $name" [dict get $size fingers] 1 200
     if {[dict get $size fingers] % 2} {
@@ -137,7 +126,56 @@ foreach name $names {
     if {$finger < 1.0 || $finger > 40} {
         fail "$name: W/fingers = [format %g $finger] um; the strap pattern takes 1 to 40 um per finger"
     }
-    dict set sizes $name $size
+    return $size
+}
+
+proc overridden {name base entry} {
+    set size $base
+    if {[catch {dict size $entry}] || [llength $entry] % 2} {
+        fail "$name must be a list of names and values"
+    }
+    dict for {key value} $entry {
+        if {![dict exists $size $key]} {
+            fail "$name sets $key, which is not a size"
+        }
+        dict set size $key $value
+    }
+    return $size
+}
+
+set base [dict create w $w l $l fingers $fingers cc_w $cc_w cc_l $cc_l ch_w $ch_w ch_l $ch_l]
+set sizes {}
+foreach name $names {
+    set size $base
+    if {[info exists stage($name)]} {
+        set size [overridden "stage($name)" $base $stage($name)]
+    }
+    dict set sizes $name [checked $name $size]
+}
+
+# single-branch references: one half each, every stage at the ref() sizes
+set references {}
+foreach {half polarity} {up up down dn} {
+    if {![info exists ref($half)]} {
+        continue
+    }
+    set size [checked "ref($half)" [overridden "ref($half)" $base $ref($half)]]
+    set members {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend members ${polarity}${k}_ref
+    }
+    if {$polarity eq "up"} {
+        set members [lreverse $members]
+    }
+    foreach name $members {
+        dict set sizes $name $size
+    }
+    dict set references envdet_ref_$half $members
+}
+foreach half [array names ref] {
+    if {$half ni {up down}} {
+        fail "ref($half) names no reference; the references are up and down"
+    }
 }
 source [file join $root layout ladder.tcl]
 
@@ -313,15 +351,97 @@ proc draw_stage {name polarity flavour size rows} {
     return [dict create width $sw height [dict get $left height] rf [expr {$cc_top + 1.1}]]
 }
 
-# rows shared by every stage
+# rows shared by the stages of a block
 
-set half 0
-foreach name $names {
-    set size [dict get $sizes $name]
-    set finger [expr {[dict get $size w] / double([dict get $size fingers])}]
-    set half [expr {max($half, $finger / 2.0 + 0.64)}]
+proc rows_of {names sizes} {
+    set half 0
+    foreach name $names {
+        set size [dict get $sizes $name]
+        set finger [expr {[dict get $size w] / double([dict get $size fingers])}]
+        set half [expr {max($half, $finger / 2.0 + 0.64)}]
+    }
+    return [dict create stack [expr {$half + 4.3}] vss [expr {$half + 5.6}]]
 }
-set rows [dict create stack [expr {$half + 4.3}] vss [expr {$half + 5.6}]]
+
+# a block's stages in a row, upper half flipped, on one p-well in a deep n-well ringed on vdd,
+# with a substrate tap on vss below
+
+proc frame {cell names drawn rows} {
+    load $cell -force
+    set x 0
+    set top 0
+    set ports {}
+    foreach name $names {
+        set sw [dict get $drawn $name width]
+        if {[string match up* $name]} {
+            place envdet_$name [expr {$x + $sw}] 0 h
+        } else {
+            place envdet_$name $x 0
+        }
+        dict set ports $name [list $x [expr {$x + $sw}]]
+        set top [expr {max($top, [dict get $drawn $name rf])}]
+        set x [expr {$x + $sw}]
+    }
+    set total $x
+    set device_half 0
+    foreach name $names {
+        set device_half [expr {max($device_half, [dict get $drawn $name height] / 2.0)}]
+    }
+
+    # vbulk rail under the lowest guard ring, a drop from every higher one
+    set rail [expr {-$device_half}]
+    rect metal1 0 [expr {$rail - 0.115}] $total [expr {$rail + 0.115}]
+    foreach name $names {
+        lassign [dict get $ports $name] x1 x2
+        set bottom [expr {-[dict get $drawn $name height] / 2.0}]
+        if {$bottom - $rail <= 1.0} {
+            rect metal1 $x1 [expr {$rail - 0.115}] $x2 [expr {$bottom + 0.115}]
+        } else {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            rect metal1 [expr {$middle - 0.15}] [expr {$rail - 0.115}] [expr {$middle + 0.15}] [expr {$bottom + 0.115}]
+        }
+    }
+
+    # deep n-well with its n-well ring on vdd, p-well inside on vbulk
+    set inner [list -0.8 [expr {-$device_half - 0.8}] [expr {$total + 0.8}] [expr {$device_half + 0.8}]]
+    lassign $inner ix1 iy1 ix2 iy2
+    rect pwell $ix1 $iy1 $ix2 $iy2
+    ring nwell [expr {$ix1 - 2.0}] [expr {$iy1 - 2.0}] [expr {$ix2 + 2.0}] [expr {$iy2 + 2.0}] 2.0
+    rect dnwell [expr {$ix1 - 1.5}] [expr {$iy1 - 1.5}] [expr {$ix2 + 1.5}] [expr {$iy2 + 1.5}]
+    set c 1.0
+    ring nsd [expr {$ix1 - $c - 0.3}] [expr {$iy1 - $c - 0.3}] [expr {$ix2 + $c + 0.3}] [expr {$iy2 + $c + 0.3}] 0.6
+    ring nsc [expr {$ix1 - $c - 0.085}] [expr {$iy1 - $c - 0.085}] [expr {$ix2 + $c + 0.085}] [expr {$iy2 + $c + 0.085}] 0.17
+    ring locali [expr {$ix1 - $c - 0.17}] [expr {$iy1 - $c - 0.17}] [expr {$ix2 + $c + 0.17}] [expr {$iy2 + $c + 0.17}] 0.34
+    ring mcon [expr {$ix1 - $c - 0.085}] [expr {$iy1 - $c - 0.085}] [expr {$ix2 + $c + 0.085}] [expr {$iy2 + $c + 0.085}] 0.17
+    ring metal1 [expr {$ix1 - $c - 0.17}] [expr {$iy1 - $c - 0.17}] [expr {$ix2 + $c + 0.17}] [expr {$iy2 + $c + 0.17}] 0.34
+
+    # substrate tap on vss below the ring, tied up the left side to the vss rail
+    set tap_y [expr {$iy1 - 2.0 - 1.2}]
+    set tap_x1 [expr {$ix1 - 4.0}]
+    set tap_x2 [expr {$ix2 + 2.0}]
+    rect psd $tap_x1 [expr {$tap_y - 0.3}] $tap_x2 [expr {$tap_y + 0.3}]
+    rect psc [expr {$tap_x1 + 0.2}] [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.2}] [expr {$tap_y + 0.085}]
+    rect locali [expr {$tap_x1 + 0.12}] [expr {$tap_y - 0.17}] [expr {$tap_x2 - 0.12}] [expr {$tap_y + 0.17}]
+    rect mcon [expr {$tap_x1 + 0.2}] [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.2}] [expr {$tap_y + 0.085}]
+    rect metal1 [expr {$tap_x1 + 0.12}] [expr {$tap_y - 0.17}] [expr {$tap_x2 - 0.12}] [expr {$tap_y + 0.17}]
+    set rail_x [expr {$tap_x1 + 0.6}]
+    rect metal1 [expr {$rail_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$rail_x + 0.3}] [expr {$tap_y + 0.3}]
+    rect via1 [expr {$rail_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$rail_x + 0.2}] [expr {$tap_y + 0.2}]
+    stack $rail_x $tap_y metal3
+    set vss_y [dict get $rows vss]
+    rect metal3 [expr {$rail_x - 0.3}] [expr {$tap_y - 0.25}] [expr {$rail_x + 0.3}] [expr {$vss_y + 1.0}]
+    rect metal3 [expr {$rail_x - 0.3}] $vss_y 0 [expr {$vss_y + 1.0}]
+    return [dict create total $total top $top ports $ports device_half $device_half rail $rail \
+        ix1 $ix1 iy1 $iy1 ix2 $ix2 iy2 $iy2 c $c tap_y $tap_y rail_x $rail_x vss_y $vss_y]
+}
+
+# ports on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make
+}
 
 # magic reads any stale view of a cell it finds beside it, so views start empty
 file mkdir $out
@@ -330,76 +450,42 @@ file mkdir $out/mag
 cd $out/mag
 set drawn {}
 set stages_width 0
+set rows [rows_of $names $sizes]
 foreach name $names {
     dict set drawn $name [draw_stage $name [string range $name 0 1] $flavour [dict get $sizes $name] $rows]
     set stages_width [expr {$stages_width + [dict get $drawn $name width]}]
 }
 set ladder [draw_ladder $ladder_devices [dict create w $ladder_w l $ladder_l fingers $ladder_fingers] [expr {$stages_width + 5.6}]]
 
-load envdet -force
-set x 0
-set top 0
-set ports {}
-foreach name $names {
-    set sw [dict get $drawn $name width]
-    if {[string match up* $name]} {
-        place envdet_$name [expr {$x + $sw}] 0 h
-    } else {
-        place envdet_$name $x 0
+# the references: output at the far end from vcm
+dict for {cell members} $references {
+    set own_rows [rows_of $members $sizes]
+    foreach name $members {
+        dict set drawn $name [draw_stage $name [string range $name 0 1] $flavour [dict get $sizes $name] $own_rows]
     }
-    dict set ports $name [list $x [expr {$x + $sw}]]
-    set top [expr {max($top, [dict get $drawn $name rf])}]
-    set x [expr {$x + $sw}]
-}
-set total $x
-set device_half 0
-foreach name $names {
-    set device_half [expr {max($device_half, [dict get $drawn $name height] / 2.0)}]
-}
-
-# vbulk rail under the lowest guard ring, a drop from every higher one
-set rail [expr {-$device_half}]
-rect metal1 0 [expr {$rail - 0.115}] $total [expr {$rail + 0.115}]
-foreach name $names {
-    lassign [dict get $ports $name] x1 x2
-    set bottom [expr {-[dict get $drawn $name height] / 2.0}]
-    if {$bottom - $rail <= 1.0} {
-        rect metal1 $x1 [expr {$rail - 0.115}] $x2 [expr {$bottom + 0.115}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect metal1 [expr {$middle - 0.15}] [expr {$rail - 0.115}] [expr {$middle + 0.15}] [expr {$bottom + 0.115}]
-    }
+    set f [frame $cell $members $drawn $own_rows]
+    set total [dict get $f total]
+    set device_half [dict get $f device_half]
+    set out_x [expr {[string match up* [lindex $members 0]] ? 0 : $total}]
+    set vcm_x [expr {$total - $out_x}]
+    pin out metal2 [expr {$out_x - 0.15}] -0.3 [expr {$out_x + 0.15}] 0.3
+    pin vcm metal2 [expr {$vcm_x - 0.15}] -0.3 [expr {$vcm_x + 0.15}] 0.3
+    pin rf metal3 [expr {$total / 2 - 1.0}] [expr {[dict get $f top] - 0.9}] [expr {$total / 2 + 1.0}] [expr {[dict get $f top] - 0.1}]
+    set rail_x [dict get $f rail_x]
+    set vss_y [dict get $f vss_y]
+    pin vss metal3 [expr {$rail_x - 0.3}] [expr {$vss_y - 2.0}] [expr {$rail_x + 0.3}] [expr {$vss_y - 1.0}]
+    pin vbulk metal1 1.0 [expr {-$device_half - 0.115}] 2.0 [expr {-$device_half + 0.115}]
+    set ring_top [expr {[dict get $f iy2] + [dict get $f c]}]
+    pin vdd metal1 [expr {$total / 2 - 1.0}] [expr {$ring_top - 0.17}] [expr {$total / 2 + 1.0}] [expr {$ring_top + 0.17}]
+    select top cell
+    save $cell
+    gds write ../$cell.gds
+    puts "$cell: [format %.2f $total] um of stages, written to $out/$cell.gds"
 }
 
-# deep n-well with its n-well ring on vdd, p-well inside on vbulk
-set inner [list -0.8 [expr {-$device_half - 0.8}] [expr {$total + 0.8}] [expr {$device_half + 0.8}]]
-lassign $inner ix1 iy1 ix2 iy2
-rect pwell $ix1 $iy1 $ix2 $iy2
-ring nwell [expr {$ix1 - 2.0}] [expr {$iy1 - 2.0}] [expr {$ix2 + 2.0}] [expr {$iy2 + 2.0}] 2.0
-rect dnwell [expr {$ix1 - 1.5}] [expr {$iy1 - 1.5}] [expr {$ix2 + 1.5}] [expr {$iy2 + 1.5}]
-set c 1.0
-ring nsd [expr {$ix1 - $c - 0.3}] [expr {$iy1 - $c - 0.3}] [expr {$ix2 + $c + 0.3}] [expr {$iy2 + $c + 0.3}] 0.6
-ring nsc [expr {$ix1 - $c - 0.085}] [expr {$iy1 - $c - 0.085}] [expr {$ix2 + $c + 0.085}] [expr {$iy2 + $c + 0.085}] 0.17
-ring locali [expr {$ix1 - $c - 0.17}] [expr {$iy1 - $c - 0.17}] [expr {$ix2 + $c + 0.17}] [expr {$iy2 + $c + 0.17}] 0.34
-ring mcon [expr {$ix1 - $c - 0.085}] [expr {$iy1 - $c - 0.085}] [expr {$ix2 + $c + 0.085}] [expr {$iy2 + $c + 0.085}] 0.17
-ring metal1 [expr {$ix1 - $c - 0.17}] [expr {$iy1 - $c - 0.17}] [expr {$ix2 + $c + 0.17}] [expr {$iy2 + $c + 0.17}] 0.34
-
-# substrate tap on vss below the ring, tied up the left side to the vss rail
-set tap_y [expr {$iy1 - 2.0 - 1.2}]
-set tap_x1 [expr {$ix1 - 4.0}]
-set tap_x2 [expr {$ix2 + 2.0}]
-rect psd $tap_x1 [expr {$tap_y - 0.3}] $tap_x2 [expr {$tap_y + 0.3}]
-rect psc [expr {$tap_x1 + 0.2}] [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.2}] [expr {$tap_y + 0.085}]
-rect locali [expr {$tap_x1 + 0.12}] [expr {$tap_y - 0.17}] [expr {$tap_x2 - 0.12}] [expr {$tap_y + 0.17}]
-rect mcon [expr {$tap_x1 + 0.2}] [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.2}] [expr {$tap_y + 0.085}]
-rect metal1 [expr {$tap_x1 + 0.12}] [expr {$tap_y - 0.17}] [expr {$tap_x2 - 0.12}] [expr {$tap_y + 0.17}]
-set rail_x [expr {$tap_x1 + 0.6}]
-rect metal1 [expr {$rail_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$rail_x + 0.3}] [expr {$tap_y + 0.3}]
-rect via1 [expr {$rail_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$rail_x + 0.2}] [expr {$tap_y + 0.2}]
-stack $rail_x $tap_y metal3
-set vss_y [dict get $rows vss]
-rect metal3 [expr {$rail_x - 0.3}] [expr {$tap_y - 0.25}] [expr {$rail_x + 0.3}] [expr {$vss_y + 1.0}]
-rect metal3 [expr {$rail_x - 0.3}] $vss_y 0 [expr {$vss_y + 1.0}]
+set f [frame envdet $names $drawn $rows]
+dict with f {}
+set inner [list $ix1 $iy1 $ix2 $iy2]
 
 # ladder below the tap strip: vss rail straps, vdd to the ring, vbulk to the rail
 set ladder_x $ix1
@@ -429,14 +515,6 @@ if {$bulk_x < $vbulk_x} {
 }
 stack $bulk_x $rail metal3
 via1 $bulk_x $rail
-
-# ports on metal
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make
-}
 
 set middle [lindex [dict get $ports dn1] 0]
 pin outp metal2 -0.15 -0.3 0.15 0.3

@@ -18,6 +18,13 @@ set ch_l 5.92
 # one stage of its own: set stage(up1) {w 48}
 array set stage {}
 
+# single-branch references: the upper or the lower half with its devices scaled by the factor that
+# gives the detector's C_in at tt within 1 %, 2.017 (up) and 2.41 (down), and its capacitor sides by
+# its square root; at 1.944 and 2.057 they read 0.969 and 0.878 of it (signoff sim conversion at tt)
+array set ref {}
+set ref(up) {w 24.2 fingers 8 cc_w 11.98 cc_l 11.98 ch_w 8.41 ch_l 8.41}
+set ref(down) {w 28.92 fingers 8 cc_w 13.095 cc_l 13.095 ch_w 9.19 ch_l 9.19}
+
 # bulk ladder: diode-connected devices from vss to vdd, each in its own p-well
 set ladder_devices 34
 set ladder_w 120

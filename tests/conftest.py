@@ -67,12 +67,13 @@ def built(tmp_path_factory):
     return copy
 
 
-def run_bench(bench, case, folder, params):
-    """A bench deck of benches/ on a stand-in cell with the given .param line: its log, or an error with the log."""
+def run_bench(bench, case, folder, params, init=()):
+    """A bench deck of benches/ on a stand-in cell with the given .param line and .spiceinit lines: its log,
+    or an error with the log."""
     # signoff fills in $ROOT, also inside .control, where the decks source benches/codes.ctl
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(("set num_threads=1",) + tuple(init)) + "\n")
     (folder / "run.sp").write_text(f"{deck[0]}\n.param {params}\n.include {case}\n{deck[1]}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr

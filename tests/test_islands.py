@@ -21,9 +21,11 @@ def ladder_islands():
 
 @pytest.mark.parametrize("lines", [
     [],
-    ["set ladder_w 60", "set ladder_fingers 12"],
+    # under three stages, whose width gives the stack columns: under one stage a single column of 12 or 20
+    # fingers has no room for 16 taps (Layout, Refused input)
+    ["set stages 3", "set ladder_w 60", "set ladder_fingers 12"],
     ["set ladder_devices 24", "set ladder_l 1"],
-    ["set ladder_w 200", "set ladder_fingers 20"],
+    ["set stages 3", "set ladder_w 200", "set ladder_fingers 20"],
 ])
 def test_gds_islands_match_the_ladder_sizes(params, tmp_path, lines):
     path = params(*lines)
@@ -47,9 +49,13 @@ def test_drawn_block_has_an_island_a_stack_device(tmp_path):
     # 24 fingers of 0.5 um at 0.79 um pitch plus 1.67 um, and 5 um plus 1.79 um
     assert drawn[7].area == pytest.approx(20.63 * 6.79, rel=0.05)
     assert drawn[7].perimeter == pytest.approx(2 * (20.63 + 6.79), rel=0.05)
-    # t[0] at the top left, down the first column, up the second
+    # t[0] at the top left, down the first column, up the next where there is one
     assert drawn[0].box[1] > drawn[1].box[1]
-    assert drawn[5].box[0] > drawn[4].box[0] and drawn[6].box[1] > drawn[5].box[1]
+    columns = sorted({round(island.box[0], 3) for island in drawn})
+    rows = len(drawn) // len(columns)
+    assert all(drawn[k].box[1] > drawn[k + 1].box[1] for k in range(rows - 1))
+    if len(columns) > 1:
+        assert drawn[rows].box[0] > drawn[rows - 1].box[0] and drawn[rows + 1].box[1] > drawn[rows].box[1]
 
 
 def test_parameter_file_gives_the_ladder_islands():

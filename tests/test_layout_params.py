@@ -18,7 +18,7 @@ def test_start_point_is_drawn(params, tmp_path):
     (["set w 4.1", "set fingers 10"], ["W/fingers = 0.41 um", "outside every nfet_01v8_lvt model bin", "W per finger 0.42 to 1010 um"]),
     (["set l 0.149"], ["L = 0.149 um", "outside every nfet_01v8_lvt model bin"]),
     (["set l 20.3"], ["L = 20.3 um", "outside every nfet_01v8_lvt model bin"]),
-    (["set stage(dn2) {w 2 fingers 10}"], ["dn2: W/fingers = 0.2 um", "outside every"]),
+    (["set stage(dn1) {w 2 fingers 10}"], ["dn1: W/fingers = 0.2 um", "outside every"]),
 ])
 def test_width_or_length_outside_the_lvt_bins_is_refused(params, tmp_path, lines, words):
     result = draw(params(*lines), tmp_path / "out")
@@ -38,7 +38,7 @@ def test_fingers_too_narrow_for_the_straps_are_refused(params, tmp_path):
 
 def test_odd_finger_count_is_refused(params, tmp_path):
     result = draw(params("set w 85", "set fingers 17"), tmp_path / "out")
-    assert refused(result, "fingers of up3 = 17 must be even"), result.stderr[-2000:]
+    assert refused(result, "fingers of up1 = 17 must be even"), result.stderr[-2000:]
 
 
 def test_unknown_flavour_is_refused(params, tmp_path):
@@ -73,10 +73,10 @@ def test_fingers_too_wide_for_the_straps_are_refused(params, tmp_path):
 
 
 @pytest.mark.parametrize("line, words", [
-    ("set cc_w 1.99", ["cc_w of up3 = 1.99 um", "2 to 30 um"]),
-    ("set ch_l 30.01", ["ch_l of up3 = 30.01 um", "2 to 30 um"]),
+    ("set cc_w 1.99", ["cc_w of up1 = 1.99 um", "2 to 30 um"]),
+    ("set ch_l 30.01", ["ch_l of up1 = 30.01 um", "2 to 30 um"]),
     ("set stages 9", ["stages = '9' must be a whole number from 1 to 8"]),
-    ("set fingers 2.5", ["fingers of up3 = '2.5' must be a whole number"]),
+    ("set fingers 2.5", ["fingers of up1 = '2.5' must be a whole number"]),
 ])
 def test_sizes_past_their_range_are_refused(params, tmp_path, line, words):
     result = draw(params(line), tmp_path / "out")
@@ -84,7 +84,7 @@ def test_sizes_past_their_range_are_refused(params, tmp_path, line, words):
 
 
 def test_one_stage_of_its_own_size_is_drawn(params, tmp_path):
-    result = draw(params("set stage(up2) {w 240}"), tmp_path / "out")
+    result = draw(params("set stages 3", "set stage(up2) {w 48}"), tmp_path / "out")
     assert result.returncode == 0, result.stderr[-2000:]
     views = {path.name for path in (tmp_path / "out" / "mag").glob("envdet_*.mag")}
     assert {"envdet_up1.mag", "envdet_up2.mag", "envdet_dn3.mag"} <= views

@@ -169,7 +169,7 @@ def test_a_failed_impedance_sweep_voids_the_noise(tmp_path):
 
 def test_an_aborted_impedance_sweep_voids_the_noise(tmp_path, monkeypatch):
     # under the default solver the noise sweep aborts at 5 kHz, after every other figure is printed
-    use_changed_bench(tmp_path, monkeypatch, "\n.options klu\n", "\n")
+    use_changed_bench(tmp_path, monkeypatch, "\n.options klu\n\n* circuit temperature", "\n\n* circuit temperature")
     figures = figures_of(log_of_a_failing_run(CASES / "trim_ac_fails.sp", tmp_path))
     assert close(figures["rin_kohm"], 1000), "the run must reach the noise sweep"
     assert "vnoise_uv" not in figures

@@ -85,7 +85,7 @@ def test_missing_parameter_file_is_refused(tmp_path):
     [],
     ["set w 30"],
     ["set l 0.5", "set fingers 8", "set w 40"],
-    ["set stage(up2) {w 240}"],
+    ["set stages 3", "set stage(up2) {w 48}"],
     ["set stages 2", "set cc_w 20", "set ch_w 20"],
 ])
 def test_gds_and_parameter_file_give_the_same_network(params, tmp_path, lines):
@@ -185,19 +185,19 @@ def test_netlist_with_a_finger_less_than_drawn_is_refused(tmp_path):
 
 def test_build_writes_a_body_resistor_for_every_device(built):
     judged = (built / "build" / "well" / "envdet.spice").read_text()
-    assert sum(line.startswith("Rpw_") for line in judged.splitlines()) == 12
+    assert sum(line.startswith("Rpw_") for line in judged.splitlines()) == 4
     result = well_command("check", built / "build" / "well" / "envdet.spice", "--gds", built / "build" / "gds" / "envdet.gds")
     assert result.returncode == 0, result.stderr
-    assert "12 body resistors for 12 devices" in result.stdout
+    assert "4 body resistors for 4 devices" in result.stdout
 
 
-@pytest.mark.parametrize("drop", ["Rpw_envdet_up2_left ", "Rpw_envdet_dn3_right "])
+@pytest.mark.parametrize("drop", ["Rpw_envdet_up1_left ", "Rpw_envdet_dn1_right "])
 def test_judged_netlist_short_of_a_body_resistor_fails(built, tmp_path, drop):
     text = (built / "build" / "well" / "envdet.spice").read_text()
     cut = tmp_path / "cut.spice"
     cut.write_text("\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n")
     result = well_command("check", cut, "--gds", built / "build" / "gds" / "envdet.gds")
-    assert refused(result, "11 body resistors for 12 drawn devices", drop.strip()[4:])
+    assert refused(result, "3 body resistors for 4 drawn devices", drop.strip()[4:])
 
 
 def test_judged_netlist_with_a_body_off_the_network_fails(built, tmp_path):

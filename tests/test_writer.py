@@ -49,10 +49,10 @@ def test_drawn_block_netlists_as_the_layout_draws_it(tmp_path):
     writer.write(PARAMS, folder)
     netlist = writer.netlist(folder, "envdet", tmp_path / "envdet.spice").read_text()
     assert ".subckt envdet rf outp outn vcm vbulk vdd vss code[3] code[2] code[1] code[0]" in netlist
-    for name in ("x_up1", "x_up2", "x_up3", "x_dn1", "x_dn2", "x_dn3"):
-        assert instance(netlist, name) == {"W": "90", "L": "0.35", "nf": "18", "ccw": "9", "ccl": "9", "chw": "9",
-                                           "chl": "9"}
-    assert "x_up4" not in netlist
+    for name in ("x_up1", "x_dn1"):
+        assert instance(netlist, name) == {"W": "12", "L": "0.5", "nf": "4", "ccw": "8.435", "ccl": "8.435",
+                                           "chw": "5.92", "chl": "5.92"}
+    assert "x_up2" not in netlist
     assert netlist.count("sky130_fd_pr__nfet_01v8_lvt") == 4 + 34 + 2
 
 
@@ -88,11 +88,11 @@ def test_flavour_picks_the_kits_symbol_and_model(tmp_path):
 
 
 def test_one_stage_of_its_own_size_is_written_on_that_stage_alone(tmp_path):
-    views = writer.views(with_lines(tmp_path, "set stage(up2) {w 360}"))
+    views = writer.views(with_lines(tmp_path, "set stages 3", "set stage(up2) {w 48}"))
     lines = [line for line in views["envdet.sch"].splitlines() if "{envdet_stage_" in line]
-    assert sum("W=360" in line for line in lines) == 1
-    assert "name=x_up2 W=360 " in views["envdet.sch"]
-    assert sum("W=90 " in line for line in lines) == 5
+    assert sum("W=48" in line for line in lines) == 1
+    assert "name=x_up2 W=48 " in views["envdet.sch"]
+    assert sum("W=12 " in line for line in lines) == 5
 
 
 def test_ladder_of_other_sizes_is_written(tmp_path):
@@ -109,7 +109,7 @@ def test_ladder_of_other_sizes_is_written(tmp_path):
     (["set fingers 17"], ["fingers of up", "even"]),
     (["set stages 9"], ["stages = 9"]),
     (["set ladder_devices 15"], ["ladder_devices = 15", "taps"]),
-    (["set l 0.1"], ["up3", "outside every model bin"]),
+    (["set l 0.1"], ["up1", "outside every model bin"]),
     (["set ladder_w 0"], ["ladder_w", "positive"]),
 ])
 def test_sizes_the_layout_refuses_are_refused(tmp_path, lines, words):
@@ -202,5 +202,5 @@ def test_testbench_prints_the_trim_benchs_figures_on_the_drawn_block_at_tt(tmp_p
     assert set(TRIM_FIGURES) <= set(bench)
     for name in TRIM_FIGURES:
         assert bench[name] == pytest.approx(reference[name], rel=1e-6, abs=1e-9), name
-    # the drawn block at tt trims at code 0 with a bandwidth above the target
-    assert bench["code"] == 0 and bench["bw_trim_hz"] >= 33.3
+    # the drawn block's schematic at tt trims at code 1 (its judged netlist at code 0) above the target
+    assert bench["code"] == 1 and bench["bw_trim_hz"] >= 33.3

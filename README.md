@@ -2,7 +2,7 @@
 
 `make size` sizes the letter's case for the three flavours, prints the answers and writes build/size/ (Sizing tool). `make test` passes the tests. Each sets itself up on a fresh machine of this project's kind.
 
-arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one p-well inside a deep n-well, and the p-well (vbulk) is forward biased to set the output bandwidth. A bulk ladder sets vbulk from code[3:0]. It is a stack of diode-connected devices from vss to vdd, each in a p-well of its own with its body on its source, and a 4-bit tree of transmission gates selects one of its taps 0 to 15. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply. The drawn sizes, set in layout/envdet_params.tcl, are N = 3 with nfet_01v8_lvt at L = 0.35 um and W = 90 um in 18 fingers of 5 um, Cc = Ch = 9 um x 9 um cap_mim_m3_1 (about 170 fF), and a ladder of 34 nfet_01v8_lvt devices of W = 120 um in 24 fingers at L = 0.5 um.
+arledsizer sizes passive pseudo-balun Dickson envelope detectors on SKY130 and proves the result on a drawn block, `envdet`. The detector is the one of the letter "A 6.1-nW Wake-Up Receiver Achieving -80.5-dBm Sensitivity Via a Passive Pseudo-Balun Envelope Detector" (Section II-A). It is a rectifier of 2N stages of diode-connected nMOS whose middle node is held at vcm, so that the upper half rectifies upward into outp and the lower half downward into outn. Each stage has a coupling capacitor Cc from rf to its middle node and a hold capacitor Ch from its output to vss. The devices sit in one p-well inside a deep n-well, and the p-well (vbulk) is forward biased to set the output bandwidth. A bulk ladder sets vbulk from code[3:0]. It is a stack of diode-connected devices from vss to vdd, each in a p-well of its own with its body on its source, and a 4-bit tree of transmission gates selects one of its taps 0 to 15. The block is sized for a 109 MHz carrier, a 33.3 Hz output bandwidth, a 0.4 pF load on each output and a 0.4 V supply. The drawn sizes, set in layout/envdet_params.tcl, are the sizing tool's nfet_01v8_lvt answer: N = 1 with nfet_01v8_lvt at L = 0.5 um and W = 12 um in 4 fingers of 3 um, Cc of 8.435 um x 8.435 um and Ch of 5.92 um x 5.92 um cap_mim_m3_1 (147 fF and 74 fF), and a ladder of 34 nfet_01v8_lvt devices of W = 120 um in 24 fingers at L = 0.5 um. The first drawn block, N = 3 at L = 0.35 um and W = 90 um with 9 um capacitors, was predicted to miss the gain ratio at ss (1.469) and was re-sized at commit 11de875. Two single-branch references, envdet_ref_up and envdet_ref_down, are drawn beside it for the gain ratio.
 
 The sizing tool sweeps N, W, L, the finger width, the capacitors, the ladder and the trim code at ss for the point with the letter's highest objective that holds every row with its margin. It predicts R_in, C_in, the bandwidth of each output, the output noise, each branch's conversion gain and so the gain ratio at the letter's drive, A_V and the letter's objective from device tables, and its checks hold the prediction against ngspice on the drawn block. At the carrier the wells are not ground, and Magic's extraction leaves out their resistance and the p-well to deep n-well junction. `make well` therefore adds that network to the extraction, and signoff judges the result with the p-well floating at the carrier behind the ladder. Each part has a reference manual in doc/, listed under Repository.
 
@@ -20,6 +20,9 @@ The sizing tool sweeps N, W, L, the finger width, the capacitors, the ladder and
 | `make ladder` | holds the ladder model against the ladder and trim benches on the judged netlist and writes doc/ladder_check.rst |
 | `make knobs` | tabulates the gain ratio at ss, the bias that ss needs, C_in and k_ED against each sizing knob and writes doc/knobs.rst |
 | `make sweep` | the `make size` run kept in doc/sweep.rst, with the chosen lvt point's parameter file copied to sim/sweep/nfet_01v8_lvt.tcl |
+| `make -C sim/conversion check` | holds the conversion bench's method against the full transient, its step, the square law and the real carrier, and the model against the bench, at tt, ss and ff (doc/conversion_check.rst) |
+| `make -C sim/shift shift` | one finger of the chain device driven at Vds near 0: the cause of the outputs' common shift (doc/shift.rst) |
+| `arledsizer drive --rin R --cin C` | A_V in the port convention and the peak at rf that -80.5 dBm at the matched port gives, the conversion bench's drive level |
 | `make -C sim/sweep point PARAMS=file` | holds a parameter file's point against ngspice on its schematic netlist with the well network and the ladder |
 | `make -C sim/FOLDER typical` | runs one probe outside sign-off (see Repository) |
 
@@ -43,34 +46,39 @@ The project needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), Magic, N
 
 ## Results
 
-<!-- generated by arledsizer.figures: python -m arledsizer.figures build/signoff/envdet/spec/values.csv --readme README.md at commit ba02d2c -->
+<!-- generated by arledsizer.figures: python -m arledsizer.figures build/signoff/envdet/spec/values.csv --readme README.md at commit 84bc747 -->
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| input resistance at the carrier, at the trimmed ladder code | >= 750 kOhm | 1079 kOhm | 1185 kOhm | 873.6 kOhm |
-| input capacitance at the carrier, at the trimmed ladder code | <= 1.4 pF | 0.5168 pF | 0.5260 pF | 0.5132 pF |
-| highest output bandwidth over the 16 ladder codes, each output loaded by cload | >= 33.3 Hz | 93.55 Hz | 36.90 Hz | 235.9 Hz |
-| differential output noise integrated from 0.1 Hz to 10 kHz, at the trimmed code | none (stretch) | 108.7 uV rms | 108.3 uV rms | 107.9 uV rms |
-| supply current of the bulk ladder, the highest over the 16 codes | <= 1 nA | 0.04141 nA | 0.01822 nA | 0.09300 nA |
-| bulk forward bias over vcm, the highest over the 16 codes | <= 199.9 mV | 118.5 mV | 96.55 mV | 140.4 mV |
-| smallest rise of the bulk voltage from one code to the next | >= 0 mV | 3.905 mV | 3.276 mV | 4.543 mV |
+| input resistance at the carrier, at the trimmed ladder code | >= 750 kOhm | 8858 kOhm | 2.307e+04 kOhm | 4315 kOhm |
+| input capacitance at the carrier, at the trimmed ladder code | <= 1.4 pF | 0.06228 pF | 0.06444 pF | 0.06179 pF |
+| highest output bandwidth over the 16 ladder codes, each output loaded by cload | >= 33.3 Hz | 114.8 Hz | 47.18 Hz | 272.3 Hz |
+| differential output noise integrated from 0.1 Hz to 10 kHz, at the trimmed code | none (stretch) | 128.6 uV rms | 128.5 uV rms | 128.4 uV rms |
+| differential conversion gain over the larger gain of the two single-branch references | >= 1.8 | 1.867 | 1.716 | 1.877 |
+| input capacitance of the upward single-branch reference over that of the detector | 0.95 to 1.05 | 0.9982 to 1.002 | 0.9921 to 0.9969 | 1.009 to 1.013 |
+| input capacitance of the downward single-branch reference over that of the detector | 0.95 to 1.05 | 0.9996 to 1.002 | 1.011 to 1.015 | 0.9889 to 0.9917 |
+| conversion gain k_ED, differential output over the square of the input amplitude | >= 208.7 1/V (stretch) | 17.76 1/V | 16.72 1/V | 17.87 1/V |
+| supply current of the bulk ladder, the highest over the 16 codes | <= 1 nA | 0.03402 nA | 0.01470 nA | 0.07811 nA |
+| bulk forward bias over vcm, the highest over the 16 codes | <= 199.9 mV | 162.8 mV | 141.3 mV | 182.1 mV |
+| smallest rise of the bulk voltage from one code to the next | >= 0 mV | 7.495 mV | 6.157 mV | 8.093 mV |
 
 Each corner shows the worst value over its samples: the least for a row with only a lower limit, the greatest for a row with only an upper limit or with none, and the least and the greatest for a row with both.
 
 <!-- end of generated results -->
 
-The table above is written by `python -m arledsizer.figures` from signoff's values.csv, and its first line names that command and the commit. The values come from `make netlist layout well` and `taskset -c 6,7 signoff run signoff/envdet.toml` at commit 3232d88, on the judged netlist: Magic's "rc" extraction with the well network and the ladder's island junctions, the p-well floating at the carrier and fed by the block's own ladder. values.csv does not hold the figures below.
+The table above is written by `python -m arledsizer.figures` from signoff's values.csv, and its first line names that command and the commit. The values come from `make netlist layout well` and `taskset -c 0-3 signoff run signoff/envdet.toml` at commit 84bc747 (run on its tree before the conversion deck gained the reltol_at_zero parameter, whose default leaves the bench as it was), on the judged netlists of envdet and its two references: Magic's "rc" extraction with the well network and the ladder's island junctions, the p-well floating at the carrier and fed by the block's own ladder. values.csv does not hold the figures below.
 
 | figure | value | made by | commit |
 |---|---|---|---|
-| trimmed code, tt / ss / ff | 0 / 12 (11 in 11 of 30 samples) / 0 | the trim runs' logs of the same signoff run | 3232d88 |
-| area | 17089 um² (167.0 um x 102.3 um) | `make layout` and signoff's figures | 3232d88 |
-| DRC, LVS, extraction | pass | the same signoff run | 3232d88 |
-| every figure above, with the schematic written by `arledsizer write` | the same, except R_in 0.3 to 0.6 % higher (1083, 1191 and 876.4 kOhm), within the extraction's spread from build to build | `.ci/run` on a clean clone, pinned to two cores | dd30a57 |
-| whole signoff run on two cores | 21 min 20 s (1280 s), of which the spec rows take 634 s and the two faults 646 s | `taskset -c 6,7 signoff run signoff/envdet.toml` | 3232d88 |
-| whole signoff run on two cores before the trim bench's two-point search and noise integral | 36 min 13 s (2173 s) | the same command on the same machine, with other runs on its other cores as for the row above | 964f4a5 |
+| trimmed code, tt / ss / ff | 0 / 9 (8 in 5 and 10 in 4 of 30 samples) / 0, the same in the conversion bench as in the trim bench in all 90 runs | the trim and conversion runs' logs of the same signoff run | 84bc747 |
+| branch gains at the nominal sample, outp / outn, envdet_ref_up / envdet_ref_down | tt 8.88 / 8.91 and 9.30 / 9.52 /V, ss 7.65 / 9.40 and 7.98 / 9.71 /V, ff 8.95 / 8.95 and 9.37 / 9.52 /V | ``make -C sim/conversion check`` (doc/conversion_check.rst) | 84bc747 |
+| conversion drive | 4.694 mV peak at rf: -80.5 dBm through A_V = 157.2 (43.93 dB, port convention, Q = 60) from R_in 10119 kOhm and C_in 0.06222 pF at tt | `arledsizer drive --rin 10119k --cin 0.06222p` | 11de875 |
+| area | envdet 38697 um², envdet_ref_up 927.9 um², envdet_ref_down 1011.3 um² | signoff's figures | 84bc747 |
+| DRC, LVS, extraction | pass, all three cells | the same signoff run | 84bc747 |
+| whole signoff run on four cores | 21 min 58 s (1318 s, 81 min of CPU), of which the spec rows take 1025 s and the two faults 290 s, with other runs on the machine's other cores | `taskset -c 0-3 signoff run signoff/envdet.toml` | 84bc747 |
+| whole signoff run on two cores before the conversion bench and the re-size | 21 min 20 s (1280 s), of which the spec rows take 634 s and the two faults 646 s | `taskset -c 6,7 signoff run signoff/envdet.toml` | 3232d88 |
 
-Every row of the specification that has a bench holds at every corner and sample, and the conversion rows wait for their bench. The noise row is now the integral of 4kT·Re(Z) of the differential output (Benches, Trim bench). It reads about four times the .noise figure of earlier commits (31.0, 27.6 and 45.2 uV at tt, ss and ff at commit 7f72ff3), which BSIM4's noise floor in the kit's cards held low (Detector model, Prediction check). The island junctions lowered the worst bandwidth at ss from 37.51 to 36.90 Hz, and the trimmed code at ss rose from 11 to 12 in most samples. The ladder-bit fault is caught, because every ss sample then reads 27.2 to 28.6 Hz. The widened-stage fault (stage up2 at W = 360 um in schematic and layout) is not caught. It raises the worst C_in from 0.526 to 0.598 pF at ss, under the 1.4 pF limit, as the design review predicted, and the miss stands in signoff/pending. Magic's extraction of one GDS is not repeatable, and R_in moves by up to 1.5 % from build to build (design review, finding 20). Figures of earlier states of the block are kept in the design review (Earlier states).
+Every row holds at every corner and sample except gain_ratio at ss, where every sample misses: 1.716 to 1.792 against 1.8. Its two causes are in the design review (rows 40 and 41): at ss the forward bias that the bandwidth needs offsets the diodes and splits the branches, and at equal C_in each reference converts more than its branch, so even the balanced corners read about 1.87. The row stands in signoff/pending, and the block is re-sized again in its own step. k_ED is about 17 /V against the 208.7 /V stretch. The references' C_in stays within 1.5 % of the detector's at every corner and sample. The ladder-bit fault is caught, because every ss sample then reads 27.4 to 32.8 Hz. The widened-stage fault (stage up1 at W = 48 um in schematic and layout) is not caught. It raises the worst C_in from 0.0644 to 0.106 pF at ss, far under the 1.4 pF limit, as the design review predicted, and the miss stands in signoff/pending. Magic's extraction of one GDS is not repeatable, and R_in moves by up to 1.5 % from build to build (design review, finding 20). Figures of the first drawn block (N = 3, W = 90 um) are kept in the design review (Earlier states).
 
 ## Sizing tool
 
@@ -164,10 +172,12 @@ The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST
 | arledsizer/figures.py | the Results table from signoff's values.csv (`python -m arledsizer.figures`) |
 | arledsizer/cli.py | argument parsing of `arledsizer` (also `python -m arledsizer`) and its exit statuses |
 | data/tables/ | device tables and the switch table, generated by `make tables` |
-| xschem/ | schematics: envdet, its stage cells, the ladder and tb_envdet.sch written by `arledsizer write`, the multiplexer, the inverter and every symbol drawn |
-| layout/ | the Magic scripts (detector and ladder) and their parameter file |
+| xschem/ | schematics: envdet, its stage cells, the ladder, the two single-branch references and tb_envdet.sch written by `arledsizer write`, the multiplexer, the inverter and every symbol drawn |
+| layout/ | the Magic scripts (detector, references and ladder) and their parameter file |
 | signoff/ | envdet.toml, the locked limits, pending |
-| benches/ | every ngspice deck: trim.sp and ladder.sp, which signoff runs, admittance.sp, which the ladder check runs, and check.sp and check_transient.sp, the prediction check's templates; codes.ctl sets the code levels and noise.ctl takes the noise integral for all of them |
+| benches/ | every ngspice deck: trim.sp, ladder.sp and conversion.sp, which signoff runs, admittance.sp, which the ladder check runs, and check.sp and check_transient.sp, the prediction check's templates; codes.ctl sets the code levels, search.ctl is the trim search of the trim and conversion benches, and noise.ctl takes the noise integral |
+| sim/conversion | the conversion bench's method, step, drive and carrier against runs of its own deck, and the model against the bench (target `check`, doc/conversion_check.rst) |
+| sim/shift | one finger of the chain device at Vds near 0, the cause of the common shift (target `shift`, doc/shift.rst) |
 | sim/branches | the branch gains of the drawn detector in a transient, schematic and per-finger netlists, against the model and the probes (targets `ss`, `typical`, `corners` and `all`) |
 | sim/feed | the ladder's output admittance and the floating p-well's R_in at the carrier, model against ngspice (targets `typical` and `corners`) |
 | sim/fingers | finger width at W = 60 um (targets `typical`, `sweep` and `table`) |
@@ -180,10 +190,10 @@ The figures come from `taskset -c 4,5 make -C sim/benchmark benchmark JOBS=2 RST
 | sim/sweep | a sweep point's model against the trim, admittance and ladder benches and the conversion transient, on its schematic netlist with the well network and the ladder, at tt, ss and ff (targets `check` for the drawn block and `point PARAMS=file`), and a point's temperature span against the trim bench at 0, 27 and 70 °C (target `span PARAMS=file`) |
 | sim/well | R_in against a body resistance on every finger (targets `typical` and `spread`) |
 | tests/ | pytest, cases/ (inputs written here), fixtures/ (figures taken from the probes beside the plan), faults/ |
-| doc/layout.rst | layout reference: the detector and ladder layout, refused input, the schematic |
+| doc/layout.rst | layout reference: the detector, the single-branch references and the ladder, refused input, the schematic |
 | doc/model.rst, doc/model_check.rst, doc/branches.rst, doc/knobs.rst, doc/sweep.rst, doc/sweep_check.rst, doc/sweep_check_drawn.rst, doc/sweep_span.rst, doc/benchmark.rst | detector model reference, its prediction check, the branch gains against the probes, the knob table, the sweep's answers, the chosen point and the drawn block against ngspice, the chosen point's temperature span against the trim bench, and the sweep's benchmark (all but the first generated) |
 | doc/well.rst | well network reference |
 | doc/ladder.rst, doc/ladder_check.rst | bulk ladder reference and its check (generated) |
-| doc/benches.rst | bench reference |
+| doc/benches.rst, doc/conversion_check.rst, doc/shift.rst | bench reference, the conversion bench's check and the common shift of one finger (the last two generated) |
 | doc/design_review.rst | design review: failing cases, their status and earlier states of the block |
 | .ci/run | CI |

@@ -255,7 +255,7 @@ def inline(lines, folder):
     replaced by that script's lines, scripts within scripts too; the line that sets $benches goes."""
     found = []
     for line in lines:
-        if re.match(r'\s*set\s+benches\s*=\s*"?\$ROOT/benches"?\s*$', line):
+        if re.match(r'\s*set(?:cs)?\s+benches\s*=\s*"?\$ROOT/benches"?\s*$', line):
             continue
         match = re.match(r"\s*source\s+\$(ROOT|benches)/(\S+)\s*$", line)
         if not match:

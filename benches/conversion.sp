@@ -88,8 +88,8 @@ alterparam peak = $&value
 reset
 
 * the trim search, as the trim bench runs it: $hi
-* signoff fills in $ROOT, which plain ngspice does not know
-set benches = "$ROOT/benches"
+* signoff fills in $ROOT, which plain ngspice does not know, and setcs keeps the path's case, which set folds
+setcs benches = "$ROOT/benches"
 source $benches/search.ctl
 set code = $hi
 source $benches/codes.ctl

@@ -33,8 +33,8 @@ btemp kelvin 0 v = temper + 273.15
 set num_threads=1
 
 * the trim search: $hi, $bw_max, $bw_trim
-* signoff fills in $ROOT, which plain ngspice does not know
-set benches = "$ROOT/benches"
+* signoff fills in $ROOT, which plain ngspice does not know, and setcs keeps the path's case, which set folds
+setcs benches = "$ROOT/benches"
 source $benches/search.ctl
 
 * vbulk, input admittance and output noise at the trimmed code

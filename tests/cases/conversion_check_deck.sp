@@ -87,7 +87,7 @@ reset
 
 * the trim search, as the trim bench runs it: $hi
 * signoff fills in $ROOT, which plain ngspice does not know
-set benches = "$ROOT/benches"
+setcs benches = "$ROOT/benches"
 source $benches/search.ctl
 set code = $hi
 source $benches/codes.ctl

@@ -400,6 +400,13 @@ These rows were found while the conversion bench and the references were built. 
      - ``make -C sim/conversion check`` (doc/conversion_check.rst)
      - listed: signoff/pending row tool:conversion_check
 
+   * - 44
+     - ngspice's set folds the case of the path that names the benches' sourced scripts, so a checkout under a folder with capitals lost its trim search and every trim and conversion run failed.
+     - moderate
+     - The decks keep the folder with setcs, which keeps its case.
+     - tests/test_conversion_bench.py: the conversion deck from a copy of benches/ under a capitalised folder
+     - fixed
+
 Earlier states
 --------------
 

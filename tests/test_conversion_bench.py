@@ -1,10 +1,11 @@
 import math
 import re
+import shutil
 
 import pytest
 
 import conftest
-from conftest import CASES, run_bench
+from conftest import CASES, ROOT, run_bench
 from test_trim_bench import close, figures_of, use_changed_bench
 
 PEAK = 0.05
@@ -208,3 +209,12 @@ def test_a_garbled_or_zero_peak_voids_the_conversion_figures(tmp_path, peak):
     figures = figures_of(log)
     assert close(figures["cin_ratio_up"], 0.4), "the run must reach its printout"
     assert not set(CONVERSION) & set(figures)
+
+
+def test_a_checkout_under_a_capitalised_folder_finds_its_scripts(tmp_path, monkeypatch):
+    # ngspice's set folds a path's case, so the decks keep the scripts' folder with setcs
+    tree = tmp_path / "Checkout"
+    shutil.copytree(ROOT / "benches", tree / "benches")
+    monkeypatch.setattr(conftest, "ROOT", tree)
+    figures = run_conversion(CASES / "conversion_square.sp", tmp_path / "run", peak=SIGNOFF_PEAK)
+    assert close(figures["ked_per_v"], 1.6)

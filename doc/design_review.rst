@@ -398,7 +398,7 @@ These rows were found while the conversion bench and the references were built. 
      - moderate
      - None yet. The full transient's gains read about 2 % below the Norton form's at tt and ff on every output, so the two may differ in more than the settling. The whole first millisecond at 109 MHz (about 2.2 million time points) was not run. CI runs the Norton form, whose ratio at tt and ff is the lower of the two.
      - ``make -C sim/conversion check`` (doc/conversion_check.rst)
-     - listed: signoff/pending row tool:conversion_check
+     - listed: signoff/pending row tool:prediction_check
 
    * - 44
      - ngspice's set folds the case of the path that names the benches' sourced scripts, so a checkout under a folder with capitals lost its trim search and every trim and conversion run failed.

@@ -93,7 +93,7 @@ Findings of the first review
      - moderate
      - The code search bisects, and a whole signoff run is timed on two cores.
      - the trim bench bisects (code 15, then four codes), tests a code of the bisection by two points an output, sweeps in full only the printed bandwidths and runs under KLU, which took a trim run to 0.48 of its time on average (Benches, Trim bench); a whole signoff run on two cores went from 2173 s at commit 964f4a5 to 1280 s at commit 3232d88 (README, Results), which leaves room in the 60 minutes of CI for the conversion bench, which the Design review of the envdet plan budgets at about 14 minutes on two cores
-     - fixed for the benches that exist: the conversion bench's share and the whole run's two-core time are in the README (Results)
+     - fixed: with the conversion bench, ``.ci/run`` on a clean clone pinned to two cores took 50 min 34 s at commit 930a686, the spec rows 1865 s and the faults 434 s of it (README, Results)
 
 Cases of the second review
 --------------------------

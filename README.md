@@ -76,6 +76,7 @@ The table above is written by `python -m arledsizer.figures` from signoff's valu
 | area | envdet 38697 um², envdet_ref_up 927.9 um², envdet_ref_down 1011.3 um² | signoff's figures | 84bc747 |
 | DRC, LVS, extraction | pass, all three cells | the same signoff run | 84bc747 |
 | whole signoff run on four cores | 21 min 58 s (1318 s, 81 min of CPU), of which the spec rows take 1025 s and the two faults 290 s, with other runs on the machine's other cores | `taskset -c 0-3 signoff run signoff/envdet.toml` | 84bc747 |
+| whole CI run on two cores | 50 min 34 s (3034 s), exit 0 and SIGNOFF OPEN: the tests 11 min 16 s, then a whole signoff run of about 39 min, of which the spec rows take 1865 s (the conversion bench's 90 runs among them) and the two faults 434 s; a second CI run shared the machine on two other cores for its first half hour | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | 930a686 |
 | whole signoff run on two cores before the conversion bench and the re-size | 21 min 20 s (1280 s), of which the spec rows take 634 s and the two faults 646 s | `taskset -c 6,7 signoff run signoff/envdet.toml` | 3232d88 |
 
 Every row holds at every corner and sample except gain_ratio at ss, where every sample misses: 1.716 to 1.792 against 1.8. Its two causes are in the design review (rows 40 and 41): at ss the forward bias that the bandwidth needs offsets the diodes and splits the branches, and at equal C_in each reference converts more than its branch, so even the balanced corners read about 1.87. The row stands in signoff/pending, and the block is re-sized again in its own step. k_ED is about 17 /V against the 208.7 /V stretch. The references' C_in stays within 1.5 % of the detector's at every corner and sample. The ladder-bit fault is caught, because every ss sample then reads 27.4 to 32.8 Hz. The widened-stage fault (stage up1 at W = 48 um in schematic and layout) is not caught. It raises the worst C_in from 0.0644 to 0.106 pF at ss, far under the 1.4 pF limit, as the design review predicted, and the miss stands in signoff/pending. Magic's extraction of one GDS is not repeatable, and R_in moves by up to 1.5 % from build to build (design review, finding 20). Figures of the first drawn block (N = 3, W = 90 um) are kept in the design review (Earlier states).

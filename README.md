@@ -71,7 +71,7 @@ The table above is written by `python -m arledsizer.figures` from signoff's valu
 | figure | value | made by | commit |
 |---|---|---|---|
 | trimmed code, tt / ss / ff | 0 / 9 (8 in 5 and 10 in 4 of 30 samples) / 0, the same in the conversion bench as in the trim bench in all 90 runs | the trim and conversion runs' logs of the same signoff run | 84bc747 |
-| branch gains at the nominal sample, outp / outn, envdet_ref_up / envdet_ref_down | tt 8.88 / 8.91 and 9.30 / 9.52 /V, ss 7.65 / 9.40 and 7.98 / 9.71 /V, ff 8.95 / 8.95 and 9.37 / 9.52 /V | ``make -C sim/conversion check`` (doc/conversion_check.rst) | 84bc747 |
+| branch gains at the nominal sample, outp / outn, envdet_ref_up / envdet_ref_down | tt 8.88 / 8.91 and 9.30 / 9.52 /V, ss 7.65 / 9.40 and 7.98 / 9.71 /V, ff 8.95 / 8.95 and 9.37 / 9.52 /V | ``make -C sim/conversion check`` (doc/conversion_check.rst) | 11de875 with the uncommitted changes of 84bc747, as the page's first line says |
 | conversion drive | 4.694 mV peak at rf: -80.5 dBm through A_V = 157.2 (43.93 dB, port convention, Q = 60) from R_in 10119 kOhm and C_in 0.06222 pF at tt | `arledsizer drive --rin 10119k --cin 0.06222p` | 11de875 |
 | area | envdet 38697 um², envdet_ref_up 927.9 um², envdet_ref_down 1011.3 um² | signoff's figures | 84bc747 |
 | DRC, LVS, extraction | pass, all three cells | the same signoff run | 84bc747 |

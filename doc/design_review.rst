@@ -56,8 +56,8 @@ Findings of the first review
      - Slow and cold is about eight times short of the bandwidth.
      - serious
      - The binding corners stay at 27 °C; the tool reports the temperature span that some code restores, and the crossings are run and listed.
-     - The sweep gives each chosen point's temperature span at every corner from the tables at 0, 27 and 70 °C (Detector model, Sweep and optimum), and tests/test_sweep.py holds the span's crossing in both directions. ``arledsizer`` prints the span with each chosen point and writes it to size.json; tests/test_size.py (``test_printed_answer_holds_every_figure_asked_for``) holds it in the printed answer. ``make -C sim/sweep span`` holds the chosen point's span against the trim bench. The crossing study is not run yet (signoff/pending, study:crossings).
-     - open: the crossing study
+     - The sweep gives each chosen point's temperature span at every corner from the tables at 0, 27 and 70 °C (Detector model, Sweep and optimum), and tests/test_sweep.py holds the span's crossing in both directions. ``arledsizer`` prints the span with each chosen point and writes it to size.json; tests/test_size.py (``test_printed_answer_holds_every_figure_asked_for``) holds it in the printed answer. ``make -C sim/sweep span`` holds the chosen point's span against the trim bench. Of the crossing study, slow and cold and the passives at ss and ff are run, and slow and cold and the passives at ss fail (signoff/pending, study:crossings).
+     - listed: signoff/pending row study:crossings; fast and hot at low supply open
    * - 8
      - One exit status for infeasible and broken input.
      - serious
@@ -405,6 +405,26 @@ These rows were found while the conversion bench and the references were built. 
      - moderate
      - The decks keep the folder with setcs, which keeps its case.
      - tests/test_conversion_bench.py: the conversion deck from a copy of benches/ under a capitalised folder
+     - fixed
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 45
+     - The README gave vcm no level and the corners no temperature, and the crossing row called slow and cold not run.
+     - moderate
+     - vcm is tied to vss, Results names 27 °C and the span, and the row names what fails.
+     - README; signoff/pending
      - fixed
 
 Earlier states

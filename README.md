@@ -38,7 +38,7 @@ The project needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), Magic, N
 |---|---|---|
 | rf | input | carrier from the transformer secondary |
 | outp, outn | output | pseudo-differential baseband output |
-| vcm | input | middle node of the chain |
+| vcm | input | middle node of the chain, tied to vss; the ladder's taps are referred to vss, so raising vcm above vss lowers the p-well's forward bias by about as much, and with it the output bandwidth, and every bench and figure here holds vcm at vss |
 | code[3:0] | input | ladder code at vdd levels, static; code[0] is the least significant bit, and code c puts tap c of 34 on vbulk |
 | vbulk | output | p-well bias from the ladder, brought out for test; a high impedance at the carrier, with no decoupling |
 | vdd | supply | tops the ladder and biases the deep n-well rings |
@@ -65,6 +65,8 @@ The project needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), Magic, N
 Each corner shows the worst value over its samples: the least for a row with only a lower limit, the greatest for a row with only an upper limit or with none, and the least and the greatest for a row with both.
 
 <!-- end of generated results -->
+
+Every corner is at 27 °C. The bandwidth falls steeply with temperature. On the schematic netlist of the drawn sizes, with the well network and the ladder, the top code meets 33.3 Hz from 3 °C at tt and from 18 °C at ss up to 70 °C, and at 0 °C it reads 27.58 Hz at tt and 10.94 Hz at ss, so below those temperatures no code meets it (`make -C sim/sweep span`, doc/sweep_span.rst, commit 3dd553f). The judged netlists have not been run away from 27 °C. At ss and 27 °C their nominal sample reads 52.30 Hz at code 15 against the schematic netlist's 55.75 Hz (`signoff sim signoff/envdet.toml conversion --corner ss --samples 0` at commit e6e21f8), so their span at ss starts about a degree warmer, by an estimate with the schematic netlist's slope between 0 and 27 °C that no run has checked.
 
 The table above is written by `python -m arledsizer.figures` from signoff's values.csv, and its first line names that command and the commit. The values come from `make netlist layout well` and `taskset -c 0-3 signoff run signoff/envdet.toml` at commit 84bc747 (run on its tree before the conversion deck gained the reltol_at_zero parameter, whose default leaves the bench as it was), on the judged netlists of envdet and its two references: Magic's "rc" extraction with the well network and the ladder's island junctions, the p-well floating at the carrier and fed by the block's own ladder. values.csv does not hold the figures below.
 
@@ -132,7 +134,7 @@ Frequencies and capacitances take a plain number or a SPICE scale (109meg, 0.4p)
 | nfet_03v3_nvt | chosen | 1 | 2 um in 2 fingers of 1 um | 0.5 um | 9.2 fF, 9.2 fF | 0 / 0 / 0 | 0.070 | forward bias at ff, 192.7 mV against a bar of 196.8 mV; its k_ED is 0.0034 /V |
 | drawn block | evaluated by the same code | 3 | 90 um in 18 fingers of 5 um | 0.35 um | 167 fF, 167 fF | 0 / 10 / 0 | 0.584 | misses the gain ratio at ss (1.473) |
 
-The lvt point's objective is 8.3 times the drawn block's, from a C_in of 0.047 pF against 0.434 pF (A_V 45.0 against 35.7 dB) with about the same k_ED (19.9 against 17.4 /V). Its top code meets the bandwidth from 3 °C at tt and from 19 °C at ss up to 70 °C.
+The lvt point's objective is 8.3 times the drawn block's, from a C_in of 0.047 pF against 0.434 pF (A_V 45.0 against 35.7 dB) with about the same k_ED (19.9 against 17.4 /V). In the model its top code meets the bandwidth from 3 °C at tt and from 19 °C at ss up to 70 °C; the trim bench's span is under Results.
 
 ### Speed
 
